@@ -1,0 +1,11 @@
+# matchstack package
+
+namespace eval matchstack {
+    variable directory [file dirname [file normalize [info script]]]
+}
+
+foreach part {rules checks netlist draw array} {
+    source [file join $matchstack::directory $part.tcl]
+}
+
+package provide matchstack 0.1

@@ -1,0 +1,51 @@
+# Layout rules and device limits
+
+namespace eval matchstack {
+    variable rules
+    variable devices
+
+    # Kit limits, in um
+    # L above 20.2 um finds no model bin in the kit's nfet_01v8 and pfet_01v8 cards.
+    set rules [dict create \
+        grid               0.005 \
+        w_min              0.42 \
+        l_min              0.15 \
+        l_max              20.2 \
+        count_max          256 \
+        \
+        contact            0.17 \
+        contact_to_gate    0.06 \
+        diff_over_contact  0.06 \
+        diff_beside_contact 0.04 \
+        series_gate_space  0.25 \
+        diff_space         0.27 \
+        poly_endcap        0.13 \
+        poly_bus_gap       0.16 \
+        poly_over_contact  0.08 \
+        poly_contact_to_diff 0.19 \
+        li_over_contact    0.08 \
+        li_space           0.17 \
+        metal1_over_via    0.03 \
+        metal1_end_over_via 0.06 \
+        metal1_rail        0.23 \
+        metal1_space       0.14 \
+        tap_over_contact   0.12 \
+        well_over_diff     0.18 \
+    ]
+
+    # Device table: kit name, diffusion, contact, tap, tap contact, well
+    set devices [dict create \
+        nfet_01v8 {model sky130_fd_pr__nfet_01v8 diff ndiff contact ndc tap psd tap_contact psc well {}} \
+        pfet_01v8 {model sky130_fd_pr__pfet_01v8 diff pdiff contact pdc tap nsd tap_contact nsc well nwell} \
+    ]
+}
+
+proc matchstack::rule {name} {
+    variable rules
+    return [dict get $rules $name]
+}
+
+proc matchstack::device {name} {
+    variable devices
+    return [dict get $devices $name]
+}

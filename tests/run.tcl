@@ -1,0 +1,62 @@
+# Project test runner
+
+# Find the tools and the tests
+set root [file dirname [file dirname [file normalize [info script]]]]
+set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set plain [lsort [glob -nocomplain -directory [file join $root tests] *.test]]
+set layout [lsort [glob -nocomplain -directory [file join $root tests layout] *.tcl]]
+if {[llength $argv] > 0} {
+    set plain [lmap path $plain {expr {[file tail $path] in $argv ? $path : [continue]}}]
+    set layout [lmap path $layout {expr {[file tail $path] in $argv ? $path : [continue]}}]
+}
+
+set passed 0
+set failed 0
+
+# Run one test file and add up its closing line
+# A file that crashes or prints no closing line counts as one failure.
+# Magic's start-up banner is held back until the script itself starts.
+proc run_file {command path {quiet_until ""}} {
+    global passed failed root
+    puts "== [file tail $path]"
+    flush stdout
+    set channel [open |[list {*}$command $path 2>@1] r]
+    set output {}
+    set quiet [expr {$quiet_until ne ""}]
+    while {[gets $channel line] >= 0} {
+        if {$quiet} {
+            set quiet [expr {![string match $quiet_until $line]}]
+            continue
+        }
+        puts $line
+        flush stdout
+        lappend output $line
+    }
+    set status [catch {close $channel}]
+    set lines $output
+    set closing [lindex [lsearch -all -inline -regexp $lines {^\d+ passed, \d+ failed$}] end]
+    if {$closing eq ""} {
+        puts "FAIL [file tail $path]: no closing line (exit status $status)"
+        incr failed
+        return
+    }
+    regexp {^(\d+) passed, (\d+) failed$} $closing -> file_passed file_failed
+    incr passed $file_passed
+    incr failed $file_failed
+    if {$status != 0 && $file_failed == 0} {
+        puts "FAIL [file tail $path]: exited with an error after its closing line"
+        incr failed
+    }
+}
+
+# Run the plain Tcl tests, then the layout tests inside Magic
+cd $root
+foreach path $plain {
+    run_file [list tclsh] $path
+}
+foreach path $layout {
+    run_file [list magic -dnull -noconsole -rcfile $rcfile] $path {Loading "*" from command line.}
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0 ? 1 : 0}]
