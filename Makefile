@@ -1,0 +1,31 @@
+# matchstack build and sign-off
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
+CONFIGURATIONS := primitives
+LIBRARY := $(wildcard lib/matchstack/*.tcl)
+
+.PHONY: all cells signoff test clean $(addprefix signoff-,$(CONFIGURATIONS))
+
+all: signoff
+
+# Generate every primitive layout and its reference netlist
+cells: build/cells.txt
+
+build/cells.txt: cells/build.tcl cells/primitives.tcl $(LIBRARY)
+	rm -rf build/mag build/netlist
+	$(MAGIC) cells/build.tcl
+	test -s $@
+
+# Run the sign-off of each configuration
+signoff: $(addprefix signoff-,$(CONFIGURATIONS))
+
+signoff-primitives: build/cells.txt
+	signoff run signoff/primitives.toml
+
+# Run the project's own tests
+test:
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build
