@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 CONFIGURATIONS := primitives
 LIBRARY := $(wildcard lib/matchstack/*.tcl)
 
-.PHONY: all cells signoff test clean $(addprefix signoff-,$(CONFIGURATIONS))
+.PHONY: all cells views signoff test clean $(addprefix signoff-,$(CONFIGURATIONS))
 
 all: signoff
 
@@ -13,9 +13,15 @@ all: signoff
 cells: build/cells.txt
 
 build/cells.txt: cells/build.tcl cells/primitives.tcl $(LIBRARY)
-	rm -rf build/mag build/netlist
+	rm -rf build/mag build/netlist build/lef
 	$(MAGIC) cells/build.tcl
 	test -s $@
+
+# Copy the built abstracts into the committed views
+views: build/cells.txt
+	rm -rf views/lef
+	mkdir -p views/lef
+	cp build/lef/*.lef views/lef/
 
 # Run the sign-off of each configuration
 signoff: $(addprefix signoff-,$(CONFIGURATIONS))

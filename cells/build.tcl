@@ -6,15 +6,21 @@ lappend auto_path [file join $root lib]
 package require matchstack
 source [file join $root cells primitives.tcl]
 
-# Generate each size, save its layout and list its name
+# Generate each size, save its layout and abstract, and list its name
 set layouts [file join $root build mag]
 set netlists [file join $root build netlist]
-file mkdir $layouts $netlists
+set abstracts [file join $root build lef]
+file mkdir $layouts $netlists $abstracts
 set names {}
 foreach entry $primitives {
     set procedure [lindex $entry 0]
     set cell [matchstack::$procedure {*}[lrange $entry 1 end] -netlist $netlists]
-    save [file join $layouts $cell.mag]
+    # Save from inside the layout folder, because a path given to save
+    # becomes the cell's name.
+    cd $layouts
+    save $cell
+    cd $root
+    lef write [file join $abstracts $cell.lef]
     puts "built $cell"
     lappend names $cell
 }

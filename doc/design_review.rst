@@ -20,8 +20,8 @@ Runs in this release
    * - Run
      - What it checks
    * - ``make test``
-     - ``tests/array_rejects.test`` calls ``matchstack::array`` with each
-       rejected size just past its limit. ``tests/array_netlist.test``
+     - ``tests/layout/array_rejects.tcl`` calls ``matchstack::array`` with each
+       rejected size just past its limit. ``tests/layout/array_netlist.tcl``
        compares the netlist written for the 7-by-2 array with a hand-written
        expected netlist. ``tests/array_bench.test`` runs the array bench's
        equivalence figure on netlists whose current ratio is known.
@@ -196,10 +196,12 @@ parts that are not built yet. The pending list cannot take new keys, so the
 reason of an existing open item carries the rule for each case. The last
 column gives that item and its rule.
 
-The arithmetic of each case was recomputed by hand and in short Python
-scripts. For case 2, ngspice operating points of a single
-``sky130_fd_pr__nfet_01v8`` were also run (see the next section). The stage,
-the oscillator and the counter were not simulated.
+The arithmetic of each case was recomputed by hand and in short scratch
+scripts. For case 2, ngspice operating points of one diode-connected
+``sky130_fd_pr__nfet_01v8`` fed by 95 to 130 nA were also run, at tt and
+27 C and at ss and 0 C, with gmin at 1e-15. Those scratch decks are not kept
+in the repository. The stage, the oscillator and the counter were not
+simulated.
 
 .. list-table::
    :header-rows: 1
@@ -290,8 +292,9 @@ the oscillator and the counter were not simulated.
        open until their limits hold.
    * - 5
      - The f_lp window is a factor of 2 and the passives use 1.72, which
-       leaves 1.16 for temperature. One CTAT weight serves both the flat resistor of signoff
-       and the real one, whose 17 % drop moves Gm by a further 1.20. The
+       leaves 1.16 for temperature. One CTAT weight serves both the flat
+       resistor of signoff and the real one, whose 17 % drop moves Gm by a
+       further 1.20. The
        best equal split is 1.095 each way, the spread is 1.88, and 3 % is
        left at each limit before transistor corners and extraction. The
        5 % threshold for the switched-capacitor bias is judged after layout,
@@ -323,58 +326,3 @@ the oscillator and the counter were not simulated.
      - ``xosc:spec:idd``. The ``op`` bench averages the supply current over
        whole cycles of a short transient from the settled oscillation, with
        ``clk`` loaded by a stated capacitance.
-
-Gain of one nfet
-----------------
-
-The table below gives the gm of one ``sky130_fd_pr__nfet_01v8`` from ngspice
-operating points, for case 2. Each device is diode-connected, as the feedback
-resistor sets the gain stage in DC, and fed by an ideal current source. The
-deck loads the kit's combined library at corner tt or ss and sets gmin to
-1e-15. W and L are in um.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 21 21 21 21
-
-   * - W/L
-     - tt, 27 C, 120 nA
-     - ss, 0 C, 120 nA
-     - ss, 0 C, 95 nA
-     - gds at tt
-   * - 2/1
-     - 2.79 uS
-     - 2.95 uS
-     - 2.38 uS
-     - 23 nS
-   * - 10/1
-     - 2.98 uS
-     - 3.24 uS
-     - 2.58 uS
-     - 23 nS
-   * - 20/1
-     - 3.04 uS
-     - 3.32 uS
-     - 2.65 uS
-     - 23 nS
-   * - 40/1
-     - 3.10 uS
-     - 3.39 uS
-     - 2.70 uS
-     - 24 nS
-   * - 10/0.15
-     - 3.46 uS
-     - 3.53 uS
-     - 2.81 uS
-     - 177 nS
-
-The 95 nA column is the 120 nA of tt scaled by the PTAT bias to ss_hh, by
-273/300 for temperature and 1/1.15 for the resistor. At L of 1 um, gm reaches
-3.1 uS only at a W/L near 40, where gm/ID is 25.8 per volt, close to the
-weak-inversion limit. A 10/0.15 device reaches 3.46 uS, but its gds of 177 nS
-costs part of that, and its margin at 12 pF is 5.3 against 5.1 for the 40/1
-device.
-
-At ss and 0 C the 40/1 device gives 3.66 uS at 130 nA, which restores a margin
-of 5.0 at ss_hh. That current corresponds to about 164 nA at tt, in line with
-the 162 nA of the nodal calculation.

@@ -1,0 +1,65 @@
+# Configuration lists every generated cell
+
+# Load the library's naming and the harness
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require matchstack
+source [file join $root tests harness.tcl]
+
+# Read the cell names that a configuration lists
+proc configured_cells {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^cells\s*=\s*\[(.*)\]\s*$} $text -> body]} {
+        error "no cells line in $path"
+    }
+    set names {}
+    foreach item [split $body ,] {
+        set item [string trim $item]
+        if {![regexp {^"([A-Za-z0-9_]+)"$} $item -> name]} {
+            error "unreadable cell entry '$item' in $path"
+        }
+        lappend names $name
+    }
+    return $names
+}
+
+# Name every size of the size list
+proc generated_cells {path} {
+    source $path
+    set names {}
+    foreach entry $primitives {
+        set options [lrange $entry 1 end]
+        switch -- [lindex $entry 0] {
+            array {
+                set device [matchstack::check_device -device [dict get $options -device]]
+                lappend names [matchstack::array_name $device [dict get $options -parallel] \
+                    [dict get $options -series] [dict get $options -w] [dict get $options -l]]
+            }
+            default {
+                error "unknown procedure [lindex $entry 0] in $path"
+            }
+        }
+    }
+    return $names
+}
+
+set cases [file join $root tests cases]
+
+# Compare the configuration with the size list
+harness::case primitives_configuration_lists_every_size {
+    set listed [lsort [configured_cells [file join $root signoff primitives.toml]]]
+    set generated [lsort [generated_cells [file join $root cells primitives.tcl]]]
+    harness::equal "cells in signoff/primitives.toml" $listed $generated
+}
+
+# Check that a missing or garbled list is refused
+harness::case configuration_without_cells_refused {
+    harness::raises {configured_cells [file join $cases config_without_cells.toml]} "no cells line*"
+}
+harness::case configuration_with_garbled_entry_refused {
+    harness::raises {configured_cells [file join $cases config_garbled_cells.toml]} "unreadable cell entry*"
+}
+
+exit [harness::finish]
