@@ -4,7 +4,7 @@
 set primitives {}
 foreach device {nfet_01v8 pfet_01v8} {
     foreach {parallel series} {1 1  7 2  28 1  1 8  4 4  8 8} {
-        lappend primitives [list array -device $device -parallel $parallel -series $series -w 1 -l 1]
+        lappend primitives [list array -device $device -parallel $parallel -series $series -w 2 -l 1]
     }
     lappend primitives [list array -device $device -parallel 1 -series 1 -w 0.42 -l 0.15]
     lappend primitives [list array -device $device -parallel 2 -series 2 -w 0.5 -l 4]

@@ -19,8 +19,8 @@ proc slurp {path} {
 
 # Compare the 7-by-2 array with its hand-written netlist
 harness::case seven_by_two_matches_expected {
-    set cell [matchstack::array -device nfet_01v8 -parallel 7 -series 2 -w 1 -l 1 -netlist $scratch]
-    harness::equal "cell name" $cell array_nfet_7x2_w1_l1
+    set cell [matchstack::array -device nfet_01v8 -parallel 7 -series 2 -w 2 -l 1 -netlist $scratch]
+    harness::equal "cell name" $cell array_nfet_7x2_w2_l1
     set written [slurp [file join $scratch $cell.spice]]
     set expected [slurp [file join $root tests cases $cell.spice]]
     harness::equal "netlist of $cell" $written $expected
@@ -28,7 +28,7 @@ harness::case seven_by_two_matches_expected {
 
 # Check the port order against the layout's port indices
 harness::case seven_by_two_port_order {
-    load array_nfet_7x2_w1_l1
+    load array_nfet_7x2_w2_l1
     set order {}
     foreach name {d g s b} {
         lappend order [port $name index]

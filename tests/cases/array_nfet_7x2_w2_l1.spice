@@ -1,0 +1,17 @@
+* array_nfet_7x2_w2_l1: 7 parallel by 2 series sky130_fd_pr__nfet_01v8, W 2 um, L 1 um
+.subckt array_nfet_7x2_w2_l1 d g s b
+X0 d g c0_1 b sky130_fd_pr__nfet_01v8 w=2 l=1
+X1 c0_1 g s b sky130_fd_pr__nfet_01v8 w=2 l=1
+X2 d g c1_1 b sky130_fd_pr__nfet_01v8 w=2 l=1
+X3 c1_1 g s b sky130_fd_pr__nfet_01v8 w=2 l=1
+X4 d g c2_1 b sky130_fd_pr__nfet_01v8 w=2 l=1
+X5 c2_1 g s b sky130_fd_pr__nfet_01v8 w=2 l=1
+X6 d g c3_1 b sky130_fd_pr__nfet_01v8 w=2 l=1
+X7 c3_1 g s b sky130_fd_pr__nfet_01v8 w=2 l=1
+X8 d g c4_1 b sky130_fd_pr__nfet_01v8 w=2 l=1
+X9 c4_1 g s b sky130_fd_pr__nfet_01v8 w=2 l=1
+X10 d g c5_1 b sky130_fd_pr__nfet_01v8 w=2 l=1
+X11 c5_1 g s b sky130_fd_pr__nfet_01v8 w=2 l=1
+X12 d g c6_1 b sky130_fd_pr__nfet_01v8 w=2 l=1
+X13 c6_1 g s b sky130_fd_pr__nfet_01v8 w=2 l=1
+.ends array_nfet_7x2_w2_l1
