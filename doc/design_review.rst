@@ -20,20 +20,23 @@ Runs in this release
    * - Run
      - What it checks
    * - ``make test``
-     - ``tests/layout/array_rejects.tcl`` calls ``matchstack::array`` with each
-       rejected size just past its limit. ``tests/layout/array_netlist.tcl``
+     - ``tests/layout/array_rejects.tcl`` calls ``matchstack::array`` with
+       each rejected size just past its limit. ``tests/layout/array_netlist.tcl``
        compares the netlist written for the 7-by-2 array with a hand-written
-       expected netlist. ``tests/array_bench.test`` runs the array bench's
-       equivalence figure on netlists whose current ratio is known.
+       expected netlist. ``tests/array_bench.test`` runs the array bench on
+       netlists whose current ratio is known. ``tests/cells_listed.test``
+       holds the configuration's cell list to the size list.
    * - ``signoff run signoff/primitives.toml``
-     - DRC, LVS and extraction of every generated array size, and the
-       ``array`` bench of the ``series_parallel`` row at every locked corner.
-       Its ``[spice]`` options set gmin to 1e-15.
+     - DRC, LVS, extraction and LEF of every generated array size, and the
+       ``array`` bench of the ``series_parallel`` row at every locked corner
+       and at 0 and 70 C. Its ``[spice]`` options set gmin to 1e-15.
    * - CI log
      - The time of each signoff run.
 
 The array tests cover the ``series_parallel`` row and the size checks of the
-array procedure. None of the findings below names them.
+array procedure. None of the findings below names them. The pfet 7-by-2 array
+misses that row's limit with the kit's models, which the guide to the
+primitive library explains, so the stage divides current in nfet arrays.
 
 Findings of the design review
 -----------------------------

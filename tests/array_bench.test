@@ -1,13 +1,11 @@
 # Array bench measurement
 
 # Load the harness and find the deck
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tests harness.tcl]
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
+set root $harness::root
 set deck [file join $root benches primitives array.sp]
 set cases [file join $root tests cases]
-set scratch [file join $root build tests array_bench]
-file delete -force $scratch
-file mkdir $scratch
+set scratch [harness::scratch array_bench]
 
 # Expect four figures, in this order, under these names
 set expected_cases [list \

@@ -1,10 +1,9 @@
 # Configuration lists every generated cell
 
-# Load the library's naming and the harness
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require matchstack
-source [file join $root tests harness.tcl]
+# Load the harness and the library's naming
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
+harness::use_library
+set root $harness::root
 
 # Read the cell names that a configuration lists
 proc configured_cells {path} {

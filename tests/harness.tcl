@@ -1,6 +1,7 @@
 # Test harness
 
 namespace eval harness {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable passed 0
     variable failed 0
     variable missed 0
@@ -65,6 +66,22 @@ proc harness::raises {script pattern} {
         error "error '$message' does not match '$pattern'"
     }
     return $message
+}
+
+# Make an empty scratch folder under build/tests
+proc harness::scratch {name} {
+    variable root
+    set folder [file join $root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# Put the project's library on the package path
+proc harness::use_library {} {
+    variable root
+    lappend ::auto_path [file join $root lib]
+    package require matchstack
 }
 
 # Print the closing line and give the exit status

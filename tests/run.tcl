@@ -1,13 +1,24 @@
 # Project test runner
 
 # Find the tools and the tests
+# --directory points the runner at another test folder, which its own test uses.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-set plain [lsort [glob -nocomplain -directory [file join $root tests] *.test]]
-set layout [lsort [glob -nocomplain -directory [file join $root tests layout] *.tcl]]
+set folder [file join $root tests]
+if {[lindex $argv 0] eq "--directory"} {
+    set folder [file normalize [lindex $argv 1]]
+    set argv [lrange $argv 2 end]
+}
+set plain [lsort [glob -nocomplain -directory $folder *.test]]
+set layout [lsort [glob -nocomplain -directory [file join $folder layout] *.tcl]]
 if {[llength $argv] > 0} {
     set plain [lmap path $plain {expr {[file tail $path] in $argv ? $path : [continue]}}]
     set layout [lmap path $layout {expr {[file tail $path] in $argv ? $path : [continue]}}]
+}
+if {[llength $plain] + [llength $layout] == 0} {
+    puts "FAIL no test file found in $folder"
+    puts "0 passed, 1 failed"
+    exit 1
 }
 
 set passed 0

@@ -18,7 +18,7 @@ proc matchstack::array {args} {
     set device [check_device -device [dict get $options -device]]
     set parallel [check_count -parallel [dict get $options -parallel]]
     set series [check_count -series [dict get $options -series]]
-    set width [check_length -w [dict get $options -w] [rule w_min]]
+    set width [check_length -w [dict get $options -w] [rule w_min] [rule w_max]]
     set length [check_length -l [dict get $options -l] [rule l_min] [rule l_max]]
     set cell [dict get $options -name]
     if {$cell eq ""} {
@@ -50,7 +50,6 @@ proc matchstack::array_name {device parallel series width length} {
 }
 
 # List the instances of an array, chain by chain
-# Chains alternate in direction along the strip, so even chains run from s to d.
 proc matchstack::array_netlist {cell device parallel series width length} {
     set model [dict get [device $device] model]
     set size "w=$width l=$length"
@@ -65,7 +64,6 @@ proc matchstack::array_netlist {cell device parallel series width length} {
             lappend instances [list [lindex $nodes $gate] g [lindex $nodes $gate+1] b $model {*}$size]
         }
     }
-    set kind [lindex [split $device _] 0]
     set title "$cell: $parallel parallel by $series series $model, W $width um, L $length um"
     return [netlist_text $cell {d g s b} $instances $title]
 }

@@ -5,10 +5,12 @@ namespace eval matchstack {
     variable devices
 
     # Kit limits, in um
-    # L above 20.2 um finds no model bin in the kit's nfet_01v8 and pfet_01v8 cards.
+    # W above 1010 um or L above 20.2 um finds no model bin in the kit's
+    # nfet_01v8 and pfet_01v8 cards.
     set rules [dict create \
         grid               0.005 \
         w_min              0.42 \
+        w_max              1010 \
         l_min              0.15 \
         l_max              20.2 \
         count_max          256 \

@@ -1,13 +1,10 @@
 # Array reference netlist
 
-# Load the library and the harness
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require matchstack
-source [file join $root tests harness.tcl]
-set scratch [file join $root build tests array_netlist]
-file delete -force $scratch
-file mkdir $scratch
+# Load the harness and the library
+source [file join [file dirname [file dirname [file normalize [info script]]]] harness.tcl]
+harness::use_library
+set root $harness::root
+set scratch [harness::scratch array_netlist]
 
 # Read a whole file
 proc slurp {path} {

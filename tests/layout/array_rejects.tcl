@@ -1,13 +1,10 @@
 # Array size rejection
 
-# Load the library and the harness
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require matchstack
-source [file join $root tests harness.tcl]
-set scratch [file join $root build tests array_rejects]
-file delete -force $scratch
-file mkdir $scratch
+# Load the harness and the library
+source [file join [file dirname [file dirname [file normalize [info script]]]] harness.tcl]
+harness::use_library
+set root $harness::root
+set scratch [harness::scratch array_rejects]
 
 # Build a size that must be refused, and check that nothing is left
 # The cell name is fixed so that a leftover cell or netlist can be looked for.
@@ -38,6 +35,7 @@ proc accepted {name sizes} {
 # Refuse sizes just past each limit
 refused w_one_step_under_minimum -w {-w 0.415}
 refused w_one_nanometre_off_grid -w {-w 0.421}
+refused w_one_step_over_models -w {-w 1010.005}
 refused l_one_step_under_minimum -l {-l 0.145}
 refused l_one_nanometre_off_grid -l {-l 0.151}
 refused l_one_step_over_models -l {-l 20.205}
@@ -55,10 +53,17 @@ refused series_word -series {-series two}
 refused device_missing -device {-device {}}
 refused unknown_option -width {-width 1}
 
+# Refuse a cell name that would become a path
+harness::case name_with_path_refused {
+    harness::raises {matchstack::array -device nfet_01v8 -parallel 1 -series 1 -w 1 -l 1 -name ../leftover -netlist $scratch} "*parameter -name:*"
+    harness::equal "netlist left on disk" [glob -nocomplain -directory $scratch *] {}
+}
+
 # Accept sizes on each limit
 accepted w_at_minimum {-w 0.42 -parallel 1 -series 1}
 accepted l_at_minimum {-l 0.15 -parallel 1 -series 1}
 accepted l_at_models_limit {-l 20.2 -parallel 1 -series 1}
+accepted w_at_models_limit {-w 1010 -parallel 1 -series 1}
 accepted pfet_by_kit_name {-device sky130_fd_pr__pfet_01v8 -parallel 1 -series 1}
 
 # Undo the drawing when the netlist cannot be written
