@@ -35,10 +35,10 @@ proc matchstack::array {args} {
         new_cell $cell
         draw_array $device $parallel $series $width $length
         write_netlist $directory $cell $text
-    } message options]} {
+    } message failure]} {
         delete_cell $cell
         file delete -force [file join $directory $cell.spice]
-        return -options $options $message
+        return -options $failure $message
     }
     return $cell
 }
