@@ -1,5 +1,7 @@
 # matchstack build and sign-off
 
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 CONFIGURATIONS := primitives

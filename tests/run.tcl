@@ -3,6 +3,9 @@
 # Find the tools and the tests
 # --directory points the runner at another test folder, which its own test uses.
 set root [file dirname [file dirname [file normalize [info script]]]]
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
 set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set folder [file join $root tests]
 if {[lindex $argv 0] eq "--directory"} {
@@ -64,6 +67,11 @@ proc run_file {command path {quiet_until ""}} {
 cd $root
 foreach path $plain {
     run_file [list tclsh] $path
+}
+if {[llength $layout] > 0 && ![file exists $rcfile]} {
+    puts "FAIL layout tests: no Magic start-up file at $rcfile"
+    incr failed [llength $layout]
+    set layout {}
 }
 foreach path $layout {
     run_file [list magic -dnull -noconsole -rcfile $rcfile] $path {Loading "*" from command line.}

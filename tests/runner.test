@@ -46,6 +46,16 @@ harness::case listed_miss_and_stale_listing {
     harness::equal "exit status" $status 1
 }
 
+# Fail layout tests when the kit's Magic start-up file is missing
+harness::case layout_test_without_kit_fails {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) /nokit
+    lassign [run_runner kit_needed.tcl] status output
+    set ::env(PDK_ROOT) $saved
+    harness::equal "exit status" $status 1
+    harness::equal "closing line" [lindex [split $output \n] end] "0 passed, 1 failed"
+}
+
 # Refuse a run that finds no test at all
 harness::case no_test_found_fails {
     lassign [run_runner no_such.test] status output

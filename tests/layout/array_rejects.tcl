@@ -63,6 +63,8 @@ harness::case name_with_path_refused {
 accepted w_at_minimum {-w 0.42 -parallel 1 -series 1}
 accepted l_at_minimum {-l 0.15 -parallel 1 -series 1}
 accepted l_at_models_limit {-l 20.2 -parallel 1 -series 1}
+accepted parallel_at_largest {-parallel 256 -series 1 -w 0.42 -l 0.15}
+accepted series_at_largest {-parallel 1 -series 256 -w 0.42 -l 0.15}
 accepted w_at_models_limit {-w 1010 -parallel 1 -series 1}
 accepted pfet_by_kit_name {-device sky130_fd_pr__pfet_01v8 -parallel 1 -series 1}
 
