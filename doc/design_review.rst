@@ -7,8 +7,9 @@ review of the architecture. Use it to see whether a finding is covered in the
 current release, and which open item of the pending list keeps it open if it
 is not.
 
-This release contains only the primitive array, ``matchstack::array``. No other
-part that a finding names has been built.
+This release contains the primitive array, ``matchstack::array``, and the
+ratioed mirror, ``matchstack::mirror``, with its ``mirror_unit_width`` fault.
+No other part that a finding names has been built.
 
 Runs in this release
 --------------------
@@ -25,11 +26,15 @@ Runs in this release
        compares the netlist written for the 7-by-2 array with a hand-written
        expected netlist. ``tests/array_bench.test`` runs the array bench on
        netlists whose current ratio is known. ``tests/cells_listed.test``
-       holds the configuration's cell list to the size list.
+       holds the configuration's cell list to the size list. The mirror's
+       tests do the same for ``matchstack::mirror``, its chain order and the
+       ``mirror`` bench.
    * - ``signoff run signoff/primitives.toml``
-     - DRC, LVS, extraction and LEF of every generated array size, and the
-       ``array`` bench of the ``series_parallel`` row at every locked corner
-       and at 0 and 70 C. Its ``[spice]`` options set gmin to 1e-15.
+     - DRC, LVS, extraction and LEF of every generated array and mirror size,
+       the ``array`` bench of the ``series_parallel`` row and the ``mirror``
+       bench of the ``division`` row at every locked corner and at 0 and
+       70 C, and the ``mirror_unit_width`` fault. Its ``[spice]`` options set
+       gmin to 1e-15.
    * - CI log
      - The time of each signoff run.
 
@@ -164,10 +169,14 @@ list, mark the finding as covered in this table.
      - The fault widens one unit of a series chain of the primitive 1:8
        mirror by the fewest grid steps that move its compared width past
        1 %.
-     - The fault entry.
-     - Not built yet. Open under ``matchstack:primitive:mirror``,
-       ``matchstack:fault:mirror_unit_width`` and
-       ``primitives:faults:mirror_unit_width``.
+     - The ``mirror_unit_width`` entry of ``signoff/primitives.toml``.
+     - Covered. The patch widens the first unit of an output chain of
+       ``mirror_nfet_28x1_7x2_w2_l1`` from W 2 to 2.025 um, five grid steps
+       and 1.25 %, and LVS fails on that cell. Four steps read 1.00 % and
+       still match. With the fault planted, the division bench at tt reads
+       within 0.1 % of the clean figures, so the division row still passes.
+       The widened diffusion also breaks Magic's poly.4 rule, because the
+       series gap is at its minimum.
    * - DR9
      - moderate
      - At 5 to 10 nA per branch, base recombination (ne = 1.64) makes

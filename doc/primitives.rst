@@ -5,8 +5,8 @@ matchstack draws its matched devices with Magic's paint layers, from Tcl
 procedures that run inside Magic in batch mode. No layout cell of the kit is
 copied. Each procedure creates one cell, labels its ports on metal 1 and
 writes the cell's reference netlist beside the layout. This release holds the
-unit array, from which the mirrors, pairs and blocks of later releases are
-drawn.
+unit array and the ratioed mirror drawn from it. The pairs and blocks of later
+releases are drawn from the same rows.
 
 Loading the library
 -------------------
@@ -133,11 +133,131 @@ it cannot draw raises an error that names the parameter, for example::
 If drawing or writing fails after the checks, the procedure deletes the cell
 and any netlist it wrote, so nothing partial is left behind.
 
+The ratioed mirror
+------------------
+
+``matchstack::mirror`` draws a current mirror of two unit arrays that share
+their gate and their source. The input array is diode-connected and the output
+array carries its copy, divided by the ratio of the two arrays. An array of P
+parallel chains of S series units carries the current of P/S units, so the
+input current divided by the output current is
+
+.. math::
+
+   \frac{I_{in}}{I_{out}} = \frac{P_{in} S_{out}}{S_{in} P_{out}}
+
+The reference case is the 1:8 mirror of a 28-by-1 array against the 7-by-2
+array of "A Fully Integrated 0.5-7 Hz CMOS Bandpass Amplifier", section 2.
+
+.. code-block:: tcl
+
+   matchstack::mirror -device nfet_01v8 -input {28 1} -output {7 2} -w 2 -l 1
+
+This draws the cell ``mirror_nfet_28x1_7x2_w2_l1``, writes its netlist to
+``build/netlist/`` and returns the cell's name, as the array does.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Option
+     - Meaning
+     - Accepted values
+   * - ``-device``
+     - Unit device of both arrays
+     - As for the array
+   * - ``-input``
+     - Parallel and series count of the input array, as a list
+     - Two whole numbers from 1 to 256
+   * - ``-output``
+     - Parallel and series count of the output array, as a list
+     - Two whole numbers from 1 to 256
+   * - ``-w``, ``-l``
+     - Unit width and length in um
+     - As for the array
+   * - ``-netlist``
+     - Folder for the reference netlist
+     - Default ``build/netlist``
+   * - ``-name``
+     - Cell name
+     - Default ``mirror_<n|p>fet_<Pin>x<Sin>_<Pout>x<Sout>_w<W>_l<L>``
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 75
+
+   * - Port
+     - Index
+     - Connection
+   * - ``in``
+     - 1
+     - Every gate and the drain end of every input chain, metal 1 rail above
+       the diffusion
+   * - ``out``
+     - 2
+     - Drain end of every output chain, metal 1 rail below the source rail
+   * - ``s``
+     - 3
+     - Source end of every chain of both arrays
+   * - ``b``
+     - 4
+     - Body tap and every dummy terminal, metal 1 rail at the bottom
+
+The reference netlist lists the input chains first. Nodes inside an input
+chain are named ``i<chain>_<position>`` and those inside an output chain
+``o<chain>_<position>``. The title line gives the ratio, for example
+``1:8 mirror of 28x1 input against 7x2 output``.
+
+Layout
+~~~~~~
+
+Both arrays share one diffusion strip, one poly gate bus and one row of
+dummies, so every unit of the mirror sees the same surroundings. The drain
+column of an input chain runs up in local interconnect into the gate contact
+strip, which makes the input diode-connected without a second metal layer.
+The drain columns of the output chains run down to the ``out`` rail.
+
+Two chains on either side of a drain column belong to the same array, so each
+array is placed in pairs of chains. The array with fewer pairs is spread
+evenly over the row and mirrored about its centre, which gives ABBA for two
+pairs a side. An array with an odd number of chains puts its last chain at a
+row end, the input's on the left and the output's on the right. That chain
+moves its array's centroid along the row. Computed from the row plan, the gate
+centroids of the two arrays lie 3.85 um apart in the 1:8 mirror, 10.2 um apart
+in the 1:64 mirror and together in the 1:1 mirror. Under an assumed threshold
+gradient of 1 mV/mm along the row, and n UT of about 33 mV in weak inversion,
+these offsets move the ratio by 0.012 % and 0.03 %. That is far below the
+random mismatch of the units.
+
+``matchstack::mirror_plan`` gives the order of the chains. For the 1:8 mirror,
+with A for an input chain and B for an output chain, it is
+
+::
+
+   AAAABBAAAAAAAAAABBAAAAAAAAAABBAAAAB
+
+Errors
+~~~~~~
+
+The mirror checks its parameters as the array does, and leaves no cell or
+netlist behind when it refuses a size. A side that is not a list of two counts
+is refused with an error that names it, for example::
+
+   matchstack: parameter -input: '28' is not a parallel and a series count
+
 Generated sizes
 ---------------
 
 ``cells/primitives.tcl`` lists the sizes that ``make cells`` generates and that
-``signoff/primitives.toml`` judges. ``cells/build.tcl`` draws each one and
+``signoff/primitives.toml`` judges. The mirrors are the 1:8 mirror of 28-by-1
+against 7-by-2, a 1:1 mirror of 4-by-1 against 4-by-1 and a 1:64 mirror of
+8-by-1 against 1-by-8, each as nfet and pfet with the W 2 um, L 1 um unit. ``cells/build.tcl`` draws each one and
 saves its layout to ``build/mag/``, its netlist to ``build/netlist/`` and its
 LEF abstract to ``build/lef/``. ``make views`` copies the abstracts to
 ``views/lef/``, where they are committed and compared with each new build.
@@ -237,6 +357,83 @@ For this reason the stage divides current only in nfet arrays. A pfet
 array is still drawn and signed off in DRC, LVS and extraction, and can serve
 as a 1:1 mirror or a plain device.
 
+Division of the 1:8 mirror
+--------------------------
+
+The ``mirror`` bench, ``benches/primitives/mirror.sp``, forces 4.2 nA into the
+input of the extracted 1:8 mirror, which is 150 pA in each of its 28 input
+units, as in the array bench. A voltage source that copies ``in`` holds
+``out`` at the input's drain voltage, and the bench prints the current ratio's
+deviation from 8 as ``division_err_pct``, which is
+100 (I\ :sub:`in`/I\ :sub:`out`/8 - 1). It does the same for the pfet 1:8
+mirror as ``pfet_division_err_pct``.
+
+The table gives the figures of one run of ``signoff run
+signoff/primitives.toml`` on this release, in percent. The ``division`` row
+judges the nfet column against its limit of 5 % either way. The stretch row
+``division_fine`` judges the same column at 1 % and is missed at every corner.
+The project's stretch row ``division_pfet`` prints the pfet column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - Temperature
+     - nfet
+     - pfet
+   * - tt
+     - 0 C
+     - +1.76
+     - -4.92
+   * - tt
+     - 70 C
+     - -2.00
+     - -3.19
+   * - ss_hh
+     - 0 C
+     - +1.92
+     - -4.95
+   * - ss_hh
+     - 70 C
+     - -1.83
+     - -3.20
+   * - ff_ll
+     - 0 C
+     - +1.60
+     - -4.89
+   * - ff_ll
+     - 70 C
+     - -2.19
+     - -3.17
+
+The nfet figure is close to the 7-by-2 array's series-parallel error with its
+sign turned over, because here the 7-by-2 array is the copy and not the forced
+side. The input's 28 parallel units carry exactly 28 times the current of one. The pfet figure stays
+inside 5 % here, but with only 0.05 % to spare at ss_hh and 0 C, so the stage
+still divides in nfet mirrors.
+
+A width fault in a series chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``mirror_unit_width`` fault of ``signoff/primitives.toml`` shows that LVS
+catches a unit drawn wider than its netlist, where the division row cannot.
+The patch ``tests/faults/mirror_unit_width.patch`` widens the first unit of
+the first output chain of ``mirror_nfet_28x1_7x2_w2_l1`` in the layout alone,
+from W 2 um to 2.025 um. That is five grid steps and 1.25 %. Four steps read
+1.00 % and still match in LVS, whose width tolerance is 1 %. The fault sits on
+a series chain because netgen merges parallel units before it compares widths,
+so one widened unit of the 28-unit side would change the compared width by
+only 0.04 %.
+
+The series gap of 0.25 um leaves no room for the wider unit's diffusion, so
+the fault also breaks Magic's poly.4 rule next to the neighbouring gates. The
+fault entry judges LVS alone.
+
+With the fault planted, ``signoff sim signoff/primitives.toml mirror --corner
+tt`` on the extracted netlists reads +1.65 % at 0 C and -2.10 % at 70 C. Each
+is within 0.1 % of the clean figure, so the division row still passes.
+
 Checks and tests
 ----------------
 
@@ -258,3 +455,19 @@ Checks and tests
        run on a netlist with a device that the kit lacks
    * - ``tests/cells_listed.test``
      - ``signoff/primitives.toml`` lists every size of ``cells/primitives.tcl``
+   * - ``tests/layout/mirror_rejects.tcl``
+     - Each rejected count, side and unit size just past its limit, garbled
+       and missing sides, and sizes on each limit
+   * - ``tests/layout/mirror_netlist.tcl``
+     - The 1:64 netlist against the hand-written
+       ``tests/cases/mirror_nfet_8x1_1x8_w2_l1.spice``, the units of each side
+       of the 1:8 mirror, and the port indices
+   * - ``tests/mirror_plan.test``
+     - The chain order of the 1:8 mirror and of the same counts the other way
+       round, the ABBA order of equal sides, the role of each column, and the
+       pairing and symmetry rules for every plan up to 24 chains a side
+   * - ``tests/mirror_bench.test``
+     - The bench's figures on netlists of ratio 7 and 28/3, where it must read
+       -12.5 % and +16.67 %, a refused run on a netlist with a device that the
+       kit lacks, and refused logs with an error line or a missing, unparsed,
+       misplaced or stray figure

@@ -36,6 +36,11 @@ proc generated_cells {path} {
                 lappend names [matchstack::array_name $device [dict get $options -parallel] \
                     [dict get $options -series] [dict get $options -w] [dict get $options -l]]
             }
+            mirror {
+                set device [matchstack::check_device -device [dict get $options -device]]
+                lappend names [matchstack::mirror_name $device [dict get $options -input] \
+                    [dict get $options -output] [dict get $options -w] [dict get $options -l]]
+            }
             default {
                 error "unknown procedure [lindex $entry 0] in $path"
             }

@@ -77,11 +77,54 @@ proc harness::scratch {name} {
     return $folder
 }
 
+# Read a whole file
+proc harness::slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Put the project's library on the package path
 proc harness::use_library {} {
     variable root
     lappend ::auto_path [file join $root lib]
     package require matchstack
+}
+
+# Set the procedure, default options and folder for size cases
+proc harness::sizes {command defaults folder} {
+    variable size_command $command
+    variable size_defaults $defaults
+    variable size_folder $folder
+}
+
+# Build a size that must be refused, and check that nothing is left
+# The cell name is fixed so that a leftover cell or netlist can be looked for.
+proc harness::refused {name parameter sizes} {
+    variable size_command
+    variable size_defaults
+    variable size_folder
+    harness::case $name [list apply {{command options parameter folder} {
+        harness::raises {{*}$command {*}$options -name leftover -netlist $folder} "*parameter $parameter:*"
+        harness::equal "cell left in memory" [cellname list exists leftover] 0
+        harness::equal "netlist left on disk" [glob -nocomplain -directory $folder *] {}
+    }} $size_command [dict merge $size_defaults $sizes] $parameter $size_folder]
+}
+
+# Build a size that must be drawn, then remove it
+proc harness::accepted {name sizes} {
+    variable size_command
+    variable size_defaults
+    variable size_folder
+    harness::case $name [list apply {{command options folder} {
+        set cell [{*}$command {*}$options -netlist $folder]
+        if {![file exists [file join $folder $cell.spice]]} {
+            error "no netlist written for $cell"
+        }
+        matchstack::delete_cell $cell
+        file delete [file join $folder $cell.spice]
+    }} $size_command [dict merge $size_defaults $sizes] $size_folder]
 }
 
 # Print the closing line and give the exit status

@@ -3,44 +3,21 @@
 # Draw and netlist a P-parallel by S-series array
 # Options: -device -parallel -series -w -l, and -netlist for the netlist folder.
 proc matchstack::array {args} {
-    set options [dict create -device "" -parallel "" -series "" -w "" -l "" -netlist build/netlist -name ""]
-    if {[llength $args] % 2 != 0} {
-        return -code error "matchstack: usage: matchstack::array -device D -parallel P -series S -w W -l L ?-netlist DIR? ?-name CELL?"
-    }
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            reject $key "unknown option, expected one of [join [dict keys $options] {, }]"
-        }
-        dict set options $key $value
-    }
+    set options [parse_options \
+        "matchstack::array -device D -parallel P -series S -w W -l L ?-netlist DIR? ?-name CELL?" \
+        {-device "" -parallel "" -series "" -w "" -l "" -netlist build/netlist -name ""} $args]
 
     # Check every parameter before anything is drawn
-    set device [check_device -device [dict get $options -device]]
+    lassign [check_unit $options] device width length
     set parallel [check_count -parallel [dict get $options -parallel]]
     set series [check_count -series [dict get $options -series]]
-    set width [check_length -w [dict get $options -w] [rule w_min] [rule w_max]]
-    set length [check_length -l [dict get $options -l] [rule l_min] [rule l_max]]
-    set cell [dict get $options -name]
-    if {$cell eq ""} {
-        set cell [array_name $device $parallel $series $width $length]
-    }
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
-        reject -name "cell name '$cell' is not a plain identifier"
-    }
-    set directory [dict get $options -netlist]
+    set cell [check_name $options [array_name $device $parallel $series $width $length]]
 
-    # Draw, then write the netlist, and undo both on any failure
+    # Draw, then write the netlist
     set text [array_netlist $cell $device $parallel $series $width $length]
-    if {[catch {
-        new_cell $cell
+    return [build_cell $cell [dict get $options -netlist] $text {
         draw_array $device $parallel $series $width $length
-        write_netlist $directory $cell $text
-    } message failure]} {
-        delete_cell $cell
-        file delete -force [file join $directory $cell.spice]
-        return -options $failure $message
-    }
-    return $cell
+    }]
 }
 
 # Name a generated array cell
@@ -49,191 +26,44 @@ proc matchstack::array_name {device parallel series width length} {
     return "array_${kind}_${parallel}x${series}_w[length_tag $width]_l[length_tag $length]"
 }
 
+# List the units of one chain from its top node to its source
+# Nodes inside the chain take the prefix and their position.
+proc matchstack::chain_units {top gate prefix series model size} {
+    set nodes [list $top]
+    for {set position 1} {$position < $series} {incr position} {
+        lappend nodes ${prefix}_$position
+    }
+    lappend nodes s
+    set units {}
+    for {set position 0} {$position < $series} {incr position} {
+        lappend units [list [lindex $nodes $position] $gate [lindex $nodes $position+1] b $model {*}$size]
+    }
+    return $units
+}
+
 # List the instances of an array, chain by chain
 proc matchstack::array_netlist {cell device parallel series width length} {
     set model [dict get [device $device] model]
-    set size "w=$width l=$length"
     set instances {}
     for {set chain 0} {$chain < $parallel} {incr chain} {
-        set nodes [list d]
-        for {set gate 1} {$gate < $series} {incr gate} {
-            lappend nodes c${chain}_$gate
-        }
-        lappend nodes s
-        for {set gate 0} {$gate < $series} {incr gate} {
-            lappend instances [list [lindex $nodes $gate] g [lindex $nodes $gate+1] b $model {*}$size]
-        }
+        lappend instances {*}[chain_units d g c$chain $series $model [list w=$width l=$length]]
     }
     set title "$cell: $parallel parallel by $series series $model, W $width um, L $length um"
     return [netlist_text $cell {d g s b} $instances $title]
 }
 
-# Place the contact columns and gates of the active strip
-# Returns x spans: columns, gates (one list per chain) and the strip's ends.
-proc matchstack::strip_plan {x parallel series length} {
-    set contact [rule contact]
-    set gap [rule contact_to_gate]
-    set columns {}
-    set chains {}
-    set start $x
-    set x [expr {$x + [rule diff_over_contact]}]
-    for {set column 0} {$column <= $parallel} {incr column} {
-        lappend columns [list $x [expr {$x + $contact}]]
-        set x [expr {$x + $contact}]
-        if {$column == $parallel} {
-            break
-        }
-        set x [expr {$x + $gap}]
-        set gates {}
-        for {set gate 0} {$gate < $series} {incr gate} {
-            if {$gate > 0} {
-                set x [expr {$x + [rule series_gate_space]}]
-            }
-            lappend gates [list $x [expr {$x + $length}]]
-            set x [expr {$x + $length}]
-        }
-        lappend chains $gates
-        set x [expr {$x + $gap}]
-    }
-    set end [expr {$x + [rule diff_over_contact]}]
-    return [dict create columns $columns chains $chains start $start end $end]
-}
-
 # Draw the whole array cell
+# Contact columns alternate between source and drain, starting with a source.
 proc matchstack::draw_array {device parallel series width length} {
-    set table [device $device]
-    set diff [dict get $table diff]
-    set contact_type [dict get $table contact]
-    set contact [rule contact]
-    set via_margin [rule metal1_over_via]
-    set via_end [rule metal1_end_over_via]
-    set rail [rule metal1_rail]
-    set space [rule metal1_space]
-
-    # Plan dummies and the active strip along x
-    set left [strip_plan 0.0 1 1 $length]
-    set x [expr {[dict get $left end] + [rule diff_space]}]
-    set active [strip_plan $x $parallel $series $length]
-    set x [expr {[dict get $active end] + [rule diff_space]}]
-    set right [strip_plan $x 1 1 $length]
-    set cell_end [dict get $right end]
-
-    # Plan rails along y, from the gate rail at the top to the tap at the bottom
-    set contact_bottom [rule diff_beside_contact]
-    set contact_top [expr {$width - [rule diff_beside_contact]}]
-    set column_top [expr {$contact_top + [rule li_over_contact]}]
-    set bus_bottom [expr {$width + [rule poly_bus_gap]}]
-    set gate_contact_bottom [expr {$bus_bottom + [rule poly_over_contact]}]
-    set gate_contact_top [expr {$gate_contact_bottom + $contact}]
-    set bus_top [expr {$gate_contact_top + [rule poly_over_contact]}]
-    set source_rail_top [expr {-[rule poly_endcap] - $space}]
-    set source_rail_bottom [expr {$source_rail_top - $rail}]
-    set drain_rail_top [expr {$source_rail_bottom - $space}]
-    set drain_rail_bottom [expr {$drain_rail_top - $rail}]
-    set body_rail_top [expr {$drain_rail_bottom - $space}]
-    set body_rail_bottom [expr {$body_rail_top - $rail}]
-    set tap_contact_top [expr {$body_rail_top - $via_margin}]
-    set tap_contact_bottom [expr {$body_rail_bottom + $via_margin}]
-    set tap_top [expr {$tap_contact_top + [rule tap_over_contact]}]
-    set tap_bottom [expr {$tap_contact_bottom - [rule tap_over_contact]}]
-
-    # Paint the well of a pfet
-    set well [dict get $table well]
-    if {$well ne ""} {
-        set margin [rule well_over_diff]
-        rect $well -$margin [expr {$tap_bottom - $margin}] [expr {$cell_end + $margin}] [expr {$width + $margin}]
+    set roles {}
+    for {set column 0} {$column <= $parallel} {incr column} {
+        lappend roles [expr {$column % 2 == 0 ? "source" : "drain"}]
     }
-
-    # Paint the active strip, its gates and contact columns
-    set start [dict get $active start]
-    set end [dict get $active end]
-    rect $diff $start 0 $end $width
-    foreach gates [dict get $active chains] {
-        foreach span $gates {
-            lassign $span x0 x1
-            rect poly $x0 -[rule poly_endcap] $x1 $bus_bottom
-        }
-    }
-    foreach span [dict get $active columns] {
-        lassign $span x0 x1
-        rect $contact_type $x0 $contact_bottom $x1 $contact_top
-    }
-
-    # Join the gates in poly and bring them up to the gate rail
-    set gate_contact_start [expr {$start + [rule diff_over_contact]}]
-    set gate_contact_end [expr {$end - [rule diff_over_contact]}]
-    rect poly $start $bus_bottom $end $bus_top
-    rect pc $gate_contact_start $gate_contact_bottom $gate_contact_end $gate_contact_top
-    rect li [expr {$gate_contact_start - [rule li_over_contact]}] $gate_contact_bottom \
-        [expr {$gate_contact_end + [rule li_over_contact]}] $gate_contact_top
-    rect mcon $gate_contact_start $gate_contact_bottom $gate_contact_end $gate_contact_top
-    set gate_rail [list [expr {$gate_contact_start - $via_end}] [expr {$gate_contact_bottom - $via_margin}] \
-        [expr {$gate_contact_end + $via_end}] [expr {$gate_contact_top + $via_margin}]]
-    rect metal1 {*}$gate_rail
-
-    # Run each column down to its rail, sources on the upper rail
-    set index 0
-    foreach span [dict get $active columns] {
-        lassign $span x0 x1
-        if {$index % 2 == 0} {
-            set via_top [expr {$source_rail_top - $via_margin}]
-        } else {
-            set via_top [expr {$drain_rail_top - $via_margin}]
-        }
-        set via_bottom [expr {$via_top - $contact}]
-        rect li $x0 $via_bottom $x1 $column_top
-        rect mcon $x0 $via_bottom $x1 $via_top
-        incr index
-    }
-    rect metal1 $start $source_rail_bottom $end $source_rail_top
-    rect metal1 $start $drain_rail_bottom $end $drain_rail_top
-
-    # Paint the body tap along the whole cell
-    set tap_contact_start [rule tap_over_contact]
-    set tap_contact_end [expr {$cell_end - [rule tap_over_contact]}]
-    rect [dict get $table tap] 0 $tap_bottom $cell_end $tap_top
-    rect [dict get $table tap_contact] $tap_contact_start $tap_contact_bottom $tap_contact_end $tap_contact_top
-    rect li [expr {$tap_contact_start - [rule li_over_contact]}] $tap_contact_bottom \
-        [expr {$tap_contact_end + [rule li_over_contact]}] $tap_contact_top
-    rect mcon $tap_contact_start $tap_contact_bottom $tap_contact_end $tap_contact_top
-    set body_rail [list [expr {$tap_contact_start - $via_end}] $body_rail_bottom \
-        [expr {$tap_contact_end + $via_end}] $body_rail_top]
-    rect metal1 {*}$body_rail
-
-    # Draw the two dummies, every terminal on the body
-    foreach dummy [list $left $right] {
-        draw_dummy $table $dummy $width $contact_bottom $contact_top $column_top $tap_contact_bottom
-    }
+    set rails [draw_row $device $width $length [lrepeat $parallel $series] $roles]
 
     # Label the ports in netlist order
-    label_port d 1 metal1 $start $drain_rail_bottom $end $drain_rail_top
-    label_port g 2 metal1 {*}$gate_rail
-    label_port s 3 metal1 $start $source_rail_bottom $end $source_rail_top
-    label_port b 4 metal1 {*}$body_rail ground
-}
-
-# Draw one dummy device tied to the body
-# Its gate drops below the diffusion to a poly contact that shares the dummy's local interconnect.
-proc matchstack::draw_dummy {table plan width contact_bottom contact_top column_top tap_contact_bottom} {
-    set contact [rule contact]
-    lassign [lindex [dict get $plan chains] 0 0] gate_start gate_end
-    lassign [lindex [dict get $plan columns] 0] first_start first_end
-    lassign [lindex [dict get $plan columns] 1] last_start last_end
-    rect [dict get $table diff] [dict get $plan start] 0 [dict get $plan end] $width
-    rect [dict get $table contact] $first_start $contact_bottom $first_end $contact_top
-    rect [dict get $table contact] $last_start $contact_bottom $last_end $contact_top
-
-    set grid [rule grid]
-    set centre [expr {floor(($gate_start + $gate_end) / 2.0 / $grid + 1e-6) * $grid}]
-    set pad_top [expr {-[rule poly_contact_to_diff]}]
-    set contact_top_y [expr {$pad_top - [rule poly_over_contact]}]
-    set contact_bottom_y [expr {$contact_top_y - $contact}]
-    set pad_bottom [expr {$contact_bottom_y - [rule poly_over_contact]}]
-    set half_pad [expr {$contact / 2.0 + [rule poly_over_contact]}]
-    set pad_start [expr {min($gate_start, $centre - $half_pad)}]
-    set pad_end [expr {max($gate_end, $centre + $half_pad)}]
-    rect poly $gate_start $pad_top $gate_end [expr {$width + [rule poly_endcap]}]
-    rect poly $pad_start $pad_bottom $pad_end $pad_top
-    rect pc [expr {$centre - $contact / 2.0}] $contact_bottom_y [expr {$centre + $contact / 2.0}] $contact_top_y
-    rect li $first_start $tap_contact_bottom $last_end $column_top
+    label_port d 1 metal1 {*}[dict get $rails drain]
+    label_port g 2 metal1 {*}[dict get $rails gate]
+    label_port s 3 metal1 {*}[dict get $rails source]
+    label_port b 4 metal1 {*}[dict get $rails body] ground
 }

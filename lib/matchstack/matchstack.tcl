@@ -4,7 +4,7 @@ namespace eval matchstack {
     variable directory [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules checks netlist draw array} {
+foreach part {rules checks netlist draw cell row array mirror} {
     source [file join $matchstack::directory $part.tcl]
 }
 

@@ -6,20 +6,12 @@ harness::use_library
 set root $harness::root
 set scratch [harness::scratch array_netlist]
 
-# Read a whole file
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Compare the 7-by-2 array with its hand-written netlist
 harness::case seven_by_two_matches_expected {
     set cell [matchstack::array -device nfet_01v8 -parallel 7 -series 2 -w 2 -l 1 -netlist $scratch]
     harness::equal "cell name" $cell array_nfet_7x2_w2_l1
-    set written [slurp [file join $scratch $cell.spice]]
-    set expected [slurp [file join $root tests cases $cell.spice]]
+    set written [harness::slurp [file join $scratch $cell.spice]]
+    set expected [harness::slurp [file join $root tests cases $cell.spice]]
     harness::equal "netlist of $cell" $written $expected
 }
 
@@ -36,7 +28,7 @@ harness::case seven_by_two_port_order {
 # Count unit instances and refuse any multiplier
 harness::case eight_by_eight_one_line_per_unit {
     set cell [matchstack::array -device pfet_01v8 -parallel 8 -series 8 -w 0.5 -l 4 -netlist $scratch]
-    set lines [split [slurp [file join $scratch $cell.spice]] \n]
+    set lines [split [harness::slurp [file join $scratch $cell.spice]] \n]
     set units [lsearch -all -inline -regexp $lines {^X\d+ }]
     harness::equal "unit lines" [llength $units] 64
     harness::equal "lines with m=" [lsearch -all -inline -regexp $lines {\sm=}] {}

@@ -6,52 +6,29 @@ harness::use_library
 set root $harness::root
 set scratch [harness::scratch array_rejects]
 
-# Build a size that must be refused, and check that nothing is left
-# The cell name is fixed so that a leftover cell or netlist can be looked for.
-proc refused {name parameter sizes} {
-    global scratch
-    harness::case $name [list apply {{parameter sizes scratch} {
-        set options [dict merge {-device nfet_01v8 -parallel 2 -series 2 -w 1 -l 1} $sizes]
-        set message [harness::raises {matchstack::array {*}$options -name leftover -netlist $scratch} "*parameter $parameter:*"]
-        harness::equal "cell left in memory" [cellname list exists leftover] 0
-        harness::equal "netlist left on disk" [glob -nocomplain -directory $scratch *] {}
-    }} $parameter $sizes $scratch]
-}
-
-# Build a size that must be drawn
-proc accepted {name sizes} {
-    global scratch
-    harness::case $name [list apply {{sizes scratch} {
-        set options [dict merge {-device nfet_01v8 -parallel 2 -series 2 -w 1 -l 1} $sizes]
-        set cell [matchstack::array {*}$options -netlist $scratch]
-        if {![file exists [file join $scratch $cell.spice]]} {
-            error "no netlist written for $cell"
-        }
-        matchstack::delete_cell $cell
-        file delete [file join $scratch $cell.spice]
-    }} $sizes $scratch]
-}
+# Size cases start from a 2-by-2 nfet array
+harness::sizes matchstack::array {-device nfet_01v8 -parallel 2 -series 2 -w 1 -l 1} $scratch
 
 # Refuse sizes just past each limit
-refused w_one_step_under_minimum -w {-w 0.415}
-refused w_one_nanometre_off_grid -w {-w 0.421}
-refused w_one_step_over_models -w {-w 1010.005}
-refused l_one_step_under_minimum -l {-l 0.145}
-refused l_one_nanometre_off_grid -l {-l 0.151}
-refused l_one_step_over_models -l {-l 20.205}
-refused parallel_zero -parallel {-parallel 0}
-refused series_zero -series {-series 0}
-refused parallel_negative -parallel {-parallel -3}
-refused series_over_largest -series {-series 257}
-refused device_not_in_kit -device {-device nokit_nfet}
+harness::refused w_one_step_under_minimum -w {-w 0.415}
+harness::refused w_one_nanometre_off_grid -w {-w 0.421}
+harness::refused w_one_step_over_models -w {-w 1010.005}
+harness::refused l_one_step_under_minimum -l {-l 0.145}
+harness::refused l_one_nanometre_off_grid -l {-l 0.151}
+harness::refused l_one_step_over_models -l {-l 20.205}
+harness::refused parallel_zero -parallel {-parallel 0}
+harness::refused series_zero -series {-series 0}
+harness::refused parallel_negative -parallel {-parallel -3}
+harness::refused series_over_largest -series {-series 257}
+harness::refused device_not_in_kit -device {-device nokit_nfet}
 
 # Refuse garbled and missing values
-refused w_not_a_number -w {-w 1.0.5}
-refused l_missing -l {-l {}}
-refused parallel_fraction -parallel {-parallel 1.5}
-refused series_word -series {-series two}
-refused device_missing -device {-device {}}
-refused unknown_option -width {-width 1}
+harness::refused w_not_a_number -w {-w 1.0.5}
+harness::refused l_missing -l {-l {}}
+harness::refused parallel_fraction -parallel {-parallel 1.5}
+harness::refused series_word -series {-series two}
+harness::refused device_missing -device {-device {}}
+harness::refused unknown_option -width {-width 1}
 
 # Refuse a cell name that would become a path
 harness::case name_with_path_refused {
@@ -60,13 +37,13 @@ harness::case name_with_path_refused {
 }
 
 # Accept sizes on each limit
-accepted w_at_minimum {-w 0.42 -parallel 1 -series 1}
-accepted l_at_minimum {-l 0.15 -parallel 1 -series 1}
-accepted l_at_models_limit {-l 20.2 -parallel 1 -series 1}
-accepted parallel_at_largest {-parallel 256 -series 1 -w 0.42 -l 0.15}
-accepted series_at_largest {-parallel 1 -series 256 -w 0.42 -l 0.15}
-accepted w_at_models_limit {-w 1010 -parallel 1 -series 1}
-accepted pfet_by_kit_name {-device sky130_fd_pr__pfet_01v8 -parallel 1 -series 1}
+harness::accepted w_at_minimum {-w 0.42 -parallel 1 -series 1}
+harness::accepted l_at_minimum {-l 0.15 -parallel 1 -series 1}
+harness::accepted l_at_models_limit {-l 20.2 -parallel 1 -series 1}
+harness::accepted parallel_at_largest {-parallel 256 -series 1 -w 0.42 -l 0.15}
+harness::accepted series_at_largest {-parallel 1 -series 256 -w 0.42 -l 0.15}
+harness::accepted w_at_models_limit {-w 1010 -parallel 1 -series 1}
+harness::accepted pfet_by_kit_name {-device sky130_fd_pr__pfet_01v8 -parallel 1 -series 1}
 
 # Undo the drawing when the netlist cannot be written
 harness::case unwritable_netlist_leaves_nothing {

@@ -1,6 +1,6 @@
 # matchstack
 
-matchstack is a Magic Tcl library of matched layout primitives for the SkyWater SKY130 process (the sky130A kit under `PDK_ROOT`). It draws unit transistor arrays and, in later releases, ratioed mirrors, common-centroid pairs, MIM capacitor arrays, resistor strings, pnp arrays and guard rings. Two blocks of an implantable activity sensor are to be built from these primitives alone: the first stage of a 0.5 to 7 Hz gm-C bandpass preamplifier and a low-current 32.768 kHz Pierce crystal oscillator.
+matchstack is a Magic Tcl library of matched layout primitives for the SkyWater SKY130 process (the sky130A kit under `PDK_ROOT`). It draws unit transistor arrays and ratioed mirrors, and in later releases common-centroid pairs, MIM capacitor arrays, resistor strings, pnp arrays and guard rings. Two blocks of an implantable activity sensor are to be built from these primitives alone: the first stage of a 0.5 to 7 Hz gm-C bandpass preamplifier and a low-current 32.768 kHz Pierce crystal oscillator.
 
 Every layout is generated from Tcl source. Each procedure also writes the cell's reference netlist, and every cell is judged after parasitic extraction by the machine's sign-off command.
 
