@@ -26,12 +26,7 @@ proc matchstack::check_shape {parameter value} {
         reject $parameter "'$value' is not a parallel and a series count"
     }
     lassign $value parallel series
-    foreach count [list $parallel $series] {
-        if {[catch {check_count $parameter $count} message]} {
-            return -code error -errorcode [list MATCHSTACK PARAMETER $parameter] $message
-        }
-    }
-    return [list $parallel $series]
+    return [list [check_count $parameter $parallel] [check_count $parameter $series]]
 }
 
 # Name a generated mirror cell
