@@ -457,7 +457,8 @@ Checks and tests
      - ``signoff/primitives.toml`` lists every size of ``cells/primitives.tcl``
    * - ``tests/layout/mirror_rejects.tcl``
      - Each rejected count, side and unit size just past its limit, garbled
-       and missing sides, and sizes on each limit
+       and missing sides, sizes on each limit, and rows whose column roles
+       are too few or unknown
    * - ``tests/layout/mirror_netlist.tcl``
      - The 1:64 netlist against the hand-written
        ``tests/cases/mirror_nfet_8x1_1x8_w2_l1.spice``, the units of each side

@@ -40,6 +40,18 @@ harness::case name_with_path_refused {
     harness::equal "netlist left on disk" [glob -nocomplain -directory $scratch *] {}
 }
 
+# Refuse a row whose column roles do not fit its chains
+harness::case row_with_missing_role_refused {
+    matchstack::new_cell row_probe
+    harness::raises {matchstack::draw_row nfet_01v8 1 1 {1 1} {source drain}} "*2 column roles for 3 columns*"
+    matchstack::delete_cell row_probe
+}
+harness::case row_with_unknown_role_refused {
+    matchstack::new_cell row_probe
+    harness::raises {matchstack::draw_row nfet_01v8 1 1 {1 1} {source sink source}} "*unknown column role 'sink'*"
+    matchstack::delete_cell row_probe
+}
+
 # Accept sizes on each limit
 harness::accepted counts_at_largest {-input {256 1} -output {1 256} -w 0.42 -l 0.15}
 harness::accepted unit_at_minimum {-input {1 1} -output {1 1} -w 0.42 -l 0.15}
