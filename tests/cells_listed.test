@@ -30,16 +30,23 @@ proc generated_cells {path} {
     set names {}
     foreach entry $primitives {
         set options [lrange $entry 1 end]
+        set device [matchstack::check_device -device [dict get $options -device]]
+        set width [dict get $options -w]
+        set length [dict get $options -l]
         switch -- [lindex $entry 0] {
             array {
-                set device [matchstack::check_device -device [dict get $options -device]]
+                set ringed [expr {[dict exists $options -ring] ? [dict get $options -ring] : 0}]
                 lappend names [matchstack::array_name $device [dict get $options -parallel] \
-                    [dict get $options -series] [dict get $options -w] [dict get $options -l]]
+                    [dict get $options -series] $width $length $ringed]
             }
             mirror {
-                set device [matchstack::check_device -device [dict get $options -device]]
+                set ringed [expr {[dict exists $options -ring] ? [dict get $options -ring] : 1}]
                 lappend names [matchstack::mirror_name $device [dict get $options -input] \
-                    [dict get $options -output] [dict get $options -w] [dict get $options -l]]
+                    [dict get $options -output] $width $length $ringed]
+            }
+            pair {
+                set ringed [expr {[dict exists $options -ring] ? [dict get $options -ring] : 1}]
+                lappend names [matchstack::pair_name $device [dict get $options -units] $width $length $ringed]
             }
             default {
                 error "unknown procedure [lindex $entry 0] in $path"

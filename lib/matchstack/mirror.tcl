@@ -1,22 +1,24 @@
 # Ratioed current mirror of two arrays
 
 # Draw and netlist a mirror of an input array against an output array
-# Options: -device -input {P S} -output {P S} -w -l, and -netlist for the netlist folder.
+# Options: -device -input {P S} -output {P S} -w -l, -ring 0 to leave out the
+# guard ring, and -netlist for the netlist folder.
 proc matchstack::mirror {args} {
     set options [parse_options \
-        "matchstack::mirror -device D -input {P S} -output {P S} -w W -l L ?-netlist DIR? ?-name CELL?" \
-        {-device "" -input "" -output "" -w "" -l "" -netlist build/netlist -name ""} $args]
+        "matchstack::mirror -device D -input {P S} -output {P S} -w W -l L ?-ring 0|1? ?-netlist DIR? ?-name CELL?" \
+        {-device "" -input "" -output "" -w "" -l "" -ring 1 -netlist build/netlist -name ""} $args]
 
     # Check every parameter before anything is drawn
     lassign [check_unit $options] device width length
     set input [check_shape -input [dict get $options -input]]
     set output [check_shape -output [dict get $options -output]]
-    set cell [check_name $options [mirror_name $device $input $output $width $length]]
+    set ringed [check_switch -ring [dict get $options -ring]]
+    set cell [check_name $options [mirror_name $device $input $output $width $length $ringed]]
 
     # Draw, then write the netlist
     set text [mirror_netlist $cell $device $input $output $width $length]
     return [build_cell $cell [dict get $options -netlist] $text {
-        draw_mirror $device $input $output $width $length
+        draw_mirror $device $input $output $width $length $ringed
     }]
 }
 
@@ -30,9 +32,10 @@ proc matchstack::check_shape {parameter value} {
 }
 
 # Name a generated mirror cell
-proc matchstack::mirror_name {device input output width length} {
+proc matchstack::mirror_name {device input output width length {ringed 1}} {
     set kind [lindex [split $device _] 0]
-    return "mirror_${kind}_[join $input x]_[join $output x]_w[length_tag $width]_l[length_tag $length]"
+    set name "mirror_${kind}_[join $input x]_[join $output x]_w[length_tag $width]_l[length_tag $length]"
+    return [expr {$ringed ? $name : "${name}_noring"}]
 }
 
 # Give the current ratio of input to output
@@ -123,15 +126,16 @@ proc matchstack::mirror_roles {owners drain_first} {
 }
 
 # Draw the whole mirror cell
-proc matchstack::draw_mirror {device input output width length} {
+proc matchstack::draw_mirror {device input output width length {ringed 1}} {
     set owners [mirror_plan [lindex $input 0] [lindex $output 0]]
     set roles [mirror_roles $owners [expr {[lindex $input 0] % 2}]]
     set chains [lmap owner $owners {lindex [expr {$owner eq "input" ? $input : $output}] 1}]
     set rails [draw_row $device $width $length $chains $roles]
+    set body [body_port $device $ringed [dict get $rails extent] [list [dict get $rails body]]]
 
     # Label the ports in netlist order
     label_port in 1 metal1 {*}[dict get $rails gate]
     label_port out 2 metal1 {*}[dict get $rails drain]
     label_port s 3 metal1 {*}[dict get $rails source]
-    label_port b 4 metal1 {*}[dict get $rails body] ground
+    label_port b 4 metal1 {*}$body ground
 }

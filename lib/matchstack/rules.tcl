@@ -6,7 +6,8 @@ namespace eval matchstack {
 
     # Kit limits, in um
     # W above 1010 um or L above 20.2 um finds no model bin in the kit's
-    # nfet_01v8 and pfet_01v8 cards.
+    # nfet_01v8 and pfet_01v8 cards. Magic's LU.2 and LU.3 checks grow each tap
+    # contact by the latch-up reach and flag any diffusion left outside.
     set rules [dict create \
         grid               0.005 \
         w_min              0.42 \
@@ -24,6 +25,8 @@ namespace eval matchstack {
         poly_endcap        0.13 \
         poly_bus_gap       0.16 \
         poly_over_contact  0.08 \
+        poly_beside_contact 0.05 \
+        poly_space         0.21 \
         poly_contact_to_diff 0.19 \
         li_over_contact    0.08 \
         li_space           0.17 \
@@ -31,8 +34,12 @@ namespace eval matchstack {
         metal1_end_over_via 0.06 \
         metal1_rail        0.23 \
         metal1_space       0.14 \
+        via_space          0.19 \
+        ring_space         0.3 \
         tap_over_contact   0.12 \
         well_over_diff     0.18 \
+        \
+        latchup_reach      14.915 \
     ]
 
     # Device table: kit name, diffusion, contact, tap, tap contact, well

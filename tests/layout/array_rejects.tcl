@@ -13,6 +13,9 @@ harness::sizes matchstack::array {-device nfet_01v8 -parallel 2 -series 2 -w 1 -
 harness::refused w_one_step_under_minimum -w {-w 0.415}
 harness::refused w_one_nanometre_off_grid -w {-w 0.421}
 harness::refused w_one_step_over_models -w {-w 1010.005}
+harness::refused w_one_step_over_latchup_reach -w {-w 13.88}
+harness::refused ring_not_a_switch -ring {-ring 2}
+harness::refused ring_word -ring {-ring yes}
 harness::refused l_one_step_under_minimum -l {-l 0.145}
 harness::refused l_one_nanometre_off_grid -l {-l 0.151}
 harness::refused l_one_step_over_models -l {-l 20.205}
@@ -42,7 +45,15 @@ harness::accepted l_at_minimum {-l 0.15 -parallel 1 -series 1}
 harness::accepted l_at_models_limit {-l 20.2 -parallel 1 -series 1}
 harness::accepted parallel_at_largest {-parallel 256 -series 1 -w 0.42 -l 0.15}
 harness::accepted series_at_largest {-parallel 1 -series 256 -w 0.42 -l 0.15}
-harness::accepted w_at_models_limit {-w 1010 -parallel 1 -series 1}
+harness::accepted w_at_latchup_reach {-w 13.875 -parallel 2 -series 1 -l 0.15}
+harness::accepted pfet_w_at_latchup_reach {-device pfet_01v8 -w 13.875 -parallel 2 -series 1 -l 0.15}
+harness::accepted ringed {-ring 1}
+
+# Name the widest unit in the refusal
+harness::case latchup_refusal_names_widest_unit {
+    harness::raises {matchstack::array -device nfet_01v8 -parallel 2 -series 1 -w 50 -l 0.15 -netlist $scratch} \
+        "matchstack: parameter -w: 50 um is above 13.875 um, the widest unit*"
+}
 harness::accepted pfet_by_kit_name {-device sky130_fd_pr__pfet_01v8 -parallel 1 -series 1}
 
 # Undo the drawing when the netlist cannot be written

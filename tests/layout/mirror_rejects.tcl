@@ -20,6 +20,8 @@ harness::refused output_series_over_largest -output {-output {1 257}}
 harness::refused w_one_step_under_minimum -w {-w 0.415}
 harness::refused w_one_nanometre_off_grid -w {-w 0.421}
 harness::refused w_one_step_over_models -w {-w 1010.005}
+harness::refused w_one_step_over_latchup_reach -w {-w 13.88}
+harness::refused ring_not_a_switch -ring {-ring on}
 harness::refused l_one_step_under_minimum -l {-l 0.145}
 harness::refused l_one_step_over_models -l {-l 20.205}
 harness::refused device_not_in_kit -device {-device nokit_nfet}
@@ -55,7 +57,8 @@ harness::case row_with_unknown_role_refused {
 # Accept sizes on each limit
 harness::accepted counts_at_largest {-input {256 1} -output {1 256} -w 0.42 -l 0.15}
 harness::accepted unit_at_minimum {-input {1 1} -output {1 1} -w 0.42 -l 0.15}
-harness::accepted unit_at_models_limit {-input {1 1} -output {1 1} -w 1010 -l 20.2}
+harness::accepted unit_at_largest {-input {1 1} -output {1 1} -w 13.875 -l 20.2}
+harness::accepted without_ring {-ring 0}
 harness::accepted pfet_by_kit_name {-device sky130_fd_pr__pfet_01v8}
 
 exit [harness::finish]
