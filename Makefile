@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 CONFIGURATIONS := primitives
 LIBRARY := $(wildcard lib/matchstack/*.tcl)
 
-.PHONY: all cells views signoff test clean $(addprefix signoff-,$(CONFIGURATIONS))
+.PHONY: all cells views signoff check-rings test clean $(addprefix signoff-,$(CONFIGURATIONS))
 
 all: signoff
 
@@ -30,6 +30,10 @@ signoff: $(addprefix signoff-,$(CONFIGURATIONS))
 
 signoff-primitives: build/cells.txt
 	signoff run signoff/primitives.toml
+
+# Check the tap ring and end dummies of each mirror, pair and ring cell
+check-rings: build/cells.txt
+	$(MAGIC) cells/check_rings.tcl
 
 # Run the project's own tests
 test:

@@ -1,0 +1,96 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nmos >>
+rect 1056 1100 1256 1500
+rect 686 1100 886 1500
+rect 428 1100 628 1500
+rect 58 1100 258 1500
+rect 1056 0 1256 400
+rect 686 0 886 400
+rect 428 0 628 400
+rect 58 0 258 400
+<< ndiff >>
+rect 1256 1100 1314 1500
+rect 998 1100 1056 1500
+rect 886 1100 944 1500
+rect 628 1100 686 1500
+rect 370 1100 428 1500
+rect 258 1100 316 1500
+rect 0 1100 58 1500
+rect 1256 0 1314 400
+rect 998 0 1056 400
+rect 886 0 944 400
+rect 628 0 686 400
+rect 370 0 428 400
+rect 258 0 316 400
+rect 0 0 58 400
+<< ndiffc >>
+rect 1268 1108 1302 1492
+rect 1010 1108 1044 1492
+rect 898 1108 932 1492
+rect 640 1108 674 1492
+rect 382 1108 416 1492
+rect 270 1108 304 1492
+rect 12 1108 46 1492
+rect 1268 8 1302 392
+rect 1010 8 1044 392
+rect 898 8 932 392
+rect 640 8 674 392
+rect 382 8 416 392
+rect 270 8 304 392
+rect 12 8 46 392
+<< psubdiff >>
+rect 1460 -412 1514 1966
+rect -200 -412 -146 1966
+rect -200 1966 1514 2020
+rect -200 -466 1514 -412
+rect 0 1684 1314 1766
+rect 0 -266 1314 -184
+<< psubdiffcont >>
+rect -100 -456 1414 -422
+rect 24 1708 1290 1742
+rect 24 -242 1290 -208
+<< poly >>
+rect 1056 1500 1256 1604
+rect 1056 1074 1256 1100
+rect 370 1002 944 1052
+rect 686 1052 886 1100
+rect 428 1052 628 1100
+rect 58 1500 258 1604
+rect 58 1074 258 1100
+rect 1056 -104 1256 0
+rect 1056 400 1256 426
+rect 370 448 944 498
+rect 686 400 886 448
+rect 428 400 628 448
+rect 58 -104 258 0
+rect 58 400 258 426
+<< polycont >>
+rect 1139 1554 1173 1588
+rect 382 1010 932 1044
+rect 141 1554 175 1588
+rect 1139 -88 1173 -54
+rect 382 456 932 490
+rect 141 -88 175 -54
+<< locali >>
+rect -108 -456 1422 -422
+rect 8 1708 1306 1742
+rect 1010 1092 1302 1700
+rect 898 1108 932 1560
+rect 640 1108 674 1508
+rect 382 1108 416 1560
+rect 366 1010 936 1044
+rect 12 1092 304 1708
+rect 8 -242 1306 -208
+rect 1010 -208 1302 408
+rect 898 -60 932 392
+rect 640 -8 674 392
+rect 382 -60 416 392
+rect 366 456 936 490
+rect 12 -208 304 408
+<< labels >>
+rlabel locali 8 -242 1306 -208 0 b
+port 1 nsew ground bidirectional
+<< end >>
