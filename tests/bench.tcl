@@ -122,3 +122,23 @@ proc bench::known_ratio {case_name ratio nominal} {
         }
     }} $case_name $ratio $nominal $tolerance]
 }
+
+# Check that every figure reads a known offset, in mV
+proc bench::check_offset {figures offset_mv tolerance_mv} {
+    if {[llength $figures] == 0} {
+        error "no figure to check"
+    }
+    foreach {case figure value} $figures {
+        puts [format "  %s %s %+.4f mV, expected %+.4f mV" $case $figure $value $offset_mv]
+        if {abs($value - $offset_mv) > $tolerance_mv} {
+            error "$case reads $value mV, expected $offset_mv mV"
+        }
+    }
+}
+
+# Check every figure of a case whose offset is planted
+proc bench::known_offset {case_name offset_mv tolerance_mv} {
+    harness::case $case_name [list apply {{case_name offset_mv tolerance_mv} {
+        bench::check_offset [bench::run $case_name] $offset_mv $tolerance_mv
+    }} $case_name $offset_mv $tolerance_mv]
+}

@@ -1,0 +1,15 @@
+* Pair bench case, 2 mV planted in the second side
+
+* A 2 mV source lifts the side-2 gates above g2, so the figure must read +2 mV.
+
+.subckt pair_pfet_4_w10_l10 d1 d2 g1 g2 s b
+vplanted gates2 g2 2m
+X0 d1 g1 s b sky130_fd_pr__pfet_01v8 w=10 l=10
+X1 d1 g1 s b sky130_fd_pr__pfet_01v8 w=10 l=10
+X2 d1 g1 s b sky130_fd_pr__pfet_01v8 w=10 l=10
+X3 d1 g1 s b sky130_fd_pr__pfet_01v8 w=10 l=10
+X4 d2 gates2 s b sky130_fd_pr__pfet_01v8 w=10 l=10
+X5 d2 gates2 s b sky130_fd_pr__pfet_01v8 w=10 l=10
+X6 d2 gates2 s b sky130_fd_pr__pfet_01v8 w=10 l=10
+X7 d2 gates2 s b sky130_fd_pr__pfet_01v8 w=10 l=10
+.ends pair_pfet_4_w10_l10
