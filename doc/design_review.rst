@@ -1,15 +1,21 @@
 Design review
 =============
 
-This page maps each finding of the design review of the architecture to the
-test or signoff run that covers it. It also lists six cases from a second
-review of the architecture. Use it to see whether a finding is covered in the
-current release, and which open item of the pending list keeps it open if it
-is not.
+This page maps each finding of the three design reviews of the architecture,
+DR1 to DR20, to the test or signoff run that covers it. Use it to see whether
+a finding is covered in the current release, and which open item of the
+pending list keeps it open if it is not. The pending list cannot take new
+keys, so the rule of each finding from DR11 on stands in the reason of an
+existing open item.
 
-This release contains the primitive array, ``matchstack::array``, and the
+The library already held the primitive array, ``matchstack::array``, and the
 ratioed mirror, ``matchstack::mirror``, with its ``mirror_unit_width`` fault.
-No other part that a finding names has been built.
+This release adds the closed tap ring, ``matchstack::ring``, and the
+common-centroid differential pair, ``matchstack::pair``, which Gm1 and the
+oscillator's comparator of DR2 will use. It also adds the ring and dummy
+check and the pair's offset bench. None of these covers a finding. The
+comparator of DR2 now has the primitive that it is built from, but DR2 stays
+open until the oscillator is built.
 
 Runs in this release
 --------------------
@@ -29,12 +35,19 @@ Runs in this release
        holds the configuration's cell list to the size list. The mirror's
        tests do the same for ``matchstack::mirror``, its chain order and the
        ``mirror`` bench.
+   * - ``make check-rings``
+     - The ring and dummy check reads each built primitive cell and confirms
+       that every matched pair and mirror is enclosed by a closed tap ring
+       and has a dummy at both ends of each row. The faults ``ring_opened``
+       and ``dummy_removed`` remove one side of a ring and one dummy next to
+       a matched pair, and the check must fail on each.
    * - ``signoff run signoff/primitives.toml``
-     - DRC, LVS, extraction and LEF of every generated array and mirror size,
-       the ``array`` bench of the ``series_parallel`` row and the ``mirror``
-       bench of the ``division`` row at every locked corner and at 0 and
-       70 C, and the ``mirror_unit_width`` fault. Its ``[spice]`` options set
-       gmin to 1e-15.
+     - DRC, LVS, extraction and LEF of every generated cell, the ``array``
+       bench of the ``series_parallel`` row and the ``mirror`` bench of the
+       ``division`` row at every locked corner and at 0 and 70 C, the
+       ``pair`` bench of the ``pair_offset`` stretch row over 40 Monte Carlo
+       samples, and the ``mirror_unit_width`` fault. Its ``[spice]`` options
+       set gmin to 1e-15.
    * - CI log
      - The time of each signoff run.
 
@@ -43,11 +56,13 @@ array procedure. None of the findings below names them. The pfet 7-by-2 array
 misses that row's limit with the kit's models, which the guide to the
 primitive library explains, so the stage divides current in nfet arrays.
 
-Findings of the design review
------------------------------
+Findings
+--------
 
-When the run for a finding is built and its open items leave the pending
-list, mark the finding as covered in this table.
+DR1 to DR10 come from the first review, DR11 to DR16 from the second and
+DR17 to DR20 from the third. When the run for a finding is built and its open
+items leave the pending list, mark the finding as covered in this table. The
+checks that were made on the second and third reviews follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +101,8 @@ list, mark the finding as covered in this table.
        inverters. All of them are in the oscillator's current budget.
      - The duty and idd rows of the oscillator at every corner, and a Monte
        Carlo run of the start-up bench.
-     - Not built yet. Open under ``xosc:spec:duty``, ``xosc:spec:idd`` and
+     - Not built yet. The pair primitive is in this release. The comparator
+       is open under ``xosc:spec:duty``, ``xosc:spec:idd`` and
        ``matchstack:stage:xosc``.
    * - DR3
      - serious
@@ -96,9 +112,11 @@ list, mark the finding as covered in this table.
        grows by 49 %, not 35 %, from 27 C to ff_ll at 70 C and 1.8 V. The
        margin row at ss_hh, 0 C and 1.5 V and the idd row at ff_ll, 70 C and
        1.8 V cannot both hold.
-     - The gain stage is one nfet under a pfet current source. Each load is
-       about 12 pF, for a crystal cut for a 6 pF load. The current table at
-       ff_ll, 70 C and 1.8 V closes at 225 nA.
+     - The gain stage is one nfet under a pfet current source. Each load was
+       about 12 pF, for a crystal cut for a 6 pF load, and the current table
+       closed at 225 nA. DR12 and DR17 replace these loads with about 6 pF
+       of MIM and 2 pF of pin capacitance for a crystal cut for 4 pF, and
+       DR18 closes the table at 205 nA.
      - The margin and idd rows of the oscillator.
      - Not built yet. Open under ``xosc:spec:margin``, ``xosc:spec:idd`` and
        ``matchstack:stage:xosc``.
@@ -127,8 +145,9 @@ list, mark the finding as covered in this table.
      - A hold switch keeps ``in`` at ``vref`` while ``en`` is low. K stays at
        or below f_lp/f_hp at the high-capacitance corner. The bench steps the
        sensor source by -5 or +5 mV as ``en`` rises and takes the final value
-       from an operating point with ``fast`` low. Case 1 of the second review
-       below adds to this fix.
+       from an operating point with ``fast`` low. DR11 keeps the switch
+       closed after ``en`` rises, and DR20 moves the step to the fall of
+       ``hold``.
      - The settle and settle_time rows at every corner, and a run with no
        sensor connected among the crossing runs.
      - Not built yet. Open under ``preamp:spec:settle``,
@@ -142,8 +161,9 @@ list, mark the finding as covered in this table.
        between the modes shifts ``out`` by 16 to 50 mV.
      - The off-state channel current of every switch enters equation (2) of
        *A Fully Integrated 0.5-7 Hz CMOS Bandpass Amplifier*. The switches
-       are pfets with L of at least 0.5 um. The sizing code holds the shift
-       between the modes to 3 mV at 70 C.
+       were pfets with L of at least 0.5 um, and DR19 makes them long nfets
+       driven to vdd. The sizing code holds the shift between the modes to
+       3 mV at 70 C.
      - A test of the sizing code's leakage sum, the f_hp row at ff_ll and
        70 C, and the settle row.
      - Partly covered. The signoff run of the primitives already sets gmin to
@@ -198,18 +218,135 @@ list, mark the finding as covered in this table.
      - The sizing comparison table and the noise row.
      - Not built yet. Open under ``matchstack:study:noise`` and
        ``preamp:spec:noise``.
+   * - DR11
+     - serious
+     - The bias that makes ``vref`` is off while ``en`` is low, and the hold
+       switch was closed only then, so it tied ``in`` to a dead node near
+       0 V. When ``en`` rose the switch opened at once, and only Gm3, at
+       65 pA into 600 pF, moved ``in`` up to ``vref``. That takes about 3 s,
+       and the count must end within 1 s with the output within 10 mV.
+     - The counter drives a ``hold`` port that keeps the switch closed after
+       ``en`` rises until ``vref`` has settled, then opens it with most of
+       the count left for ``fast``. The switch conducts at ``vref``'s level.
+       DR19 makes it a long nfet driven to vdd.
+     - The settle and settle_time rows with ``in`` starting at 0 V.
+     - Not built yet. Open under ``matchstack:counter:xspice``,
+       ``matchstack:stage:preamp``, ``preamp:spec:settle`` and
+       ``preamp:spec:settle_time``.
+   * - DR12
+     - serious
+     - With 12 pF loads, 3.1 uS at 120 nA gives a margin of 5 only at tt. At
+       ss_hh the resistor is 15 % high and the MIM 12 % high, so the gm
+       falls and the required gm rises, and the margin is about 3.7.
+       Restoring it takes about 283 nA in all against the 250 nA limit.
+     - Loads of about 10 pF, which need about 26 % less gm and pull the
+       frequency by about 35 ppm per pF. The gain stage is sized at ss_hh
+       and the current budget is recomputed at ff_ll. DR17 replaces these
+       loads with about 6 pF of MIM and 2 pF of pin capacitance for a
+       crystal cut for 4 pF.
+     - The margin and idd rows of the oscillator.
+     - Not built yet. Open under ``xosc:spec:margin``, ``xosc:spec:idd`` and
+       ``matchstack:stage:xosc``.
+   * - DR13
+     - serious
+     - The 20 ms start-up run begins at a motional current set by ``.ic``,
+       but nothing finds or checks that value in each corner. 2L/R is
+       193 ms, so 20 ms barely moves the amplitude. A stage that settles at
+       1.3 Vpp, started at 0.8 Vpp, reads about 0.85 Vpp.
+     - In each corner the bench corrects ``.ic`` until the envelope drifts
+       by less than 0.2 % over the run, and fails if it does not converge.
+     - The amplitude and drive rows of the oscillator, and a test of the
+       bench on a case with a wrong starting amplitude.
+     - Not built yet. Open under ``xosc:spec:amplitude`` and
+       ``xosc:spec:drive``.
+   * - DR14
+     - serious
+     - ``make tc-study`` re-ran only the stage's small-signal bench, but the
+       oscillator's PTAT bias uses the same resistor with no CTAT share. An
+       oscillator that signs off at 240 nA at 70 C draws about 269 nA, and a
+       margin of 5.1 at 0 C becomes about 4.8.
+     - ``make tc-study`` also re-runs the oscillator's margin, current and
+       start-up benches, and stays open until their limits hold.
+     - ``make tc-study``.
+     - Not built yet. Open under ``matchstack:study:resistor_tc``.
+   * - DR15
+     - serious
+     - One CTAT weight serves both the flat resistor of signoff and the real
+       one. The f_lp spread then reaches 1.88 to 1, which leaves about 3 % at
+       each limit before transistor corners and extraction, and the bias was
+       chosen only after layout.
+     - The crossing and temperature runs are made on the schematic in step
+       3, and the choice between the resistor and the switched-capacitor
+       bias is made there, before the ports are fixed. A switched-capacitor
+       bias adds a clock port to the stage.
+     - The sizing study's table and the crossing runs.
+     - Not built yet. Open under ``matchstack:study:sizing``,
+       ``matchstack:stage:preamp`` and ``matchstack:study:crossings``.
+   * - DR16
+     - serious
+     - The ``op`` bench was a DC operating point, where nothing switches. It
+       leaves out the charge that the squarer and ``clk`` take each cycle,
+       and 300 fF of ``clk`` load at 1.8 V adds about 18 nA.
+     - The ``op`` bench is a short transient from the settled oscillation,
+       averaged over whole cycles, with ``clk`` loaded by 300 fF.
+     - The idd row of the oscillator.
+     - Not built yet. Open under ``xosc:spec:idd``.
+   * - DR17
+     - serious
+     - Pins and wiring add about 2 pF to each 10 pF MIM load, so each pin
+       carries 12 pF, or 13.2 pF at ss_hh, and the crystal sees 6.6 pF.
+       gm_crit is then 0.70 uS, and the nfet's 2.5 to 2.8 uS at 97 nA gives
+       a margin of only 3.6 to 4.0. A bench without pin capacitance would
+       read 5.2.
+     - The crystal is cut for 4 pF. Each pin carries about 6 pF of MIM and
+       2 pF of stated pin and wiring capacitance, which every bench models.
+       A margin of 5 at ss_hh then needs about 1.8 uS.
+     - The margin row of the oscillator, with the pin capacitors in the
+       bench.
+     - Not built yet. Open under ``xosc:spec:margin`` and
+       ``matchstack:stage:xosc``.
+   * - DR18
+     - serious
+     - With the resistor's real coefficient, the oscillator's PTAT current
+       spreads 2.03 to 1 from ss_hh at 0 C to ff_ll at 70 C. The 12 pF
+       design then needs 253 to 314 nA against the 250 nA limit.
+     - The 4 pF crystal of DR17 halves the gm needed. The gain stage is
+       sized at ss_hh with the real coefficient, and the idd budget at
+       ff_ll is made with it, at 205 nA.
+     - ``make tc-study`` on the oscillator, and the idd row.
+     - Not built yet. Open under ``matchstack:study:resistor_tc`` and
+       ``xosc:spec:idd``.
+   * - DR19
+     - serious
+     - In fast mode at ss, 0 C and 1.5 V, the divider chain under ``in`` lies
+       between 0 V and ``vref``. A pfet switch across it has under 0.5 V of
+       gate drive and passes under 1 pA, against 130 to 260 pA needed. The
+       other chain's switch works, so Gm3 is unbalanced by 120 to 240 pA and
+       ``out`` ends the count about 0.9 V from ``vref``.
+     - The fast and hold switches are long nfets driven to vdd, counted in
+       equation (2) and in the 3 mV shift between modes. A DC test confirms
+       that Gm3's output current changes by K between the modes.
+     - The DC test of the two modes and the settle rows.
+     - Not built yet. Open under ``matchstack:stage:preamp``,
+       ``matchstack:study:sizing``, ``preamp:spec:settle`` and
+       ``preamp:spec:settle_time``.
+   * - DR20
+     - moderate
+     - The settle bench stepped ``vs`` when ``en`` rose, while ``hold`` is
+       still closed. The 2.75 pC step is absorbed into ``vref`` within about
+       2.4 ms, long before the switch opens, so the -5 and +5 mV runs are
+       again one run and fast mode is never exercised.
+     - The step is applied when ``hold`` falls. A third run adds Gm1's
+       3-sigma offset as a source at its input.
+     - The settle and settle_time rows.
+     - Not built yet. Open under ``preamp:spec:settle`` and
+       ``preamp:spec:settle_time``.
 
-Second review
--------------
+Checks of the second review
+---------------------------
 
-A second review of the architecture found six more cases. It read the
-architecture and the specification and simulated nothing. All six concern
-parts that are not built yet. The pending list cannot take new keys, so the
-reason of an existing open item carries the rule for each case. The last
-column gives that item and its rule.
-
-The arithmetic of each case was recomputed by hand and in short scratch
-scripts. For case 2, ngspice operating points of one diode-connected
+The arithmetic of DR11 to DR16 was recomputed by hand and in short scratch
+scripts. For DR12, ngspice operating points of one diode-connected
 ``sky130_fd_pr__nfet_01v8`` fed by 95 to 130 nA were also run, at tt and
 27 C and at ss and 0 C, with gmin at 1e-15. Those scratch decks are not kept
 in the repository. The stage, the oscillator and the counter were not
@@ -217,39 +354,18 @@ simulated.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 24 18 24 8 22
+   :widths: 6 34 60
 
-   * - Case
-     - Failing case
+   * - ID
      - How it was checked
-     - Numbers
-     - Status
-     - Open item and rule
-   * - 1
-     - The bias that makes ``vref`` is off while ``en`` is low, and the hold
-       switch is closed only then, so it ties ``in`` to a dead node near
-       0 V. When ``en`` rises the switch opens at once and ``vref`` climbs
-       to at least 0.35 V. Only Gm3 moves ``in``, at 5 pA times K = 13 into
-       Ct = 600 pF, about 0.11 V/s, so ``in`` needs about 3 s. The count
-       must end within 1 s with the output within 10 mV.
+     - Numbers found
+   * - DR11
      - The Bias, Hold switch and port tables of the architecture, section
        First stage, were read. The slew was recomputed in Python.
      - Held. 65 pA into 600 pF is 0.108 V/s, so 0.35 V takes 3.2 s. Even at
        the 0.5 V/s of DR5 it takes 0.7 s. The level of the powered-down
        ``vref`` node was not simulated.
-     - Not built yet
-     - ``matchstack:counter:xspice`` and ``matchstack:stage:preamp``. The
-       counter keeps the hold switch closed after ``en`` rises until
-       ``vref`` has settled, through a hold control that the stage has as a
-       port before layout.
-   * - 2
-     - 3.1 uS at 120 nA gives a margin of 5 only at tt with 12 pF loads, and
-       the 165 nA of the budget is the same design at ff_ll. At ss_hh the
-       resistor is 15 % high, so the PTAT-biased gm falls to 2.7 uS. The
-       MIM is 12 % high, and the required gm follows (C + 2C0)^2, so it
-       rises by about 21 %. The margin is then about 3.6. Restoring it needs
-       about 167 nA at tt, 230 nA at ff_ll and 290 nA in all with 60 nA for
-       bias and squarer, against 250 nA.
+   * - DR12
      - ngspice operating points of one nfet at tt and ss. The margin was
        recomputed by nodal analysis of the Pierce network in Python, with
        C0 = 1.1 pF and the 70 kOhm ESR.
@@ -262,55 +378,24 @@ simulated.
        60 nA of bias and squarer and the corner spreads of R and C were
        taken from the architecture. Scaling 120 nA by T/R alone gives 161 nA
        at ff_ll.
-     - Not built yet
-     - ``matchstack:stage:xosc``. The gain stage is sized for the margin row
-       at ss_hh, and the current budget is recomputed at ff_ll before
-       layout.
-   * - 3
-     - The 20 ms start-up run begins at the settled motional current set by
-       ``.ic``, but nothing finds or checks that value in each corner. The
-       envelope time constant 2L/R is 2 x 6743.5 H / 70 kOhm, or 193 ms, so
-       20 ms barely moves the amplitude. A stage that settles at 1.3 Vpp,
-       started at 0.8 Vpp, reads about 0.85 Vpp and passes the 1.2 Vpp
-       limit.
+   * - DR13
      - Recomputed in Python, with the stage taken as current-limited so that
        its negative resistance falls as 1/amplitude. The envelope then
        relaxes with 2L/R exactly.
      - Held. 2L/R is 192.7 ms, and 1.3 - 0.5 exp(-20/192.7) is 0.849 Vpp.
        A drift below 0.2 % over 20 ms needs ``.ic`` within about 2 % of the
        settled amplitude. No transient was simulated.
-     - Not built yet
-     - ``xosc:spec:amplitude`` and ``xosc:spec:drive``. In each corner the
-       bench corrects ``.ic`` until the envelope drifts by less than 0.2 %
-       over the 20 ms run, and fails if it does not converge.
-   * - 4
-     - ``make tc-study`` re-runs only the stage's small-signal bench, but
-       the oscillator's PTAT bias uses the same resistor with no CTAT share.
-       Against 27 C the resistor is 11 % lower at 70 C and 7 % higher at
-       0 C. An oscillator that signs off at 240 nA at 70 C draws about
-       269 nA, and a margin of 5.1 at 0 C becomes about 4.8.
+   * - DR14
      - The kit card's tc1 and tc2 (tc1 = -1.47e-3 - 5e-7 times the sheet
        parameter, tc2 = 2.7e-6, tnom 25 C) were evaluated in Python at low,
        nominal and high sheet resistance. The scaling of gm with 1/R was
-       checked in the ngspice runs of case 2.
+       checked in the ngspice runs of DR12.
      - Held. R(70 C)/R(27 C) is 0.905 to 0.892 and R(0 C)/R(27 C) is 1.065
        to 1.073, so 240 nA becomes 265 to 269 nA and 5.1 becomes 4.79 to
        4.75. This assumes that every branch of the oscillator follows 1/R.
        ngspice gives a gm ratio of 2.70/3.10 = 0.870 between ss_hh and tt,
        equal to 1/1.15.
-     - Not built yet
-     - ``matchstack:study:resistor_tc``. ``make tc-study`` also re-runs the
-       oscillator's margin, current and start-up benches, and the item stays
-       open until their limits hold.
-   * - 5
-     - The f_lp window is a factor of 2 and the passives use 1.72, which
-       leaves 1.16 for temperature. One CTAT weight serves both the flat
-       resistor of signoff and the real one, whose 17 % drop moves Gm by a
-       further 1.20. The
-       best equal split is 1.095 each way, the spread is 1.88, and 3 % is
-       left at each limit before transistor corners and extraction. The
-       5 % threshold for the switched-capacitor bias is judged after layout,
-       and that bias needs a clock that the stage has no port for.
+   * - DR15
      - Recomputed in Python. The architecture, sections First stage and
        Order of work, was read for the ports and for the order of the
        crossing runs (step 7) and the stage layout (step 4).
@@ -318,23 +403,63 @@ simulated.
        split is 1.098, the spread 1.89, and 2.9 % is left at each limit. The
        card's own tc gives a drop of 15.9 to 16.8 % from 0 to 70 C. The
        share of transistor corners and extraction was not estimated.
-     - Not built yet
-     - ``matchstack:study:sizing`` and ``matchstack:stage:preamp``. The
-       sizing step chooses the bias from crossing and temperature runs on
-       the schematic, and a switched-capacitor bias adds a clock port to
-       the stage before layout.
-   * - 6
-     - The ``op`` bench is a DC operating point, where the feedback resistor
-       holds ``xin`` and ``xout`` equal and nothing switches. It leaves out
-       the charge that the squarer and ``clk`` take each cycle, and no
-       ``clk`` load is stated. 300 fF switched at 1.8 V and 32.768 kHz adds
-       about 18 nA, so 240 nA at ff_ll becomes about 258 nA.
+   * - DR16
      - Recomputed in Python. The port table of the architecture, section
        Crystal oscillator, was read and states no ``clk`` load.
      - Held. 300 fF x 1.8 V x 32.768 kHz is 17.7 nA, and 240 nA becomes
-       257.7 nA. The 300 fF is the case's own figure. The squarer's internal
-       switching charge was not computed.
-     - Not built yet
-     - ``xosc:spec:idd``. The ``op`` bench averages the supply current over
-       whole cycles of a short transient from the settled oscillation, with
-       ``clk`` loaded by a stated capacitance.
+       257.7 nA. The 300 fF is the review's own figure. The squarer's
+       internal switching charge was not computed.
+
+Checks of the third review
+--------------------------
+
+The third review's statements are taken as the review gives them, except
+for the figures in the table below. Those were recomputed in a short Python
+script and one ngspice deck of two single devices, which are not kept in the
+repository. The oscillator, the stage and the counter were not simulated,
+and the rest of the review's arithmetic was not re-run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 60
+
+   * - ID
+     - What was run
+     - Numbers found
+   * - DR17
+     - Python, with gm_crit = 4 ESR (2 pi f)^2 (C0 + CL)^2, C0 = 1.1 pF,
+       the 70 kOhm ESR, CL half the capacitance at one pin, and the MIM
+       12 % high at ss_hh.
+     - Held. 10 pF of MIM and 2 pF of pin give 13.2 pF per pin at ss_hh, a
+       6.6 pF load and a gm_crit of 0.704 uS, so 2.5 to 2.8 uS is a margin
+       of 3.55 to 3.98. Without the pin capacitance the margin at 2.8 uS is
+       5.26. With 6 pF of MIM a pin carries 8.72 pF at ss_hh, and a margin
+       of 5 needs 1.77 uS. The nfet's 2.5 to 2.8 uS at 97 nA is the
+       review's figure and was not simulated.
+   * - DR18
+     - Python, with the PTAT current taken as T/R, the sheet resistance 15 %
+       high at ss_hh and 15 % low at ff_ll, and the R(0 C) and R(70 C)
+       ratios of DR14 for the real coefficient.
+     - Held. The spread from ss_hh at 0 C to ff_ll at 70 C is 1.70 with a
+       flat resistor and 2.00 to 2.05 with the real coefficient. The rows
+       of the oscillator's budget add up to 205 nA, and 122 nA at ff_ll is
+       about 60 nA at ss_hh. The 253 to 314 nA of the 12 pF design was not
+       recomputed.
+   * - DR19
+     - ngspice operating points at ss and 0 C with gmin at 1e-15, of a
+       W 1 um, L 0.5 um ``sky130_fd_pr__pfet_01v8`` with its gate at 0 V and
+       of a ``sky130_fd_pr__nfet_01v8`` of the same size with its gate at
+       1.5 V. Each had 0.1 V across it, with its upper terminal at 0.35 or
+       0.5 V, and the pfet's body at its source or at 1.5 V. The needed
+       current was recomputed in Python.
+     - Held. The pfet passes 0.011 to 0.013 pA with its body at 1.5 V. With
+       its body at its source it passes 0.041 pA at 0.35 V and 3.9 pA at
+       0.5 V, which is above the review's 1 pA but still far below the
+       130 to 260 pA that K = 13 times 10 to 20 pA needs. The nfet passes
+       14 to 22 uA. The imbalance of Gm3 and the 0.9 V error of ``out`` were
+       not recomputed.
+   * - DR20
+     - Python.
+     - Held. 5 mV across 550 pF is 2.75 pC. The 4 MOhm of DR10 with 600 pF
+       gives a time constant of 2.4 ms, which matches the review's figure.
+       The hold switch's own resistance was left out.
