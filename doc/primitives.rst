@@ -856,3 +856,7 @@ Checks and tests
        left and at the right end, a two-row cell whose second row lost a
        dummy, untied and two-gate dummies, and missing, empty and garbled
        files, and the cell list with a failing cell first and last
+   * - ``tests/check_rings_script.test``
+     - The exit status of ``cells/check_rings.tcl`` in Magic on a list of good
+       cells, on one failing cell of two in either order, and without a cell
+       list
