@@ -160,9 +160,6 @@ proc matchstack::draw_row {device width length chains roles} {
     set plan [row_plan $chains $length]
     set active [dict get $plan active]
     set cell_end [dict get $plan end]
-    if {[llength $roles] != [llength [dict get $active columns]]} {
-        error "matchstack: [llength $roles] column roles for [llength [dict get $active columns]] columns"
-    }
 
     # Plan the gate contact strip above the strip and the rails below it
     set bus_bottom [expr {$width + [rule poly_bus_gap]}]
