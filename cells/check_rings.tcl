@@ -8,9 +8,6 @@ set status [catch {
     set root [file dirname [file dirname [file normalize [info script]]]]
     lappend auto_path [file join $root lib]
     package require matchstack
-    if {[info commands matchstack::ring_check_list] eq ""} {
-        source [file join $root lib matchstack ring_check.tcl]
-    }
 
     # Check each mirror, pair and ring cell of the cell list
     cd $root

@@ -67,7 +67,7 @@ proc matchstack::rail_levels {names} {
 # Give the largest unit width whose diffusion lies within latch-up reach of its row's tap
 # The kit's deck grows each tap contact by the reach and flags any diffusion outside it.
 proc matchstack::widest_unit {rails} {
-    lassign [dict get [rail_levels $rails] tap_contact] bottom top
+    lassign [dict get [rail_levels $rails] tap_contact] - top
     set steps [expr {int(floor(($top + [rule latchup_reach]) / [rule grid] + 1e-6))}]
     return [format_length [expr {$steps * [rule grid]}]]
 }

@@ -3,9 +3,6 @@
 # Load the harness, the library and the check
 source [file join [file dirname [file dirname [file normalize [info script]]]] harness.tcl]
 harness::use_library
-if {[info commands matchstack::ring_check] eq ""} {
-    source [file join $harness::root lib matchstack ring_check.tcl]
-}
 set cases [file join $harness::root tests cases rings]
 set scratch [harness::scratch ring_check]
 
