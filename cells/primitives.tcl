@@ -27,3 +27,9 @@ foreach device {nfet_01v8 pfet_01v8} {
         lappend primitives [list pair -device $device -units $units -w $width -l $length]
     }
 }
+
+# MIM arrays at the smallest unit, 1:8, the oscillator's 1:1 loads and C2
+# The 1:1 pair holds about 6 pF a side and the single capacitor about 50 pF.
+foreach {counts width} {{2 2} 2  {1 8} 20  {8 8} 19.2  {64} 19.6} {
+    lappend primitives [list capmim -counts $counts -w $width -l $width]
+}

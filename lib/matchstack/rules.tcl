@@ -8,6 +8,9 @@ namespace eval matchstack {
     # W above 1010 um or L above 20.2 um finds no model bin in the kit's
     # nfet_01v8 and pfet_01v8 cards. Magic's LU.2 and LU.3 checks grow each tap
     # contact by the latch-up reach and flag any diffusion left outside.
+    # The MIM unit runs from the smallest to the largest side that the kit's
+    # generator draws. Its tt card gives 2 fF/um2 over the plate grown by
+    # 0.15 um each way, with no edge term.
     set rules [dict create \
         grid               0.005 \
         w_min              0.42 \
@@ -40,6 +43,29 @@ namespace eval matchstack {
         well_over_diff     0.18 \
         \
         latchup_reach      14.915 \
+        \
+        via1               0.26 \
+        via2               0.28 \
+        via3               0.32 \
+        metal4_over_via3   0.06 \
+        metal4_wire        0.3 \
+        metal4_wide_space  0.4 \
+        \
+        mim_min            2 \
+        mim_max            30 \
+        mim_over_contact   0.2 \
+        metal4_over_mim_contact 0.005 \
+        mim_to_via3        0.08 \
+        mim_row_gap        1.2 \
+        mim_column_gap     1.2 \
+        mim_plate_margin   0.6 \
+        mim_strap          0.6 \
+        mim_bus            1 \
+        mim_bus_gap        1 \
+        mim_tie_room       1 \
+        mim_tie_pad        0.6 \
+        mim_model_area_ff  2 \
+        mim_model_growth   0.15 \
     ]
 
     # Device table: kit name, diffusion, contact, tap, tap contact, well
