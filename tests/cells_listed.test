@@ -30,10 +30,13 @@ proc generated_cells {path} {
     set names {}
     foreach entry $primitives {
         set options [lrange $entry 1 end]
-        set device [matchstack::check_device -device [dict get $options -device]]
-        set width [dict get $options -w]
-        set length [dict get $options -l]
-        switch -- [lindex $entry 0] {
+        set procedure [lindex $entry 0]
+        if {$procedure in {array mirror pair}} {
+            set device [matchstack::check_device -device [dict get $options -device]]
+            set width [dict get $options -w]
+            set length [dict get $options -l]
+        }
+        switch -- $procedure {
             array {
                 set ringed [expr {[dict exists $options -ring] ? [dict get $options -ring] : 0}]
                 lappend names [matchstack::array_name $device [dict get $options -parallel] \
@@ -48,8 +51,12 @@ proc generated_cells {path} {
                 set ringed [expr {[dict exists $options -ring] ? [dict get $options -ring] : 1}]
                 lappend names [matchstack::pair_name $device [dict get $options -units] $width $length $ringed]
             }
+            capmim {
+                lappend names [matchstack::capmim_name [dict get $options -counts] \
+                    [matchstack::format_length [dict get $options -w]] [matchstack::format_length [dict get $options -l]]]
+            }
             default {
-                error "unknown procedure [lindex $entry 0] in $path"
+                error "unknown procedure $procedure in $path"
             }
         }
     }
