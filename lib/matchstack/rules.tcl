@@ -3,11 +3,17 @@
 namespace eval matchstack {
     variable rules
     variable devices
+    variable resistor_card
 
     # Kit limits, in um
     # W above 1010 um or L above 20.2 um finds no model bin in the kit's
     # nfet_01v8 and pfet_01v8 cards. Magic's LU.2 and LU.3 checks grow each tap
     # contact by the latch-up reach and flag any diffusion left outside.
+    # Magic's width rule on uhrpoly (P+ poly.1a) sets the shortest resistor
+    # body as well as the narrowest. Each xpolycontact head extends the body by
+    # 2.16 um (licon.1c and li.5), resistor poly keeps 0.48 um from other poly
+    # and from the tap (poly.9), and Magic extracts l as the drawn body plus
+    # 0.16 um.
     set rules [dict create \
         grid               0.005 \
         w_min              0.42 \
@@ -40,6 +46,28 @@ namespace eval matchstack {
         well_over_diff     0.18 \
         \
         latchup_reach      14.915 \
+        \
+        resistor_widths    {0.35 0.69 1.41 2.85 5.73} \
+        resistor_body_min  0.35 \
+        resistor_head      2.16 \
+        resistor_space     0.48 \
+        resistor_via_inset 0.08 \
+        resistor_l_extra   0.16 \
+    ]
+
+    # tt card of sky130_fd_pr__res_xhigh_po
+    # models_resistors.spice with parameters_res_nom.spice, as signoff
+    # simulates it: rbody = sheet (l - length_loss) / weff', with weff' =
+    # w - width_loss - crowding (crowding_width - w) below crowding_width, and
+    # each of the two heads head / (weff' + head_width), in ohm and um.
+    set resistor_card [dict create \
+        sheet          2000 \
+        length_loss    0.0592 \
+        width_loss     0.056 \
+        crowding       0.0672 \
+        crowding_width 0.69 \
+        head           188.2 \
+        head_width     1.41 \
     ]
 
     # Device table: kit name, diffusion, contact, tap, tap contact, well
@@ -52,6 +80,11 @@ namespace eval matchstack {
 proc matchstack::rule {name} {
     variable rules
     return [dict get $rules $name]
+}
+
+proc matchstack::card {name} {
+    variable resistor_card
+    return [dict get $resistor_card $name]
 }
 
 proc matchstack::device {name} {
