@@ -27,3 +27,10 @@ foreach device {nfet_01v8 pfet_01v8} {
         lappend primitives [list pair -device $device -units $units -w $width -l $length]
     }
 }
+
+# Resistor strings of the biases, at the narrowest width
+# 100 kOhm, 2.7 MOhm for a 20 nA PTAT branch with ln 8, and 20 MOhm for the
+# oscillator's feedback.
+foreach resistance {100000 2700000 20000000} {
+    lappend primitives [list resistor -r $resistance -w 0.35]
+}

@@ -30,6 +30,10 @@ proc generated_cells {path} {
     set names {}
     foreach entry $primitives {
         set options [lrange $entry 1 end]
+        if {[lindex $entry 0] eq "resistor"} {
+            lappend names [matchstack::resistor_name [dict get $options -w] [dict get $options -r]]
+            continue
+        }
         set device [matchstack::check_device -device [dict get $options -device]]
         set width [dict get $options -w]
         set length [dict get $options -l]
