@@ -38,6 +38,7 @@ proc matchstack::check_resistor_width {parameter value} {
 }
 
 # Accept a positive resistance that one segment of the shortest body reaches
+# A NaN is caught as the one value that differs from itself.
 proc matchstack::check_resistance {parameter value width} {
     if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
         reject $parameter "'$value' is not a resistance in ohms"
