@@ -51,6 +51,9 @@ proc generated_cells {path} {
                 set ringed [expr {[dict exists $options -ring] ? [dict get $options -ring] : 1}]
                 lappend names [matchstack::pair_name $device [dict get $options -units] $width $length $ringed]
             }
+            resistor {
+                lappend names [matchstack::resistor_name [dict get $options -w] [dict get $options -r]]
+            }
             capmim {
                 lappend names [matchstack::capmim_name [dict get $options -counts] \
                     [matchstack::format_length [dict get $options -w]] [matchstack::format_length [dict get $options -l]]]
