@@ -48,20 +48,24 @@ proc matchstack::check_box {parameter value} {
 }
 
 # Paint a closed tap ring at the ring clearance around a box
-# The tap, its local interconnect and metal 1 run all the way round. The
-# contacts of the left and right sides stop short of those of the top and
-# bottom, because contact strips that meet in a corner would put two cuts
-# closer than their spacing. Returns the tap's outer box, the metal 1
-# frame's outer and inner boxes and a box on its bottom side for the label.
 proc matchstack::draw_ring {device box} {
-    set table [device $device]
+    return [paint_ring [device $device] $box [rule ring_space]]
+}
+
+# Paint a closed tap ring at a given clearance around a box
+# The table names the tap, its contact and the well, if any. The tap, its
+# local interconnect and metal 1 run all the way round. The contacts of the
+# left and right sides stop short of those of the top and bottom, because
+# contact strips that meet in a corner would put two cuts closer than their
+# spacing. Returns the tap's outer box, the metal 1 frame's outer and inner
+# boxes and a box on its bottom side for the label.
+proc matchstack::paint_ring {table box clearance} {
     set contact [rule contact]
     set edge [rule tap_over_contact]
     set via_margin [rule metal1_over_via]
     set width [expr {$contact + 2 * $edge}]
     set corner_gap [expr {$edge + $contact + [rule via_space]}]
     lassign $box x0 y0 x1 y1
-    set clearance [rule ring_space]
     set outer [list [expr {$x0 - $clearance - $width}] [expr {$y0 - $clearance - $width}] \
         [expr {$x1 + $clearance + $width}] [expr {$y1 + $clearance + $width}]]
     lassign $outer left bottom right top
