@@ -4,7 +4,7 @@ namespace eval matchstack {
     variable directory [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules checks netlist draw cell row ring array mirror pair ring_check} {
+foreach part {rules checks netlist draw cell row ring array mirror pair pnp ring_check} {
     source [file join $matchstack::directory $part.tcl]
 }
 

@@ -3,6 +3,7 @@
 namespace eval matchstack {
     variable rules
     variable devices
+    variable bipolars
 
     # Kit limits, in um
     # W above 1010 um or L above 20.2 um finds no model bin in the kit's
@@ -42,10 +43,29 @@ namespace eval matchstack {
         latchup_reach      14.915 \
     ]
 
+    # Well, via and upper metal rules of the pnp array, in um
+    # Magic draws via1 and via2 as regions whose cuts keep their own border
+    # inside, so the metal margins here come on top of that border. Metal
+    # wider than 3 um needs the wide spacing to other metal of its layer.
+    dict set rules well_space 1.27
+    dict set rules tap_to_well 0.13
+    dict set rules via1_margin 0.03
+    dict set rules via2_margin_below 0.045
+    dict set rules via2_margin_above 0.025
+    dict set rules wide_metal_space 0.28
+    dict set rules strap_width 0.3
+
     # Device table: kit name, diffusion, contact, tap, tap contact, well
     set devices [dict create \
         nfet_01v8 {model sky130_fd_pr__nfet_01v8 diff ndiff contact ndc tap psd tap_contact psc well {}} \
         pfet_01v8 {model sky130_fd_pr__pfet_01v8 diff pdiff contact pdc tap nsd tap_contact nsc well nwell} \
+    ]
+
+    # Bipolar table: kit name, emitter side and well side, in um
+    # Magic's extraction knows the W3p40 device by its emitter area alone,
+    # which must lie between 11.55 and 11.57 um2.
+    set bipolars [dict create \
+        pnp_05v5_W3p40L3p40 {model sky130_fd_pr__pnp_05v5_W3p40L3p40 emitter 3.4 well 5.17} \
     ]
 }
 
@@ -57,4 +77,9 @@ proc matchstack::rule {name} {
 proc matchstack::device {name} {
     variable devices
     return [dict get $devices $name]
+}
+
+proc matchstack::bipolar {name} {
+    variable bipolars
+    return [dict get $bipolars $name]
 }
