@@ -27,3 +27,6 @@ foreach device {nfet_01v8 pfet_01v8} {
         lappend primitives [list pair -device $device -units $units -w $width -l $length]
     }
 }
+
+# The 1:8 pnp array of W3p40 devices
+lappend primitives [list pnp -device pnp_05v5_W3p40L3p40]

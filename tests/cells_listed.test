@@ -30,10 +30,15 @@ proc generated_cells {path} {
     set names {}
     foreach entry $primitives {
         set options [lrange $entry 1 end]
+        set procedure [lindex $entry 0]
+        if {$procedure eq "pnp"} {
+            lappend names [matchstack::pnp_name [matchstack::check_bipolar -device [dict get $options -device]]]
+            continue
+        }
         set device [matchstack::check_device -device [dict get $options -device]]
         set width [dict get $options -w]
         set length [dict get $options -l]
-        switch -- [lindex $entry 0] {
+        switch -- $procedure {
             array {
                 set ringed [expr {[dict exists $options -ring] ? [dict get $options -ring] : 0}]
                 lappend names [matchstack::array_name $device [dict get $options -parallel] \
@@ -49,7 +54,7 @@ proc generated_cells {path} {
                 lappend names [matchstack::pair_name $device [dict get $options -units] $width $length $ringed]
             }
             default {
-                error "unknown procedure [lindex $entry 0] in $path"
+                error "unknown procedure $procedure in $path"
             }
         }
     }
