@@ -108,19 +108,27 @@ proc bench::run {case_name} {
     return [read_figures $output]
 }
 
-# Check every figure of a case whose current ratio is known
-# Each figure must read the ratio's deviation from the nominal one, in percent.
-proc bench::known_ratio {case_name ratio nominal} {
+# Check that every figure reads a known ratio's deviation from the nominal one
+# The deviation is in percent.
+proc bench::check_ratio {figures ratio nominal} {
     variable tolerance
-    harness::case $case_name [list apply {{case_name ratio nominal tolerance} {
-        set expected [expr {100.0 * ($ratio / $nominal - 1.0)}]
-        foreach {case figure value} [bench::run $case_name] {
-            puts [format "  %s %s %+.4f %%, expected %+.4f %%" $case $figure $value $expected]
-            if {abs($value - $expected) > $tolerance} {
-                error "$case reads $value %, expected $expected %"
-            }
+    if {[llength $figures] == 0} {
+        error "no figure to check"
+    }
+    set expected [expr {100.0 * ($ratio / $nominal - 1.0)}]
+    foreach {case figure value} $figures {
+        puts [format "  %s %s %+.4f %%, expected %+.4f %%" $case $figure $value $expected]
+        if {abs($value - $expected) > $tolerance} {
+            error "$case reads $value %, expected $expected %"
         }
-    }} $case_name $ratio $nominal $tolerance]
+    }
+}
+
+# Check every figure of a case whose ratio is known
+proc bench::known_ratio {case_name ratio nominal} {
+    harness::case $case_name [list apply {{case_name ratio nominal} {
+        bench::check_ratio [bench::run $case_name] $ratio $nominal
+    }} $case_name $ratio $nominal]
 }
 
 # Check that every figure reads a known offset, in mV
