@@ -9,13 +9,15 @@ VBE difference of the 1:8 pnp_05v5 array
 * Place the array with base and collector on ground
 xpnp e1 e8 0 0 pnp_w3p40_1x8
 
-* Force equal currents into both emitters
+* Force equal currents from the supply into both emitters
 * 20 nA is the current of each branch of the stage's PTAT core. The error
 * grows as the current falls, because base recombination takes a larger share
 * of the emitter current, so the core's own current is the case to judge.
+* The sources are ideal, so the figure does not move with the supply.
 .param i_branch=20n
-ie1 0 e1 dc {i_branch}
-ie8 0 e8 dc {i_branch}
+vdd vdd 0 {vdd}
+ie1 vdd e1 dc {i_branch}
+ie8 vdd e8 dc {i_branch}
 
 * Read the run's temperature in C
 btemperature temperature 0 v = temper
