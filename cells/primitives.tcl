@@ -40,3 +40,6 @@ foreach {counts width} {{2 2} 2  {1 8} 20  {8 8} 19.2  {64} 19.6} {
 foreach resistance {100000 2700000 20000000} {
     lappend primitives [list resistor -r $resistance -w 0.35]
 }
+
+# The 1:8 pnp array of W3p40 devices
+lappend primitives [list pnp -device pnp_05v5_W3p40L3p40]

@@ -51,6 +51,9 @@ proc generated_cells {path} {
                 set ringed [expr {[dict exists $options -ring] ? [dict get $options -ring] : 1}]
                 lappend names [matchstack::pair_name $device [dict get $options -units] $width $length $ringed]
             }
+            pnp {
+                lappend names [matchstack::pnp_name [matchstack::check_bipolar -device [dict get $options -device]]]
+            }
             resistor {
                 lappend names [matchstack::resistor_name [dict get $options -w] [dict get $options -r]]
             }

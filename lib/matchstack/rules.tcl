@@ -4,6 +4,7 @@ namespace eval matchstack {
     variable rules
     variable devices
     variable resistor_card
+    variable bipolars
 
     # Kit limits, in um
     # W above 1010 um or L above 20.2 um finds no model bin in the kit's
@@ -16,7 +17,10 @@ namespace eval matchstack {
     # body as well as the narrowest. Each xpolycontact head extends the body by
     # 2.16 um (licon.1c and li.5), resistor poly keeps 0.48 um from other poly
     # and from the tap (poly.9), and Magic extracts l as the drawn body plus
-    # 0.16 um.
+    # 0.16 um. Magic draws via1 and via2 as regions whose cuts keep their own
+    # border inside, so the via margins of the pnp array come on top of that
+    # border. Metal wider than 3 um needs the wide spacing to other metal of
+    # its layer.
     set rules [dict create \
         grid               0.005 \
         w_min              0.42 \
@@ -79,6 +83,14 @@ namespace eval matchstack {
         resistor_space     0.48 \
         resistor_via_inset 0.08 \
         resistor_l_extra   0.16 \
+        \
+        well_space         1.27 \
+        tap_to_well        0.13 \
+        via1_margin        0.03 \
+        via2_margin_below  0.045 \
+        via2_margin_above  0.025 \
+        wide_metal_space   0.28 \
+        strap_width        0.3 \
     ]
 
     # tt card of sky130_fd_pr__res_xhigh_po
@@ -101,6 +113,13 @@ namespace eval matchstack {
         nfet_01v8 {model sky130_fd_pr__nfet_01v8 diff ndiff contact ndc tap psd tap_contact psc well {}} \
         pfet_01v8 {model sky130_fd_pr__pfet_01v8 diff pdiff contact pdc tap nsd tap_contact nsc well nwell} \
     ]
+
+    # Bipolar table: kit name, emitter side and well side, in um
+    # Magic's extraction knows the W3p40 device by its emitter area alone,
+    # which must lie between 11.55 and 11.57 um2.
+    set bipolars [dict create \
+        pnp_05v5_W3p40L3p40 {model sky130_fd_pr__pnp_05v5_W3p40L3p40 emitter 3.4 well 5.17} \
+    ]
 }
 
 proc matchstack::rule {name} {
@@ -116,4 +135,9 @@ proc matchstack::card {name} {
 proc matchstack::device {name} {
     variable devices
     return [dict get $devices $name]
+}
+
+proc matchstack::bipolar {name} {
+    variable bipolars
+    return [dict get $bipolars $name]
 }
