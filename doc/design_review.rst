@@ -8,14 +8,13 @@ pending list keeps it open if it is not. The pending list cannot take new
 keys, so the rule of each finding from DR11 on stands in the reason of an
 existing open item.
 
-The library already held the primitive array, ``matchstack::array``, and the
-ratioed mirror, ``matchstack::mirror``, with its ``mirror_unit_width`` fault.
-This release adds the closed tap ring, ``matchstack::ring``, and the
-common-centroid differential pair, ``matchstack::pair``, which Gm1 and the
-oscillator's comparator of DR2 will use. It also adds the ring and dummy
-check and the pair's offset bench. None of these covers a finding. The
-comparator of DR2 now has the primitive that it is built from, but DR2 stays
-open until the oscillator is built.
+The library already held the primitive array, the ratioed mirror, the
+closed tap ring and the common-centroid pair, with the ring and dummy check
+and the pair's offset bench. This release completes the primitives with the
+common-centroid MIM capacitor array, ``matchstack::capmim``, the
+res_xhigh_po resistor string, ``matchstack::resistor``, and the 1:8 pnp
+array, ``matchstack::pnp``, each with its bench. It covers DR9 and the test
+that DR1 asks for. The rest of DR1 stays open until the stage is built.
 
 Runs in this release
 --------------------
@@ -34,7 +33,9 @@ Runs in this release
        netlists whose current ratio is known. ``tests/cells_listed.test``
        holds the configuration's cell list to the size list. The mirror's
        tests do the same for ``matchstack::mirror``, its chain order and the
-       ``mirror`` bench.
+       ``mirror`` bench, and those of the pair, the MIM array, the resistor
+       string and the pnp array for theirs. ``tests/resistor_tc.test`` runs
+       the kit's string and a plain resistor at 0, 27 and 70 C.
    * - ``make check-rings``
      - The ring and dummy check reads each built primitive cell and confirms
        that every matched pair and mirror is enclosed by a closed tap ring
@@ -46,8 +47,10 @@ Runs in this release
        bench of the ``series_parallel`` row and the ``mirror`` bench of the
        ``division`` row at every locked corner and at 0 and 70 C, the
        ``pair`` bench of the ``pair_offset`` stretch row over 40 Monte Carlo
-       samples, and the ``mirror_unit_width`` fault. Its ``[spice]`` options
-       set gmin to 1e-15.
+       samples, the ``capmim`` bench of the ``cap_ratio`` row at every
+       corner, the ``resistor`` bench of the ``res_value`` row at tt, the
+       ``pnp`` bench of the ``dvbe`` row at every corner and at 0 and 70 C,
+       and the three faults. Its ``[spice]`` options set gmin to 1e-15.
    * - CI log
      - The time of each signoff run.
 
@@ -88,7 +91,14 @@ checks that were made on the second and third reviews follow the table.
        strings. The fallback is a switched-capacitor bias.
      - A test of the kit string against a plain resistor with the card's tc
        at 0 and 70 C, ``make tc-study``, and the f_lp row at every corner.
-     - Not built yet. Open under ``matchstack:primitive:resistor``,
+     - Partly covered. ``tests/resistor_tc.test`` runs a kit segment of
+       0.35 by 100 um and a plain resistor with the card's tc1, tc2 and tnom
+       at 0, 27 and 70 C. The kit segment reads 737.381, 737.381 and
+       737.371 kOhm, and the plain resistor 784.179, 733.765 and
+       659.470 kOhm, as the card's coefficient gives. ngspice applies the
+       coefficient to a plain resistor but not to the kit's string. The guide
+       to the primitive library states what this means for each bias.
+       ``make tc-study`` and the f_lp row stay open under
        ``matchstack:study:resistor_tc`` and ``preamp:spec:f_lp``.
    * - DR2
      - serious
@@ -205,8 +215,12 @@ checks that were made on the second and third reviews follow the table.
      - Only W3p40 devices are used. The PTAT core runs at 20 nA or more per
        branch, and the dvbe bench runs at that current.
      - The dvbe row of the primitives.
-     - Not built yet. Open under ``matchstack:primitive:pnp`` and
-       ``primitives:spec:dvbe``.
+     - Covered for the primitive. ``matchstack::pnp`` draws W3p40 devices
+       only and refuses the W0p68 device with its reason. The ``dvbe`` bench
+       forces 20 nA into each branch, and one ``signoff run
+       signoff/primitives.toml`` read +1.84 to +2.51 % over every corner at 0
+       and 70 C, against 3 %. The core's current of 20 nA a branch is set
+       when the stage is sized, under ``matchstack:stage:preamp``.
    * - DR10
      - moderate
      - A diode-connected nfet at 10 nA is about 4 MOhm, so a 20 pF filter on

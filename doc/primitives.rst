@@ -3,11 +3,15 @@ Primitive library
 
 matchstack draws its matched devices with Magic's paint layers, from Tcl
 procedures that run inside Magic in batch mode. No layout cell of the kit is
-copied. Each procedure creates one cell, labels its ports on metal 1 and
-writes the cell's reference netlist beside the layout. This release holds the
-unit array, the ratioed mirror and the common-centroid pair, all drawn from
-the same rows, and the closed tap ring that guards them. A layout check reads
-each built cell and confirms its ring and its end dummies.
+copied. Each procedure creates one cell, labels its ports on metal and
+writes the cell's reference netlist beside the layout. The library holds
+every primitive that the first stage and the oscillator are built from. The
+unit array, the ratioed mirror and the common-centroid pair are drawn from
+the same rows of transistors. The MIM capacitor array, the resistor string
+and the 1:8 pnp array complete the set. The mirrors, the pairs, the MIM
+arrays and the resistor strings each sit in a closed tap ring. A layout check
+reads each built mirror, pair and ringed array and confirms its ring and its
+end dummies.
 
 Loading the library
 -------------------
@@ -480,11 +484,532 @@ that says why::
 
    matchstack: parameter -units: count 3 is odd, and each of the two rows holds half of each side
 
+The MIM capacitor array
+-----------------------
+
+``matchstack::capmim`` draws one or two capacitors from equal
+``cap_mim_m3_1`` units on a common bottom plate. The units of each capacitor
+are placed in point-symmetric pairs round the array's centre, so every
+capacitor has its centroid at the centre. A ring of dummy units surrounds
+the array, and a p+ tap ring surrounds the whole. The arrays serve as C1 and
+C2 of the first stage and as the oscillator's load capacitors.
+
+.. code-block:: tcl
+
+   matchstack::capmim -counts {1 8} -w 20 -l 20
+
+This draws the cell ``capmim_1_8_w20_l20``, a capacitor of one unit and one
+of eight, each unit 20 um square. It writes the reference netlist to
+``build/netlist/`` and returns the cell's name.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Option
+     - Meaning
+     - Accepted values
+   * - ``-counts``
+     - Units of each capacitor, first capacitor first
+     - One or two whole numbers from 1 up, at most one of them odd, with a
+       total of at most 256
+   * - ``-w``
+     - Unit width in um, the side of the cap layer along x
+     - 2 to 30, on the 0.005 um grid
+   * - ``-l``
+     - Unit length in um, the side along y
+     - 2 to 30, on the 0.005 um grid
+   * - ``-netlist``
+     - Folder for the reference netlist
+     - Default ``build/netlist``
+   * - ``-name``
+     - Cell name
+     - Default ``capmim_<N1>_<N2>_w<W>_l<L>``
+
+The unit sizes are those that the kit's own generator draws. Only one count
+may be odd, because an odd count needs the array's centre unit. An array
+holds at most two capacitors, because both are routed in metal 4 without a
+crossing, and a third would need one. Draw more capacitors as more arrays.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 75
+
+   * - Port
+     - Index
+     - Connection
+   * - ``a1``
+     - 1
+     - Top plates of the first capacitor, on the bus above the array
+   * - ``a2``
+     - 2
+     - Top plates of the second capacitor, on the bus below the array
+   * - ``b``
+     - 2 or 3
+     - Bottom plate, dummy units and the tap ring
+
+A single capacitor has the ports ``a1 b``. The reference netlist has one
+instance line for each unit, with the top plate first as the kit's LVS
+expects, and no ``m=``. Its title line gives each capacitor's value at tt
+from the kit's card, 2 fF/um2 over the unit with each side grown by 0.15 um.
+
+Layout
+~~~~~~
+
+The units sit on a grid, with the columns 1.41 um apart and the rows 1.2 um
+apart. The grid is as near square as the unit count allows, and both of its
+sides are odd when the total count is odd. Places are filled in
+point-symmetric pairs from the centre outwards. Each pair goes to the
+capacitor with the largest share of its units still to place, so both
+capacitors spread from the centre to the edge. An odd count puts one unit in
+the centre. Places left over are dummies, and they lie at the outside of the
+grid.
+
+One metal 3 plate runs under every unit and the dummy ring. Each unit's top
+plate is a metal 4 plate over its contact. A unit of the first capacitor is
+strapped to a wire in the channel on its left, which runs up to the ``a1``
+bus above the plate. A unit of the second capacitor is strapped to a wire in
+the channel on its right, which runs down to the ``a2`` bus below. A channel
+thus holds at most one wire of each capacitor, and no strap crosses a wire.
+Each dummy's top plate drops through a via3 in the gap below it to the bottom
+plate. A metal 3 strap on the left takes the plate through via2 and via1 to
+the tap ring's metal 1, where ``b`` is labelled.
+
+The extracted 1:8 pair has 8.7 fF of coupling between its two top plates,
+1.1 % of a unit, from one ``signoff run signoff/primitives.toml`` on this
+release. Its first capacitor, the unit in the centre, is surrounded by units
+of the second, and its wire runs beside them on its way out.
+
+Errors
+~~~~~~
+
+The array checks its parameters as the other procedures do and leaves no
+cell or netlist behind when it refuses a size, for example::
+
+   matchstack: parameter -counts: counts {3 5} are both odd, and only one capacitor can hold the centre unit
+
+The resistor string
+-------------------
+
+``matchstack::resistor`` draws a resistor of the kit's ``res_xhigh_po`` poly,
+2 kOhm per square, as a string of N equal segments. The segments stand side
+by side in parallel columns and are joined head to head in metal 1, so the
+current runs up one column and down the next. A dummy segment stands at both
+ends of the string, and a p+ tap ring surrounds it all. You give the value in
+ohms and one of the kit's fixed widths, and the procedure works out the count
+and the body length from the kit's typical model card.
+
+The strings set the biases of the design. The 2.7 MOhm string carries the
+20 nA of a PTAT branch with ln 8 across it, and a string of 20 MOhm serves as
+the oscillator's feedback resistor.
+
+.. code-block:: tcl
+
+   matchstack::resistor -r 2700000 -w 0.35
+
+This draws the cell ``resistor_w0p35_r2700k``, 23 segments of W 0.35 um with
+a body of 15.785 um each, writes ``build/netlist/resistor_w0p35_r2700k.spice``
+and returns the cell's name.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Option
+     - Meaning
+     - Accepted values
+   * - ``-r``
+     - Resistance in ohms
+     - A positive number, at least one segment of the shortest body, see
+       below
+   * - ``-w``
+     - Segment width in um
+     - ``0.35``, ``0.69``, ``1.41``, ``2.85`` or ``5.73``
+   * - ``-segments``
+     - Number of segments in the string, N
+     - Whole number from 1 to 256. Left out, the procedure chooses it
+   * - ``-netlist``
+     - Folder for the reference netlist
+     - Default ``build/netlist``
+   * - ``-name``
+     - Cell name
+     - Default ``resistor_w<W>_r<R>k``
+
+The kit draws ``res_xhigh_po`` only at the five widths of the table, each
+under its own device name, ``sky130_fd_pr__res_xhigh_po_0p35`` for W 0.35 um
+and so on. In a default name, W is written as for the array and R in kOhm,
+with ``p`` for the decimal point. The three signed-off sizes are
+``resistor_w0p35_r100k``, ``resistor_w0p35_r2700k`` and
+``resistor_w0p35_r20000k``.
+
+Without ``-segments``, the procedure takes the count whose string, dummies
+included, comes closest to square. The string's width is that of N + 2
+columns and the spaces between them, and its height is one body and two
+heads. A given count keeps that count, and the bodies grow or shrink to
+match.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 75
+
+   * - Port
+     - Index
+     - Connection
+   * - ``p``
+     - 1
+     - Lower head of the first segment, on its metal 1
+   * - ``n``
+     - 2
+     - Free head of the last segment, the upper one for an odd count and the
+       lower one for an even count
+   * - ``b``
+     - 3
+     - Tap ring on the substrate and both heads of each dummy
+
+The reference netlist has one instance line per segment, from ``p`` through
+the joints ``join1``, ``join2`` and so on to ``n``, each with ``b`` as its
+substrate. It gives the kit's device name, ``w=`` and ``l=``, and no ``m=``.
+The dummies are shorted to ``b`` and left out. The title line gives the
+asked value, the drawn value on the card, the count and the size, for
+example::
+
+   * resistor_w0p35_r2700k: res_xhigh_po string asked 2700000 ohm, drawn 2700121 ohm, 23 segments of W 0.35 um, L 15.945 um
+
+Layout
+~~~~~~
+
+Each segment is one straight column of ``xpolyres`` with a head of
+``xpolycontact`` at each end. A head is as wide as the body and 2.16 um long,
+the length by which Magic's rules require the contact to extend a precision
+resistor. A strip of ``mcon`` inset 0.08 um from the head's edges and metal 1
+over it cover each head. The columns stand 0.48 um apart, the kit's spacing
+between resistor poly and any other poly, and the turns of the string are
+metal 1 straps between neighbouring heads. No poly bends, so every segment
+extracts as a straight device with Magic's width and length.
+
+The two dummies are the end columns, of the same size as the segments. Metal
+1 ties both heads of each dummy to the side of the ring next to it. The ring
+is the one that ``matchstack::ring`` draws around nfet devices, placed so
+that its tap stays 0.48 um from the resistor poly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 18 20
+
+   * - Cell
+     - Segments
+     - Body in um
+     - l in um
+     - Area in um2
+   * - ``resistor_w0p35_r100k``
+     - 6
+     - 2.13
+     - 2.29
+     - 69.5
+   * - ``resistor_w0p35_r2700k``
+     - 23
+     - 15.785
+     - 15.945
+     - 493.6
+   * - ``resistor_w0p35_r20000k``
+     - 59
+     - 45.825
+     - 45.985
+     - 2722.5
+
+The areas are those of one ``signoff run signoff/primitives.toml`` on this
+release, ring included.
+
+Sizing from the card
+~~~~~~~~~~~~~~~~~~~~
+
+The procedure sizes the string from the typical card that signoff simulates,
+the subcircuit ``sky130_fd_pr__res_xhigh_po`` of
+``models_resistors.spice`` with ``parameters_res_nom.spice``. The card's
+values are held once, in the ``resistor_card`` dictionary of
+``lib/matchstack/rules.tcl``. For a segment of width w and length l in um,
+the card gives
+
+.. math::
+
+   w' = w - 0.056 - 0.0672 \max(0.69 - w, 0)
+
+   R_{segment} = 2000 \frac{l - 0.0592}{w'} + 2 \frac{188.2}{w' + 1.41}
+
+in ohms. The second term is the two heads, and the last term of w' is the
+card's current crowding below 0.69 um. Here l is the model's length, which
+is what Magic extracts, the drawn body plus 0.16 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 18 25 25
+
+   * - W in um
+     - w' in um
+     - Head in ohm
+     - Body in ohm per um of l
+     - Least value in ohm
+   * - 0.35
+     - 0.271152
+     - 111.947
+     - 7375.9
+     - 3548.966
+   * - 0.69
+     - 0.634
+     - 92.074
+     - 3154.6
+     - 1606.231
+   * - 1.41
+     - 1.354
+     - 68.090
+     - 1477.1
+     - 802.058
+   * - 2.85
+     - 2.794
+     - 44.767
+     - 715.8
+     - 412.225
+   * - 5.73
+     - 5.674
+     - 26.567
+     - 352.5
+     - 212.034
+
+The procedure divides the value by the count, solves for the body and rounds
+it to the 0.005 um grid. The drawn value is then within half a grid step of
+each segment from the asked one, 18.4 ohm a segment at W 0.35 um. The
+signed-off strings read 100069, 2700121 and 19999212 ohm on the card.
+
+The least value is one segment of the shortest body. Magic's width rule on
+``uhrpoly``, P+ poly.1a, asks for 0.35 um in both directions, so the
+shortest body is 0.35 um and its l is 0.51 um.
+
+Errors
+~~~~~~
+
+The procedure checks every parameter before it draws anything, and leaves no
+cell or netlist behind when it refuses a size. Each refusal names the
+parameter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Option
+     - Refused when
+   * - ``-r``
+     - Missing, not a plain number in ohms, zero or negative, below the least
+       value for the width, or so large that the squarest string needs more
+       than 256 segments, which is above 397084849 ohm at W 0.35 um
+   * - ``-w``
+     - Not one of the kit's five widths
+   * - ``-segments``
+     - Not a whole number, below 1, above 256, or so many that a segment's
+       body falls below 0.35 um
+
+For example::
+
+   matchstack: parameter -r: 3000 ohm is below 3548.966 ohm, one segment of the shortest body, 0.35 um, at W 0.35 um
+   matchstack: parameter -segments: count 29 gives each segment a body of 0.335 um, below the minimum of 0.35 um
+
+What signoff checks
+~~~~~~~~~~~~~~~~~~~
+
+The three strings pass signoff's drc, lvs, pex and lef checks. Signoff's LVS
+merges the segments in series into one resistor between ``p`` and ``n`` and
+does not compare resistor bodies, so it confirms the connection of the
+string but not its value. The value is held by the ``res_value`` row of the
+resistor bench, at tt, and by the netlist tests.
+
+The ``w=`` of the reference netlist records the width for the reader. Magic
+extracts ``l=`` alone for the fixed-width devices, and the kit's subcircuits
+set w themselves, so neither the extracted netlist nor a simulation of the
+reference netlist uses it.
+
+The configuration keeps ``parasitics = "c"``, because Magic's resistance
+extraction can fail on a cell with no MOS device. The extracted strings
+therefore carry the wiring capacitance alone.
+
+The 1:8 pnp array
+-----------------
+
+``matchstack::pnp`` draws the 1:8 array of vertical ``pnp_05v5`` devices
+that sets the PTAT current of the stage's bias. Nine devices of emitter size
+W 3.4 um by L 3.4 um stand in a 3 by 3 block. The single device, emitter
+``e1``, sits in the centre, and the eight others, emitter ``e8``, surround
+it, so both sides share one centroid. All bases are tied to ``b``, and every
+collector is the substrate, ``c``.
+
+.. code-block:: tcl
+
+   matchstack::pnp
+
+This draws the cell ``pnp_w3p40_1x8``, writes
+``build/netlist/pnp_w3p40_1x8.spice`` and returns the cell's name, as the
+array does.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Option
+     - Meaning
+     - Accepted values
+   * - ``-device``
+     - Unit device, by short or full kit name
+     - ``pnp_05v5_W3p40L3p40`` (default), or the same with ``sky130_fd_pr__``
+   * - ``-netlist``
+     - Folder for the reference netlist
+     - Default ``build/netlist``
+   * - ``-name``
+     - Cell name
+     - Default ``pnp_w3p40_1x8``
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 75
+
+   * - Port
+     - Index
+     - Connection
+   * - ``e1``
+     - 1
+     - Emitter of the centre device, metal 3 strap at the right-hand edge
+   * - ``e8``
+     - 2
+     - Emitters of the eight outer devices, joined in metal 2
+   * - ``b``
+     - 3
+     - Base rings of all nine devices, joined in metal 1
+   * - ``c``
+     - 4
+     - Collector taps round and between the wells, metal 1 frame round the
+       block
+
+The reference netlist has one instance line per device, the centre device
+first, with no ``m=``. Each line follows the kit's pin order, collector,
+base and emitter, which is also the order in which Magic extracts the
+device::
+
+   X0 c b e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+   X1 c b e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+Layout
+~~~~~~
+
+Each device is drawn with Magic's paint layers. Its base is a square of the
+``pnp`` well, and its emitter a square of ``pdiff`` filled with ``pdc``
+contacts. An n+ ring of ``nsd`` and ``nsc`` inside the well contacts the
+base, and p+ strips of ``psd`` and ``psc`` outside the wells collect the
+current. The well and the emitter have the sizes of the kit's own device,
+but no layout cell of the kit is copied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Feature
+     - Size
+   * - Well, square
+     - 5.17 um
+   * - Emitter, square
+     - 3.4 um
+   * - Base ring width
+     - 0.41 um
+   * - Well beyond the base ring
+     - 0.18 um
+   * - Space from the base ring to the emitter
+     - 0.295 um
+   * - Pitch of the wells
+     - 6.44 um
+   * - Space between wells
+     - 1.27 um
+   * - Collector strip width
+     - 1.01 um
+   * - Space from a well to the collector strip
+     - 0.13 um
+   * - Block, drawn
+     - 20.33 um square
+
+Magic knows the device by its emitter area alone. The kit's extraction rule
+takes an area between 11.55 and 11.57 um2 as the W3p40 device, so the emitter
+is drawn as one square of exactly 11.56 um2.
+
+The wells stand on one pitch, at the well spacing of 1.27 um. Each channel
+between two wells holds one collector strip, 0.13 um from both wells, and
+strips of the same width close the block on the outside. The collector
+contacts run along each side of each well and stop where the strips cross.
+Every well therefore sees the same collector tap at the same distance on all
+four sides, whether it stands in the centre, at an edge or in a corner.
+Local interconnect joins all the collector strips, and the outer strips also
+carry a metal 1 frame, which takes the ``c`` label.
+
+Each base ring carries a closed metal 1 frame, and a metal 1 strap joins the
+frames of neighbouring devices across every channel. Each emitter is taken
+up to a metal 2 pad. Metal 2 straps join the eight outer pads in a loop round
+the centre. The centre pad goes up to metal 3, and a metal 3 strap takes it
+into the channel above and along that channel to the right-hand edge, so no
+outer emitter lies under it.
+
+The metal differs between the places. The centre device alone has metal 3,
+the corner devices have two base straps and the centre device four. Metal
+does not touch the junctions, and the kit's model does not see it.
+
+The block covers 423.5 um2 with its implant margins, from the figures of one
+``signoff run signoff/primitives.toml`` on this release. The same run
+extracted 33.1 fF of wiring capacitance.
+
+Choice of device
+~~~~~~~~~~~~~~~~
+
+The array uses the W3p40 device only. The kit's smaller W0p68 device misses
+the ``dvbe`` row at every corner, because base recombination takes a larger
+share of its emitter current. In scratch ngspice runs of the bench's circuit
+on a schematic netlist of nine W0p68 devices, with the corner models built as
+signoff builds them, dVBE/(UT ln 8) read 1.039 to 1.044 at 20 nA a branch, at
+tt, ss_hh and ff_ll and at 0 and 70 C. The same runs with W3p40 devices read
+1.018 to 1.025.
+
+Errors
+~~~~~~
+
+The procedure checks its options before it draws anything and leaves no
+cell or netlist behind when it refuses one. The W0p68 device is refused with
+its reason::
+
+   matchstack: parameter -device: device 'pnp_05v5_W0p68L0p68' misses the dvbe row at every corner, because base recombination puts its dVBE/(UT ln 8) at 1.039 to 1.044 at 20 nA; draw pnp_05v5_W3p40L3p40
+
+Any other device name is refused as unknown::
+
+   matchstack: parameter -device: unknown device 'nokit_pnp', expected pnp_05v5_W3p40L3p40
+
+A cell name that is not a plain identifier is refused as for the other
+procedures.
+
 Generated sizes
 ---------------
 
 ``cells/primitives.tcl`` lists the sizes that ``make cells`` generates and that
-``signoff/primitives.toml`` judges. Each size is drawn as nfet and as pfet.
+``signoff/primitives.toml`` judges. Each size of the array, the mirror and
+the pair is drawn as nfet and as pfet.
 
 .. list-table::
    :header-rows: 1
@@ -504,6 +1029,16 @@ Generated sizes
    * - ``pair``
      - Two and four units a side of the W 2 um, L 1 um unit, and four units
        a side of W 10 um and L 10 um, the expected size of Gm1
+   * - ``capmim``
+     - Two and two units of the smallest unit, 2 um square, the 1:8 pair of
+       20 um units, a 1:1 pair of eight 19.2 um units a side, about 6 pF each
+       for the oscillator's loads, and one capacitor of 64 units of 19.6 um,
+       about 50 pF for C2
+   * - ``resistor``
+     - Strings of 100 kOhm, 2.7 MOhm and 20 MOhm at W 0.35 um
+   * - ``pnp``
+     - The 1:8 array of nine ``pnp_05v5_W3p40L3p40`` devices,
+       ``pnp_w3p40_1x8``
 
 ``cells/build.tcl`` draws each one and
 saves its layout to ``build/mag/``, its netlist to ``build/netlist/`` and its
@@ -706,6 +1241,213 @@ planted in series with the gates of one side. With the source's plus terminal
 towards the gates, a source on side 1 must read -2 mV and one on side 2 must
 read +2 mV, each within 0.05 mV.
 
+Ratio of the 1:8 MIM pair
+-------------------------
+
+The ``capmim`` bench, ``benches/primitives/capmim.sp``, measures the
+extracted ``capmim_1_8_w20_l20``. It places two copies of the cell. In one,
+``a1`` carries a 1 V AC source and ``a2`` and ``b`` are held at 0 V. In the
+other, ``a2`` is driven and ``a1`` and ``b`` are held. An AC run at 1 MHz
+reads each capacitance as the current of a source divided by 2 pi f. The
+bench refuses a run in which either capacitor reads under 1 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Meaning
+   * - ``ratio_err_pct``
+     - The eight-unit capacitor against eight times the one-unit capacitor,
+       each read from the current into the bottom plate, in percent
+   * - ``total_ratio_err_pct``
+     - The same ratio, each capacitor read from the current into its own top
+       plate, which adds the coupling between the two top plates to both
+
+The locked row ``cap_ratio`` holds ``ratio_err_pct`` within 1 % at every
+corner. The stretch row ``cap_ratio_total`` holds ``total_ratio_err_pct`` to
+the same limit. One ``signoff run signoff/primitives.toml`` on this release
+read these values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - ``ratio_err_pct``
+     - ``total_ratio_err_pct``
+   * - tt
+     - -0.24 %
+     - -1.11 %
+   * - ss_hh
+     - -0.21 %
+     - -1.00 %
+   * - ff_ll
+     - -0.27 %
+     - -1.25 %
+
+The locked row is met. The stretch row is missed at tt and at ff_ll, by the
+coupling between the top plates that the layout section describes.
+
+``tests/capmim_bench.test`` runs the bench on hand-written netlists whose
+figures follow from the card by hand. The reference netlist must read 0 %.
+One 10 um unit added to the eight reads +3.1717 %, 206.045 fF over eight
+times 812.045 fF. A coupling of 1 % of a unit between the top plates leaves
+``ratio_err_pct`` at 0 % and moves ``total_ratio_err_pct`` to -0.8663 %. The
+two capacitors exchanged read -98.4375 %. Each must hold within 0.01 %.
+
+Value of the 2.7 MOhm string
+----------------------------
+
+The ``resistor`` bench, ``benches/primitives/resistor.sp``, puts 0.1 V across
+the extracted ``resistor_w0p35_r2700k`` with ``n`` and ``b`` at 0 V, and
+prints the deviation of its value from the asked 2.7 MOhm as
+``value_err_pct``. The deck holds the asked value as its parameter
+``r_asked``, the value of the size entry in ``cells/primitives.tcl``.
+
+The ``res_value`` row judges the figure at tt alone, against 3 % either way,
+because the kit's resistor corners move the sheet resistance from which the
+value is computed. At ``res = "high"`` the sheet is 2300 ohm per square and
+at ``res = "low"`` 1700 ohm per square.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - Temperature
+     - ``value_err_pct``
+     - Judged
+   * - tt
+     - 27 C
+     - +0.0017
+     - Yes, met
+   * - ss_hh
+     - 0 C
+     - +14.998
+     - No
+   * - ff_ll
+     - 70 C
+     - -15.001
+     - No
+
+The tt figure is that of one ``signoff run signoff/primitives.toml`` on this
+release, which runs the bench at tt alone. The ss_hh and ff_ll figures are
+from ``signoff sim signoff/primitives.toml resistor --corner ss_hh`` and
+``--corner ff_ll``. The extracted string reads 76 ohm below the card's
+2700121 ohm, because the card's substrate term lowers the value by about
+3e-5 with the string above ``b``.
+
+``tests/resistor_bench.test`` runs the bench on strings of 20 and of 16
+segments of l 20 um, whose values are 2946119.5 and 2356895.6 ohm on the
+card. The bench must read +9.1155 % and -12.7076 %, each within 0.1 points.
+
+Temperature coefficient of the string
+-------------------------------------
+
+The card gives the body of ``res_xhigh_po`` the coefficients
+tc1 = -1.47e-3 - 5e-7 x 2000 = -2.47e-3 /K and tc2 = 2.7e-6 /K\ :sup:`2` at
+tnom 25 C. ngspice does not apply them. The card writes the body's value in
+terms of the voltage across it, for its voltage and substrate terms, and
+ngspice drops the model's coefficients from a resistor whose value is written
+that way.
+
+``tests/resistor_tc.test`` shows this. It runs ``tests/cases/resistor_tc.sp``,
+which loads the tt card with the same lines that signoff writes at the head
+of each run, at 0, 27 and 70 C. The deck holds one kit segment of W 0.35 um
+and l 100 um, a plain ngspice resistor of 737.4 kOhm with a model that
+carries the card's tc1, tc2 and tnom, and the same resistor with its value
+written in terms of its own voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 27 27 26
+
+   * - Temperature
+     - Kit segment in kOhm
+     - Plain resistor in kOhm
+     - Voltage-dependent resistor in kOhm
+   * - 0 C
+     - 737.381
+     - 784.179
+     - 737.400
+   * - 27 C
+     - 737.381
+     - 733.765
+     - 737.400
+   * - 70 C
+     - 737.371
+     - 659.470
+     - 737.400
+
+The test asserts that the kit segment stays within 0.01 % of its 27 C value
+and of the card's 737.381 kOhm, and that the plain resistor moves by the
+hand-computed factors of the card, 1.068705 at 0 C and 0.898748 at 70 C
+against 27 C, within 0.01 %. The figures are from one run of the test on
+this release.
+
+This holds for every bias that you take from the string. Signoff's runs see
+a flat resistor, and silicon sees about -2.5e-3 /K. A PTAT current
+I = (kT/q) ln 8 / R rises by a factor of 1.256 from 0 to 70 C in signoff's
+runs. With the card's coefficient the string falls by 15.9 % over the same
+range, and the current rises by a factor of 1.494, 18.9 % more than
+simulated. The first-order estimate, 2.47e-3 /K over 70 K, gives 17 %.
+
+Judge any bias that comes from the string with the real coefficient, outside
+signoff. Simulate a stand-in copy of the string in which each segment is a
+plain resistor of the card's value with the card's tc1 and tc2. Give them in
+a model with tnom = 25, as ``card_body`` in ``tests/cases/resistor_tc.sp``
+does, because a tc1 and tc2 written on the instance count from ngspice's own
+tnom of 27 C.
+
+VBE difference of the 1:8 array
+-------------------------------
+
+The ``pnp`` bench, ``benches/primitives/pnp.sp``, forces 20 nA from the
+supply into each emitter of the extracted ``pnp_w3p40_1x8``, with base and
+collector at 0 V. 20 nA is the current of each branch of the stage's PTAT
+core, and the error grows as the current falls. The bench reads the run's
+temperature T from a behavioural source with ``v = temper`` and prints
+
+.. math::
+
+   \mathrm{dvbe\_err\_pct} = 100 \left( \frac{V(e1) - V(e8)}{(kT/q) \ln 8} - 1 \right)
+
+with k/q taken as 8.617333262e-5 V/K. The ``dvbe`` row judges the figure
+against 3 % either way at every corner, at 0 and 70 C.
+
+The table gives the figures of one ``signoff run signoff/primitives.toml``
+on this release, in percent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - 0 C
+     - 70 C
+   * - tt
+     - +2.33
+     - +1.97
+   * - ss_hh
+     - +2.51
+     - +2.09
+   * - ff_ll
+     - +2.14
+     - +1.84
+
+The positive error comes from the recombination current in the base, which
+grows as exp(VBE/(1.64 UT)) in the model card. It takes a larger share of
+the emitter current in the eight outer devices, which run at an eighth of
+the centre device's current density, so their VBE falls further below the
+ideal one. The smallest margin is 0.49 % at ss_hh and 0 C.
+
+``tests/pnp_bench.test`` runs the bench on netlists of plain pnp models with
+only IS, BF and NF = 1, whose dVBE is (kT/q) times the log of the area ratio.
+One device against eight must read 0 %, two against eight at 70 C must read
+-33.33 %, and eight against one, as if the emitters were exchanged, must
+read -200 %, each within 0.1 %.
+
 The ring and dummy check
 ------------------------
 
@@ -860,3 +1602,51 @@ Checks and tests
      - The exit status of ``cells/check_rings.tcl`` in Magic on a list of good
        cells, on one failing cell of two in either order, and without a cell
        list
+   * - ``tests/layout/capmim_rejects.tcl``
+     - Each rejected count and unit size just past its limit, three
+       capacitors, two odd counts, garbled and missing values, the messages
+       of the refusals, and sizes on each limit
+   * - ``tests/layout/capmim_netlist.tcl``
+     - The 1:8 netlist against the hand-written
+       ``tests/cases/capmim_1_8_w20_l20.spice``, one line per unit, the ports
+       of a single capacitor, the grid for each total, the shared centroid of
+       every capacitor for twelve sets of counts, the odd unit in the centre,
+       the cross-coupled 2 and 2, and the dummies of a grid that is not full
+   * - ``tests/capmim_bench.test``
+     - The bench's figures on hand-written netlists of known ratio, readings
+       just inside and just past the tolerance, and refused runs on an open
+       capacitor, a device that the kit lacks and a missing case file
+   * - ``tests/layout/resistor_rejects.tcl``
+     - Each value, width and count just past its limit, garbled and missing
+       values, the messages of the refusals, and sizes on each limit
+   * - ``tests/layout/resistor_netlist.tcl``
+     - The 100 kOhm netlist against the hand-written
+       ``tests/cases/resistor_w0p35_r100k.spice``, the port indices, default
+       names, the card's value of a 0.35 by 100 um segment, the squarest
+       count of each signed-off size, the drawn value within half a grid
+       step, one line per segment, the dummies and the head that takes ``n``
+   * - ``tests/resistor_bench.test``
+     - The bench's figure on strings of known value, readings just inside
+       and just past the tolerance, a swapped sign and a doubled value
+       refused, and refused runs on a netlist with a device that the kit
+       lacks and on a missing case file
+   * - ``tests/resistor_tc.test``
+     - The kit segment flat and the plain resistor following the card's
+       coefficient at 0, 27 and 70 C, the voltage-dependent resistor flat,
+       and refused runs without a temperature line and without ngspice
+   * - ``tests/layout/pnp_rejects.tcl``
+     - The W0p68 device by either name and its reason, unknown, kit-only,
+       MOS and garbled device names, a missing option value, cell names that
+       are not plain identifiers, and the drawn device by either name
+   * - ``tests/layout/pnp_netlist.tcl``
+     - The netlist against the hand-written
+       ``tests/cases/pnp_w3p40_1x8.spice``, the port indices, one line per
+       device with no ``m=``, and Magic's extraction of the drawn cell, with
+       nine W3p40 devices of 11.56 um2 emitter on the pitch, ``e1`` in the
+       centre, and every port on metal
+   * - ``tests/pnp_bench.test``
+     - The bench's figure on plain pnp netlists of area ratio 1:8, 1:4 at
+       70 C and 8:1, where it must read 0, -33.33 and -200 %, refused runs on
+       a netlist that the kit cannot read, on a missing case file and without
+       ngspice, and readings past the tolerance, doubled or with exchanged
+       emitters refused

@@ -1,6 +1,6 @@
 # matchstack
 
-matchstack is a Magic Tcl library of matched layout primitives for the SkyWater SKY130 process (the sky130A kit under `PDK_ROOT`). It draws unit transistor arrays, ratioed mirrors, common-centroid pairs and the guard rings around them, and in later releases MIM capacitor arrays, resistor strings and pnp arrays. Two blocks of an implantable activity sensor are to be built from these primitives alone: the first stage of a 0.5 to 7 Hz gm-C bandpass preamplifier and a low-current 32.768 kHz Pierce crystal oscillator.
+matchstack is a Magic Tcl library of matched layout primitives for the SkyWater SKY130 process (the sky130A kit under `PDK_ROOT`). It draws unit transistor arrays, ratioed mirrors, common-centroid pairs, common-centroid MIM capacitor arrays, res_xhigh_po resistor strings, the 1:8 pnp array of a PTAT core, and the guard rings around them. Two blocks of an implantable activity sensor are to be built from these primitives alone: the first stage of a 0.5 to 7 Hz gm-C bandpass preamplifier and a low-current 32.768 kHz Pierce crystal oscillator.
 
 Every layout is generated from Tcl source. Each procedure also writes the cell's reference netlist, and every cell is judged after parasitic extraction by the machine's sign-off command.
 
@@ -12,7 +12,7 @@ You need a machine with Magic, Netgen, KLayout, ngspice, the sky130A kit under `
 |---|---|
 | `make` | Builds every layout and netlist from source and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | Runs the project's own tests and ends with a line `N passed, N failed` |
-| `make check-rings` | Checks that every built mirror, pair and ringed cell has a closed guard ring and a dummy at both ends of each row |
+| `make check-rings` | Checks that every built mirror, pair and ringed array has a closed guard ring and a dummy at both ends of each row |
 
 `make cells` builds the layouts alone, into `build/mag/` and `build/netlist/`. `.ci/run` is the continuous-integration script. It installs what it uses, builds everything, runs the ring and dummy check and each sign-off with its time, runs `make test` and prints `signoff/pending`.
 
