@@ -17,7 +17,6 @@ xeight a1_eight a2_eight b_eight capmim_1_8_w20_l20
 veight_a1 a1_eight 0 dc 0
 veight_a2 a2_eight 0 dc 0 ac 1
 veight_b b_eight 0 dc 0
-vdd vdd 0 {vdd}
 
 .control
 set num_threads=1
