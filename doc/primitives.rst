@@ -830,8 +830,7 @@ What signoff checks
 The three strings pass signoff's drc, lvs, pex and lef checks. Signoff's LVS
 merges the segments in series into one resistor between ``p`` and ``n`` and
 does not compare resistor bodies, so it confirms the connection of the
-string but not its value. The value is held by the ``res_value`` row of the
-resistor bench, at tt, and by the netlist tests.
+string but not its value. The values are held by the resistor bench at tt and by the netlist tests.
 
 The ``w=`` of the reference netlist records the width for the reader. Magic
 extracts ``l=`` alone for the fixed-width devices, and the kit's subcircuits
@@ -1296,51 +1295,76 @@ times 812.045 fF. A coupling of 1 % of a unit between the top plates leaves
 ``ratio_err_pct`` at 0 % and moves ``total_ratio_err_pct`` to -0.8663 %. The
 two capacitors exchanged read -98.4375 %. Each must hold within 0.01 %.
 
-Value of the 2.7 MOhm string
-----------------------------
+Value of the resistor strings
+-----------------------------
 
 The ``resistor`` bench, ``benches/primitives/resistor.sp``, puts 0.1 V across
-the extracted ``resistor_w0p35_r2700k`` with ``n`` and ``b`` at 0 V, and
-prints the deviation of its value from the asked 2.7 MOhm as
-``value_err_pct``. The deck holds the asked value as its parameter
-``r_asked``, the value of the size entry in ``cells/primitives.tcl``.
-
-The ``res_value`` row judges the figure at tt alone, against 3 % either way,
-because the kit's resistor corners move the sheet resistance from which the
-value is computed. At ``res = "high"`` the sheet is 2300 ohm per square and
-at ``res = "low"`` 1700 ohm per square.
+each of the three extracted strings with ``n`` and ``b`` at 0 V, and prints
+the deviation of each value from the asked one. The deck holds the asked
+values as parameters, the values of the size entries in
+``cells/primitives.tcl``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 30 30
+   :widths: 30 30 40
+
+   * - Figure
+     - String
+     - Row
+   * - ``value_100k_err_pct``
+     - ``resistor_w0p35_r100k``
+     - ``res_value_short``, stretch
+   * - ``value_err_pct``
+     - ``resistor_w0p35_r2700k``
+     - ``res_value``, locked
+   * - ``value_20000k_err_pct``
+     - ``resistor_w0p35_r20000k``
+     - ``res_value_long``, stretch
+
+Each row judges its figure at tt alone, against 3 % either way, because the
+kit's resistor corners move the sheet resistance from which the value is
+computed. At ``res = "high"`` the sheet is 2300 ohm per square and at
+``res = "low"`` 1700 ohm per square. The two stretch rows hold the shortest
+and the longest string to the locked limit, because signoff's LVS does not
+compare resistor values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 22 24
 
    * - Corner
      - Temperature
-     - ``value_err_pct``
-     - Judged
+     - 100 kOhm
+     - 2.7 MOhm
+     - 20 MOhm
    * - tt
      - 27 C
-     - +0.0017
-     - Yes, met
+     - +0.065 %
+     - +0.0017 %
+     - -0.0066 %
    * - ss_hh
      - 0 C
-     - +14.998
-     - No
+     - +15.046 %
+     - +14.998 %
+     - +14.991 %
    * - ff_ll
      - 70 C
-     - -15.001
-     - No
+     - -14.964 %
+     - -15.001 %
+     - -15.007 %
 
-The tt figure is that of one ``signoff run signoff/primitives.toml`` on this
-release, which runs the bench at tt alone. The ss_hh and ff_ll figures are
-from ``signoff sim signoff/primitives.toml resistor --corner ss_hh`` and
-``--corner ff_ll``. The extracted string reads 76 ohm below the card's
-2700121 ohm, because the card's substrate term lowers the value by about
-3e-5 with the string above ``b``.
+The tt figures are those of one ``signoff run signoff/primitives.toml`` on
+this release, which runs the bench at tt alone, and the ss_hh and ff_ll
+figures are from ``signoff sim signoff/primitives.toml resistor --corner
+ss_hh`` and ``--corner ff_ll``. The extracted 2.7 MOhm string reads 76 ohm
+below the card's 2700121 ohm, because the card's substrate term lowers the
+value by about 3e-5 with the string above ``b``.
 
-``tests/resistor_bench.test`` runs the bench on strings of 20 and of 16
-segments of l 20 um, whose values are 2946119.5 and 2356895.6 ohm on the
-card. The bench must read +9.1155 % and -12.7076 %, each within 0.1 points.
+``tests/resistor_bench.test`` runs the bench on strings whose values follow
+from the card by hand. The 2.7 MOhm string is 20 or 16 segments of l 20 um,
+2946119.5 and 2356895.6 ohm, which must read +9.1155 % and -12.7076 %. The
+100 kOhm string is one segment of l 15 or 12 um and the 20 MOhm string 100
+or 80 segments of l 30 um. Each figure must hold within 0.1 points.
 
 Temperature coefficient of the string
 -------------------------------------
