@@ -1244,10 +1244,12 @@ Ratio of the 1:8 MIM pair
 -------------------------
 
 The ``capmim`` bench, ``benches/primitives/capmim.sp``, measures the
-extracted ``capmim_1_8_w20_l20``. It places two copies of the cell. In one,
-``a1`` carries a 1 V AC source and ``a2`` and ``b`` are held at 0 V. In the
+extracted ``capmim_1_8_w20_l20``. It places two copies of the cell, with the
+top plates at half the supply and the bottom plate at 0 V. In one copy,
+``a1`` carries a 1 V AC source and ``a2`` and ``b`` are AC grounds. In the
 other, ``a2`` is driven and ``a1`` and ``b`` are held. An AC run at 1 MHz
 reads each capacitance as the current of a source divided by 2 pi f. The
+card has no voltage term, so the DC bias does not move the figures. The
 bench refuses a run in which either capacitor reads under 1 fF.
 
 .. list-table::

@@ -8,14 +8,17 @@ Ratio of the 1:8 MIM capacitor pair
 * Drive one top plate of each copy and hold every other port
 * The source on the bottom plate carries the charge of the driven capacitor
 * alone. The source on the driven top plate also carries the charge of the
-* coupling to the other top plate.
+* coupling to the other top plate. The top plates sit at half the supply,
+* and since the card has no voltage term, that bias sets the operating point
+* alone.
+.param v_top={vdd/2}
 xsingle a1_single a2_single b_single capmim_1_8_w20_l20
-vsingle_a1 a1_single 0 dc 0 ac 1
-vsingle_a2 a2_single 0 dc 0
+vsingle_a1 a1_single 0 dc {v_top} ac 1
+vsingle_a2 a2_single 0 dc {v_top}
 vsingle_b b_single 0 dc 0
 xeight a1_eight a2_eight b_eight capmim_1_8_w20_l20
-veight_a1 a1_eight 0 dc 0
-veight_a2 a2_eight 0 dc 0 ac 1
+veight_a1 a1_eight 0 dc {v_top}
+veight_a2 a2_eight 0 dc {v_top} ac 1
 veight_b b_eight 0 dc 0
 
 .control
