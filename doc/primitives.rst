@@ -25,8 +25,11 @@ Start Magic with the kit's start-up file and load the package:
    lappend auto_path /path/to/matchstack/lib
    package require matchstack
 
-The rule values that the procedures use are held in one place, the
-``rules`` dictionary of ``lib/matchstack/rules.tcl``.
+The rule values that the procedures use are held in one place,
+``lib/matchstack/rules.tcl``. Its ``rules`` dictionary holds the layout
+rules and device limits, ``resistor_card`` the values of the kit's
+res_xhigh_po card, and the ``devices`` and ``bipolars`` tables the devices
+that the procedures draw.
 
 The unit array
 --------------
