@@ -108,20 +108,34 @@ proc bench::run {case_name} {
     return [read_figures $output]
 }
 
-# Check that every figure reads a ratio's deviation from the nominal one
-# The figures are in percent, and the tolerance in points of percent.
-proc bench::check_ratio {figures ratio nominal} {
-    variable tolerance
+# Check that every figure reads its expected value, in percent
+# The expected values are a dictionary by figure name, and the tolerance is
+# in points of percent. A figure with no expected value fails.
+proc bench::check_percent {figures expected tolerance} {
     if {[llength $figures] == 0} {
         error "no figure to check"
     }
-    set expected [expr {100.0 * ($ratio / $nominal - 1.0)}]
     foreach {case figure value} $figures {
-        puts [format "  %s %s %+.4f %%, expected %+.4f %%" $case $figure $value $expected]
-        if {abs($value - $expected) > $tolerance} {
-            error "$case reads $value %, expected $expected %"
+        if {![dict exists $expected $figure]} {
+            error "$case $figure has no expected value"
+        }
+        set wanted [dict get $expected $figure]
+        puts [format "  %s %s %+.4f %%, expected %+.4f %%" $case $figure $value $wanted]
+        if {abs($value - $wanted) > $tolerance} {
+            error "$case $figure reads $value %, expected $wanted %"
         }
     }
+}
+
+# Check that every figure reads a ratio's deviation from the nominal one
+proc bench::check_ratio {figures ratio nominal} {
+    variable tolerance
+    set deviation [expr {100.0 * ($ratio / $nominal - 1.0)}]
+    set expected {}
+    foreach {case figure value} $figures {
+        dict set expected $figure $deviation
+    }
+    check_percent $figures $expected $tolerance
 }
 
 # Check every figure of a case whose ratio is known

@@ -10,20 +10,6 @@ bench::setup capmim_bench [file join $harness::root benches primitives capmim.sp
     {ratio to the bottom plate} ratio_err_pct \
     {ratio with the top plates coupled} total_ratio_err_pct]
 
-# Check each figure of a case against its hand-computed value, in percent
-proc check_figures {figures expected tolerance} {
-    if {[llength $figures] == 0} {
-        error "no figure to check"
-    }
-    foreach {case figure value} $figures {
-        set wanted [dict get $expected $figure]
-        puts [format "  %s %s %+.4f %%, expected %+.4f %%" $case $figure $value $wanted]
-        if {abs($value - $wanted) > $tolerance} {
-            error "$figure reads $value %, expected $wanted %"
-        }
-    }
-}
-
 # Work out the figures by hand from the tt card
 # A unit holds 2 fF/um2 over its sides grown by 0.15 um, so a 20 um unit is
 # 2 x 20.15 x 20.15 = 812.045 fF and a 10 um unit 2 x 10.15 x 10.15 =
@@ -44,22 +30,25 @@ set swapped [dict create ratio_err_pct [expr {100.0 * (1.0 / 64 - 1)}] \
 # Read back the reference pair, an extra unit, a coupling and a swap
 foreach {case expected} [list capmim_1_8_w20_l20 $exact_pair capmim_known_extra_unit $extra_unit \
         capmim_known_coupled $coupled capmim_swapped $swapped] {
-    harness::case $case [list apply {{case expected tolerance} {check_figures [bench::run $case] $expected $tolerance}} $case $expected $tolerance]
+    harness::case $case [list apply {{case expected tolerance} {bench::check_percent [bench::run $case] $expected $tolerance}} $case $expected $tolerance]
 }
 
 # Hold readings against the tolerance on both sides of a known figure
 harness::case figure_inside_tolerance {
-    check_figures {{x} ratio_err_pct 3.1800} $extra_unit $tolerance
-    check_figures {{x} ratio_err_pct 3.1634} $extra_unit $tolerance
+    bench::check_percent {{x} ratio_err_pct 3.1800} $extra_unit $tolerance
+    bench::check_percent {{x} ratio_err_pct 3.1634} $extra_unit $tolerance
 }
 harness::case figure_past_tolerance_above_refused {
-    harness::raises {check_figures {{x} ratio_err_pct 3.1818} $extra_unit $tolerance} "ratio_err_pct reads 3.1818 %*"
+    harness::raises {bench::check_percent {{x} ratio_err_pct 3.1818} $extra_unit $tolerance} "*ratio_err_pct reads 3.1818 %*"
 }
 harness::case figure_past_tolerance_below_refused {
-    harness::raises {check_figures {{x} ratio_err_pct 3.1616} $extra_unit $tolerance} "ratio_err_pct reads 3.1616 %*"
+    harness::raises {bench::check_percent {{x} ratio_err_pct 3.1616} $extra_unit $tolerance} "*ratio_err_pct reads 3.1616 %*"
+}
+harness::case figure_without_expected_value_refused {
+    harness::raises {bench::check_percent {{x} stray_err_pct 0.0} $extra_unit $tolerance} "x stray_err_pct has no expected value"
 }
 harness::case figures_missing_refused {
-    harness::raises {check_figures {} $extra_unit $tolerance} "no figure to check"
+    harness::raises {bench::check_percent {} $extra_unit $tolerance} "no figure to check"
 }
 
 # Refuse a pair with an open capacitor

@@ -30,25 +30,18 @@ set high [dict create value_100k_err_pct [segment 15] value_err_pct [expr {20 * 
 set low [dict create value_100k_err_pct [segment 12] value_err_pct [expr {16 * [segment 20]}] \
     value_20000k_err_pct [expr {80 * [segment 30]}]]
 
-# Check each figure against its string's value and the asked one
-proc check_values {figures values} {
+# Give each figure's expected reading from its string's value, in percent
+proc readings {values} {
     global asked
-    if {[llength $figures] == 0} {
-        error "no figure to check"
-    }
-    foreach {case figure value} $figures {
-        set expected [expr {100.0 * ([dict get $values $figure] / [dict get $asked $figure] - 1.0)}]
-        puts [format "  %s %s %+.4f %%, expected %+.4f %%" $case $figure $value $expected]
-        if {abs($value - $expected) > $bench::tolerance} {
-            error "$case reads $value %, expected $expected %"
-        }
-    }
+    return [dict map {figure value} $values {
+        expr {100.0 * ($value / [dict get $asked $figure] - 1.0)}
+    }]
 }
 
 # Read back strings above and below their asked values
 foreach {case values} [list resistor_known_high $high resistor_known_low $low] {
     harness::case $case [list apply {{case values} {
-        check_values [bench::run $case] $values
+        bench::check_percent [bench::run $case] [readings $values] $bench::tolerance
     }} $case $values]
 }
 
@@ -69,24 +62,24 @@ proc one_reading {value} {
     return [list {2.7 MOhm string} value_err_pct $value]
 }
 harness::case resistor_value_inside_tolerance {
-    check_values [one_reading [expr {$expected + 0.099}]] $high
-    check_values [one_reading [expr {$expected - 0.099}]] $high
+    bench::check_percent [one_reading [expr {$expected + 0.099}]] [readings $high] $bench::tolerance
+    bench::check_percent [one_reading [expr {$expected - 0.099}]] [readings $high] $bench::tolerance
 }
 harness::case resistor_value_past_tolerance_above_refused {
-    harness::raises {check_values [one_reading [expr {$expected + 0.101}]] $high} "*reads 9.2165*"
+    harness::raises {bench::check_percent [one_reading [expr {$expected + 0.101}]] [readings $high] $bench::tolerance} "*reads 9.2165*"
 }
 harness::case resistor_value_past_tolerance_below_refused {
-    harness::raises {check_values [one_reading [expr {$expected - 0.101}]] $high} "*reads 9.0145*"
+    harness::raises {bench::check_percent [one_reading [expr {$expected - 0.101}]] [readings $high] $bench::tolerance} "*reads 9.0145*"
 }
 harness::case resistor_value_swapped_sign_refused {
-    harness::raises {check_values [one_reading [expr {-$expected}]] $high} "*reads -9.1155*"
+    harness::raises {bench::check_percent [one_reading [expr {-$expected}]] [readings $high] $bench::tolerance} "*reads -9.1155*"
 }
 harness::case resistor_value_doubled_refused {
     set doubled [expr {100 * (2 * $high_value / 2700000.0 - 1)}]
-    harness::raises {check_values [one_reading $doubled] $high} "*reads 118.23*"
+    harness::raises {bench::check_percent [one_reading $doubled] [readings $high] $bench::tolerance} "*reads 118.23*"
 }
 harness::case resistor_value_without_figures_refused {
-    harness::raises {check_values {} $high} "no figure to check"
+    harness::raises {bench::check_percent {} [readings $high] $bench::tolerance} "no figure to check"
 }
 
 exit [harness::finish]
