@@ -570,7 +570,9 @@ apart. The grid is as near square as the unit count allows, and both of its
 sides are odd when the total count is odd. Places are filled in
 point-symmetric pairs from the centre outwards. Each pair goes to the
 capacitor with the largest share of its units still to place, so both
-capacitors spread from the centre to the edge. An odd count puts one unit in
+capacitors spread from the centre to the edge. On equal shares the smaller
+capacitor goes first, so listing the counts the other way round only swaps
+the labels. An odd count puts one unit in
 the centre. Places left over are dummies, and they lie at the outside of the
 grid.
 

@@ -74,7 +74,9 @@ proc matchstack::capmim_grid {counts} {
 # Places are taken in point-symmetric pairs from the centre outwards, so each
 # capacitor's centroid is the array's centre. Each pair goes to the capacitor
 # with the largest share of its units still to place, which spreads both
-# capacitors from the centre to the edge. Places left over become dummies.
+# capacitors from the centre to the edge. On equal shares the smaller
+# capacitor goes first, so the order of the counts only swaps the labels.
+# Places left over become dummies.
 proc matchstack::capmim_places {counts columns rows} {
     set places [dict create]
     for {set column 0} {$column < $columns} {incr column} {
@@ -103,6 +105,7 @@ proc matchstack::capmim_places {counts columns rows} {
         lassign $place first second
         set best 0
         set best_share 0.0
+        set best_total 0
         set index 0
         foreach left $remaining total $pairs {
             incr index
@@ -110,9 +113,11 @@ proc matchstack::capmim_places {counts columns rows} {
                 continue
             }
             set share [expr {double($left) / (2 * $total)}]
-            if {$share > $best_share} {
+            if {$best == 0 || $share > $best_share + 1e-12 ||
+                    (abs($share - $best_share) <= 1e-12 && $total < $best_total)} {
                 set best $index
                 set best_share $share
+                set best_total $total
             }
         }
         if {$best == 0} {

@@ -85,6 +85,21 @@ harness::case odd_unit_in_centre {
     harness::equal "centre with the odd count second" [dict get $places 1,1] 2
 }
 
+# Place unequal capacitors alike in either order of the counts
+# Only the labels may swap, whichever capacitor is listed first.
+harness::case order_of_counts_swaps_labels_only {
+    foreach counts {{2 6} {1 8} {4 12} {3 8}} {
+        set reversed [lreverse $counts]
+        lassign [matchstack::capmim_grid $counts] columns rows
+        set forward [matchstack::capmim_places $counts $columns $rows]
+        set backward [matchstack::capmim_places $reversed $columns $rows]
+        dict for {place capacitor} $forward {
+            set swapped [expr {$capacitor == 0 ? 0 : 3 - $capacitor}]
+            harness::equal "place $place of {$counts} against {$reversed}" [dict get $backward $place] $swapped
+        }
+    }
+}
+
 # Spread two equal capacitors in a cross-coupled pattern
 harness::case equal_pair_cross_coupled {
     set places [matchstack::capmim_places {2 2} 2 2]
