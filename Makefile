@@ -6,8 +6,9 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 CONFIGURATIONS := primitives
 LIBRARY := $(wildcard lib/matchstack/*.tcl)
+PYTHON ?= python3
 
-.PHONY: all cells views signoff check-rings test clean $(addprefix signoff-,$(CONFIGURATIONS))
+.PHONY: all cells views signoff check-rings sizing sizing-sweep test clean $(addprefix signoff-,$(CONFIGURATIONS))
 
 all: signoff
 
@@ -34,6 +35,14 @@ signoff-primitives: build/cells.txt
 # Check the tap ring and end dummies of each mirror, pair and ring cell
 check-rings: build/cells.txt
 	$(MAGIC) cells/check_rings.tcl
+
+# Size the first stage from the committed device tables
+sizing:
+	$(PYTHON) sizing/preamp.py
+
+# Sweep the kit's junctions, switches, devices and passives into the tables
+sizing-sweep:
+	$(PYTHON) sizing/sweep.py
 
 # Run the project's own tests
 test:

@@ -1,0 +1,175 @@
+"""Junction and switch leakage of the series-parallel transconductors."""
+
+import math
+
+import numpy as np
+
+from sizing import tables
+
+# Leakage mismatch between two drawn-alike nodes
+# The reference takes 25 % for hand calculations, in its section on
+# transconductors with very low transconductance.
+MISMATCH = 0.25
+SWITCH_WIDTH = 0.42
+
+
+class LeakageError(ValueError):
+    pass
+
+
+class Geometry:
+    """Diffusion shapes of the unit rows, from the library's layout rules."""
+
+    def __init__(self, rules):
+        self.series_gap = rules["series_gate_space"]
+        self.column = rules["diff_over_contact"] + rules["contact"] + rules["contact_to_gate"]
+
+    def internal_node(self, width):
+        """Give area and sidewall of the diffusion between two series gates."""
+        # The model's permod 1 subtracts one gate width from the perimeter that
+        # Magic reports, so a node between two gates keeps one width of sidewall.
+        return width * self.series_gap, 2 * self.series_gap + width
+
+    def drain(self, width):
+        """Give area and sidewall of one contacted drain column at a row's end."""
+        return width * self.column, 2 * self.column + width
+
+
+class Leakage:
+    """Junction coefficients and switch currents from the leakage table."""
+
+    def __init__(self, records):
+        self.junctions = {}
+        for row in records["junction"]:
+            key = (row["device"], row["process"], row["temp_c"], row["reverse_v"])
+            self.junctions.setdefault(key, {})[row["shape"]] = row
+        self.coefficients = {}
+        for key, shapes in self.junctions.items():
+            if set(shapes) != {"short", "long"}:
+                raise LeakageError(f"junction {' '.join(map(str, key))} lacks one of its two shapes")
+            short, long = shapes["short"], shapes["long"]
+            if abs(short["area_um2"] - long["area_um2"]) > 1e-9 or long["edge_um"] <= short["edge_um"]:
+                raise LeakageError(f"junction {' '.join(map(str, key))}: the shapes must share area and differ in edge")
+            edge = (long["current_a"] - short["current_a"]) / (long["edge_um"] - short["edge_um"])
+            area = (short["current_a"] - edge * short["edge_um"]) / short["area_um2"]
+            self.coefficients[key] = (area, edge)
+        self.switches = {}
+        for row in records["switch"]:
+            key = (row["device"], row["process"], row["temp_c"], row["l_um"], row["vgs_v"], row["vsb_v"])
+            self.switches.setdefault(key, []).append((row["vds_v"], row["current_a"]))
+
+    def coefficient(self, device, process, temperature, reverse):
+        """Give the area (A/um2) and sidewall (A/um) coefficients at a reverse voltage."""
+        voltages = sorted(key[3] for key in self.coefficients
+                          if key[:3] == (device, process, temperature))
+        if not voltages:
+            raise LeakageError(f"no junction records for {device} at {process}, {temperature} C")
+        if reverse < 0 or reverse > voltages[-1]:
+            raise LeakageError(f"reverse voltage {reverse:.4g} V lies outside 0 to {voltages[-1]} V")
+        points = [0.0] + voltages
+        areas = [0.0] + [self.coefficients[(device, process, temperature, voltage)][0] for voltage in voltages]
+        edges = [0.0] + [self.coefficients[(device, process, temperature, voltage)][1] for voltage in voltages]
+        return float(np.interp(reverse, points, areas)), float(np.interp(reverse, points, edges))
+
+    def junction(self, device, process, temperature, shape, reverse):
+        """Give the reverse current of one diffusion of (area, sidewall)."""
+        area, edge = self.coefficient(device, process, temperature, reverse)
+        return area * shape[0] + edge * shape[1]
+
+    def switch(self, device, process, temperature, length, gate_source, source_body, drain_source, width=SWITCH_WIDTH):
+        """Give the channel current of an open switch, scaled from W 0.42 um."""
+        key = (device, process, temperature, length, gate_source, source_body)
+        if key not in self.switches:
+            raise LeakageError(f"no switch records for {device} L {length} um at Vgs {gate_source} V, "
+                               f"Vsb {source_body} V, {process}, {temperature} C")
+        points = sorted(self.switches[key])
+        if drain_source < 0 or drain_source > points[-1][0]:
+            raise LeakageError(f"switch Vds {drain_source:.4g} V lies outside 0 to {points[-1][0]} V")
+        current = np.interp(drain_source, [0.0] + [point[0] for point in points],
+                            [0.0] + [point[1] for point in points])
+        return float(current) * width / SWITCH_WIDTH
+
+
+def chain_voltages(series, ut):
+    """Give the voltage of each internal node of a saturated weak-inversion chain."""
+    # Equal currents in every unit set exp(-V_k/UT) = 1 - k/S, counted from the source.
+    return [-ut * math.log(1.0 - k / series) for k in range(1, series)]
+
+
+def chain_leakage(leakage, geometry, process, temperature, unit_width, series, ut, switch=None):
+    """Sum the leakage of one nfet output chain, open switch included.
+
+    Returns the plain sum of every leak for equation (2) and its effect on the
+    chain's drain current, where a leak at node k adds k/S of itself.
+    """
+    plain, effect, items = 0.0, 0.0, []
+    for index, voltage in enumerate(chain_voltages(series, ut), 1):
+        current = leakage.junction("nfet", process, temperature, geometry.internal_node(unit_width), voltage)
+        plain += current
+        effect += current * index / series
+        items.append((f"node {index}", voltage, current))
+    if switch is not None:
+        node, length = switch
+        voltage = chain_voltages(series, ut)[node - 1]
+        channel = leakage.switch("nfet", process, temperature, length, 0.0, 0.0, voltage)
+        junction = leakage.junction("nfet", process, temperature, geometry.drain(SWITCH_WIDTH), voltage)
+        plain += channel + junction
+        effect += (channel + junction) * node / series
+        items.append(("fast switch channel", voltage, channel))
+        items.append(("fast switch drain", voltage, junction))
+    return {"plain": plain, "effect": effect, "items": items}
+
+
+def output_leakage(leakage, geometry, process, temperature, vdd, vref, unit_width, series, ut,
+                   pfet_width, switch=None, hold=None):
+    """Sum the leakage of a series-parallel transconductor's output branch.
+
+    Chain A feeds the pfet mirror and chain B sinks from the output. Every
+    leak has a drawn twin on the other side, so only their mismatch reaches
+    the output, except where the count below says otherwise.
+    """
+    chain = chain_leakage(leakage, geometry, process, temperature, unit_width, series, ut, switch)
+    top_n = leakage.junction("nfet", process, temperature, geometry.drain(unit_width), vref)
+    top_p = leakage.junction("pfet", process, temperature, geometry.drain(pfet_width), vdd - vref)
+    terminals = top_n + top_p
+    if hold is not None:
+        # The hold switch on the output has a twin with its gate low on chain A's top.
+        # Both see at least vref, 0.35 V, as gate drive below their sources.
+        hold_junction = leakage.junction("nfet", process, temperature, geometry.drain(SWITCH_WIDTH), vref)
+        hold_channel = leakage.switch("nfet", process, temperature, hold, -0.35, 0.35, 0.005)
+        terminals += hold_junction + hold_channel
+    plain = 2 * chain["plain"] + 2 * terminals
+    normal = MISMATCH * (chain["effect"] + terminals)
+    fast = MISMATCH * terminals
+    return {"plain": plain, "normal": normal, "fast": fast, "chain": chain, "terminals": terminals}
+
+
+def mode_shift(result, transconductance, ratio):
+    """Give the shift of out between the normal and the fast mode, in volts.
+
+    The chain's leaks vanish in the fast mode, where the switch shorts their
+    nodes, while the terminal leaks stay and see a K times larger Gm3.
+    """
+    if transconductance <= 0 or ratio < 1:
+        raise LeakageError("the shift needs a positive Gm3 and a ratio K of at least 1")
+    return (result["normal"] - result["fast"] / ratio) / transconductance
+
+
+def meets_criterion(output, total, ratio=10.0):
+    """Hold equation (2): the output branch carries at least ratio times the leakage sum."""
+    if output <= 0 or total < 0:
+        raise LeakageError("the criterion needs a positive output current and a non-negative sum")
+    return output >= ratio * total
+
+
+def within_shift(shift, limit):
+    """Hold the mode shift to its limit in either sense."""
+    return abs(shift) <= limit
+
+
+def worst(values):
+    """Return the key and value of the largest entry of a dictionary."""
+    if not values:
+        raise LeakageError("no values to take the worst of")
+    key = max(values, key=lambda name: values[name])
+    return key, values[key]

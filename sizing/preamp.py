@@ -1,0 +1,837 @@
+"""Sizing of the first stage."""
+
+import argparse
+import math
+import os
+import sys
+import tomllib
+from fractions import Fraction
+
+import numpy as np
+from scipy import optimize
+
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from sizing import bias, devices, leakage, rules, stage, tables
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.join(ROOT, "sizing")
+LIMITS = os.path.join(ROOT, "signoff", "preamp.limits.toml")
+PARAMS = os.path.join(ROOT, "blocks", "preamp", "params.tcl")
+REPORT = os.path.join(ROOT, "doc", "sizing.rst")
+
+# Design choices
+# The sensor and the capacitor targets come from the plan of the stage. The
+# noise budget splits the noise row among the transconductors and vref.
+SENSOR = 550e-12
+C2_TARGET = 50e-12
+C1_MAX = 50e-12
+MIM_UNIT = (30.0, 30.0)
+PTAT_BRANCH = 20e-9
+VREF_CURRENT = 10e-9
+VREF_DEVICE = (20.0, 20.0)
+PAIR_UNIT = (10.0, 20.0)
+MIRROR_UNIT = (2.0, 20.0)
+DIVIDER_PAIR = (10.0, 10.0)
+DIVIDER_UNIT = (0.42, 10.0)
+OUTPUT_PFET = (0.42, 20.0)
+GM2_TAIL_TARGET = 3.5e-9
+GM3_TAIL_TARGET = 6e-9
+NOISE_BUDGET = {"gm1": 8e-6, "gm2": 1e-6, "gm3": 3e-6, "vref": 4e-6}
+LEAKAGE_RATIO = 10.0
+SHIFT_LIMIT = 3e-3
+LEAKAGE_TEMPERATURE = 70
+STEP_AT_SOURCE = 5e-3
+OFFSET_COEFFICIENT = 5e-3
+CLOCK = 32768.0
+COUNT_QUANTUM = 1024
+THD_TARGET = 0.005
+PEAK_INPUT = 0.75e-3
+RATIO_DENOMINATOR = 32
+SETTLE_MARGIN = 0.2
+HOLD_MARGIN = 2.0
+FAST_MARGIN = 1.5
+VREF_ERROR = 1e-4
+# Gate area on vref besides Ct, in um2: its diode, its feed and the inverting inputs
+VREF_GATES = 400.0 + 400.0 + 200.0 + 200.0 + 100.0
+SWITCH_LENGTHS = (4.0, 8.0, 16.0)
+DIVIDER_RATIOS = tuple(range(2, 9))
+MIRROR_SERIES = (4, 8, 16)
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+def read_limits(path=LIMITS):
+    """Read the locked rows and corners of the stage."""
+    if not os.path.isfile(path):
+        raise SizingError(f"{path}: the stage's limits are missing")
+    with open(path, "rb") as channel:
+        try:
+            data = tomllib.load(channel)
+        except tomllib.TOMLDecodeError as problem:
+            raise SizingError(f"{path}: {problem}")
+    rows = {row["name"]: row for row in data.get("spec", [])}
+    for name in ("gain", "f_lp", "f_hp", "noise", "idd", "settle", "settle_time"):
+        if name not in rows:
+            raise SizingError(f"{path}: no {name} row")
+    corners = data.get("corner", [])
+    if not corners:
+        raise SizingError(f"{path}: no corners")
+    return rows, corners
+
+
+def corner_points(rows, corners):
+    """List every corner at its own and each row's temperature and supply."""
+    reach = rows["gain"].get("at", {})
+    points = []
+    for corner in corners:
+        level = corner.get("res", "nom")
+        if corner.get("cap", level) != level:
+            raise SizingError(f"corner {corner['name']} mixes resistor and capacitor levels")
+        temperatures = sorted({corner["temp"], *reach.get("temp", [])})
+        supplies = sorted({corner["vdd"], *reach.get("vdd", [])})
+        for temperature in temperatures:
+            for supply in supplies:
+                points.append({"corner": corner["name"], "process": corner["process"], "level": level,
+                               "temp": temperature, "vdd": supply})
+    return points
+
+
+def centre(row):
+    """Give the geometric centre of a row's window."""
+    return math.sqrt(row["min"] * row["max"])
+
+
+def margin(value, row):
+    """Give the smaller relative margin to a row's limits, negative when outside."""
+    margins = []
+    if "min" in row:
+        margins.append(value / row["min"] - 1)
+    if "max" in row:
+        margins.append(row["max"] / value - 1)
+    return min(margins)
+
+
+def ratio_of(current, unit):
+    """Round a branch current to a mirror ratio of whole unit counts."""
+    fraction = Fraction(current / unit).limit_denominator(RATIO_DENOMINATOR)
+    if fraction <= 0:
+        raise SizingError(f"branch current {current:.3g} A rounds to no mirror ratio")
+    return fraction
+
+
+class Context:
+    """Tables, fits and rules that every step reads."""
+
+    def __init__(self, folder=HERE, limits=LIMITS):
+        self.leakage_records = tables.read(os.path.join(folder, "leakage.tsv"), tables.LEAKAGE)
+        self.device_records = tables.read(os.path.join(folder, "devices.tsv"), tables.DEVICES)
+        self.passive_records = tables.read(os.path.join(folder, "passives.tsv"), tables.PASSIVES)
+        self.rules = rules.load()
+        self.geometry = leakage.Geometry(self.rules["rules"])
+        self.leakage = leakage.Leakage(self.leakage_records)
+        self.devices = devices.load(self.device_records)
+        self.passives = bias.Passives(self.passive_records, bias.card_coefficients())
+        self.rows, self.corners = read_limits(limits)
+        self.points = corner_points(self.rows, self.corners)
+
+    def device(self, kind, process, temperature):
+        return self.devices[(kind, process, temperature)]
+
+
+def solve_current(device, shape, target, units=1):
+    """Find the drain current of a pair side whose gm meets a target."""
+    width, length = shape
+    return optimize.brentq(lambda current: units * device.gm(width, length, current / units) - target,
+                           1e-11, 2e-7, xtol=1e-15, rtol=1e-10)
+
+
+def mim_unit(context):
+    rule = context.rules["rules"]
+    width, length = MIM_UNIT
+    return rule["mim_model_area_ff"] * 1e-15 * (width + rule["mim_model_growth"]) * (length + rule["mim_model_growth"])
+
+
+def degeneration(device, shape, current, resistor):
+    """Give the linearization factor m = 1 + gms R/2 of a pair with R between its sources."""
+    gm = device.gm(*shape, current)
+    return 1 + device.slope * gm * resistor / 2
+
+
+def gm1_density(pfet, nfet, part, tail):
+    """Give Gm1's input-referred density as a function of frequency.
+
+    The symmetric OTA has the pair, four nfet mirror devices and two pfet
+    mirror devices at half the tail each: equation (4) with N = 1 and beta
+    the ratio of each mirror's gm to the pair's, and the same sum for the
+    thermal part.
+    """
+    units = part["units"]
+    half = tail / 2
+    gm1 = units * pfet.gm(*PAIR_UNIT, half / units)
+    # A chain of S units is one device S times as long.
+    nfet_shape = (MIRROR_UNIT[0], MIRROR_UNIT[1] * part["nfet_series"])
+    pfet_shape = (MIRROR_UNIT[0], MIRROR_UNIT[1] * part["pfet_series"])
+    beta_n = nfet.gm(*nfet_shape, half) / gm1
+    beta_p = pfet.gm(*pfet_shape, half) / gm1
+
+    def density(frequency):
+        pair = pfet.gate_noise(PAIR_UNIT[0] * units, PAIR_UNIT[1], half, frequency)
+        return 2 * (pair + 2 * beta_n ** 2 * nfet.gate_noise(*nfet_shape, half, frequency)
+                    + beta_p ** 2 * pfet.gate_noise(*pfet_shape, half, frequency))
+    return density
+
+
+def evaluate(context, design, point, real=False, with_noise=True):
+    """Work out the stage's small-signal figures, noise and current at one point."""
+    process, level, temperature = point["process"], point["level"], point["temp"]
+    pfet = context.device("pfet", process, temperature)
+    nfet = context.device("nfet", process, temperature)
+    resistor = context.passives.resistor_factor(process, level, temperature, real)
+    capacitor = context.passives.capacitor_factor(process, level, temperature)
+    currents = design["bias"].currents(process, level, temperature, real)
+    unit = currents["unit"]
+
+    # Branch currents from the mirror ratios
+    tail1 = unit * float(design["gm1"]["ratio"])
+    tail2 = unit * float(design["gm2"]["ratio"])
+    tail3 = unit * float(design["gm3"]["ratio"])
+    reference = unit * float(design["vref"]["ratio"])
+
+    # Transconductances
+    units1 = design["gm1"]["units"]
+    gm1 = units1 * pfet.gm(*PAIR_UNIT, tail1 / 2 / units1)
+    values = {"gm1": gm1}
+    for name, tail in (("gm2", tail2), ("gm3", tail3)):
+        part = design[name]
+        m = degeneration(pfet, DIVIDER_PAIR, tail, part["resistor"] * resistor)
+        values[name] = pfet.gm(*DIVIDER_PAIR, tail) / (m * part["division"])
+        values[name + "_m"] = m
+        values[name + "_output"] = tail / part["division"]
+    cin = design["gm1"]["input_capacitance"]
+    values.update(cs=SENSOR, c2=design["c2"]["units"] * design["mim_unit"] * capacitor,
+                  ct=SENSOR + design["c1"]["units"] * design["mim_unit"] * capacitor + cin)
+    figures = stage.band_figures(values)
+
+    # Noise sources as input-referred densities
+    gm1_noise = gm1_density(pfet, nfet, design["gm1"], tail1)
+
+    def divider_noise(name, tail):
+        part = design[name]
+        output = tail / part["division"]
+        transconductance = values[name]
+
+        def density(frequency):
+            # Output branch: two chains and two pfets at the divided current
+            chain_length = DIVIDER_UNIT[1] * part["series"]
+            gm_chain = output / (nfet.slope * nfet.ut)
+            gm_pfet = output / (pfet.slope * pfet.ut)
+            chain = nfet.gate_noise(DIVIDER_UNIT[0], chain_length, max(output, 1e-10), frequency)
+            chain_flicker = chain - nfet.thermal_factor * 2 * devices.CHARGE * max(output, 1e-10) / nfet.gm(DIVIDER_UNIT[0], chain_length, max(output, 1e-10)) ** 2
+            load = pfet.gate_noise(*OUTPUT_PFET, max(output, 1e-10), frequency)
+            load_flicker = load - pfet.thermal_factor * 2 * devices.CHARGE * max(output, 1e-10) / pfet.gm(*OUTPUT_PFET, max(output, 1e-10)) ** 2
+            current = (4 * 2 * devices.CHARGE * output + 2 * gm_chain ** 2 * chain_flicker + 2 * gm_pfet ** 2 * load_flicker)
+            pair = 2 * pfet.gate_noise(*DIVIDER_PAIR, tail, frequency)
+            resistor_noise = 4 * devices.BOLTZMANN * (temperature + 273.15) * part["resistor"] * resistor
+            return current / transconductance ** 2 + pair + resistor_noise
+        return density
+
+    gm_reference = nfet.gm(*VREF_DEVICE, reference)
+    gm_feed = pfet.gm(*VREF_DEVICE, reference)
+
+    def vref_noise(frequency):
+        diode = nfet.gate_noise(*VREF_DEVICE, reference, frequency)
+        feed = pfet.gate_noise(*VREF_DEVICE, reference, frequency)
+        return diode + 2 * (gm_feed / gm_reference) ** 2 * feed
+
+    noise = None
+    if with_noise:
+        noise = stage.noise_sum(values, {"gm1": gm1_noise, "gm2": divider_noise("gm2", tail2),
+                                         "gm3": divider_noise("gm3", tail3), "vref": vref_noise})
+
+    # Supply current by branch
+    branches = {
+        "bias": 3 * currents["ptat"] + currents["ctat"] + design["bias_startup"],
+        "vref": reference,
+        "gm1": 2 * tail1,
+        "gm2": 2 * tail2 + 2 * values["gm2_output"],
+        "gm3": 2 * tail3 + 2 * values["gm3_output"],
+    }
+    branches["total"] = sum(branches.values())
+    vref = nfet.gate_voltage(*VREF_DEVICE, reference)
+    return {"point": point, "real": real, "values": values, "figures": figures, "noise": noise,
+            "branches": branches, "vref": vref, "unit": unit, "currents": currents, "gm1_noise": gm1_noise,
+            "reference": reference, "tails": {"gm1": tail1, "gm2": tail2, "gm3": tail3},
+            "vref_capacitance": values["ct"] + VREF_GATES * pfet.oxide_capacitance * 1e-12}
+
+
+def gm3_leakage(context, design, process, supply, vref, part):
+    """Sum Gm3's leakage at the leakage temperature."""
+    nfet = context.device("nfet", process, LEAKAGE_TEMPERATURE)
+    switch = (part["series"] - 1, part["switch_length"])
+    return leakage.output_leakage(context.leakage, context.geometry, process, LEAKAGE_TEMPERATURE, supply, vref,
+                                  DIVIDER_UNIT[0], part["series"], nfet.ut, OUTPUT_PFET[0], switch=switch,
+                                  hold=part["hold_length"])
+
+
+def gm2_leakage(context, process, supply, vref, part):
+    nfet = context.device("nfet", process, LEAKAGE_TEMPERATURE)
+    return leakage.output_leakage(context.leakage, context.geometry, process, LEAKAGE_TEMPERATURE, supply, vref,
+                                  DIVIDER_UNIT[0], part["series"], nfet.ut, OUTPUT_PFET[0])
+
+
+def leakage_check(context, design, results):
+    """Check equation (2) and the mode shift at 70 C over every locked point."""
+    report = {"gm2": [], "gm3": []}
+    for result in results:
+        point = result["point"]
+        if point["temp"] != LEAKAGE_TEMPERATURE:
+            continue
+        values = result["values"]
+        for name in ("gm2", "gm3"):
+            part = design[name]
+            if name == "gm3":
+                sums = gm3_leakage(context, design, point["process"], point["vdd"], result["vref"], part)
+                shift = leakage.mode_shift(sums, values["gm3"], part["series"])
+            else:
+                sums = gm2_leakage(context, point["process"], point["vdd"], result["vref"], part)
+                shift = 0.0
+            output = values[name + "_output"]
+            report[name].append({"point": point, "real": result["real"], "sum": sums["plain"], "output": output,
+                                 "ratio": output / sums["plain"], "shift": shift, "sums": sums})
+    return report
+
+
+def settling(context, design, results, shift):
+    """Size the hold part and the whole count of the fast-settling counter.
+
+    The hold part lets vref charge Ct through the closed hold switch, by
+    slewing at its branch current and then settling with the diode's time
+    constant, at the slowest point. The fast part takes the error at out
+    from the sensor's step and Gm1's 3-sigma offset down to what the settle
+    row leaves after the mode shift, at the slowest f_hp.
+    """
+    rows = context.rows
+    hold_time, fast_time, worst = 0.0, 0.0, {}
+    area = PAIR_UNIT[0] * PAIR_UNIT[1] * design["gm1"]["units"]
+    offset = 3 * OFFSET_COEFFICIENT / math.sqrt(area)
+    allowed = min(abs(rows["settle"]["min"]), rows["settle"]["max"]) * 1e-3 - shift
+    if allowed <= 0:
+        raise SizingError(f"the mode shift of {shift * 1e3:.2f} mV leaves nothing of the settle row")
+    for result in results:
+        point = result["point"]
+        nfet = context.device("nfet", point["process"], point["temp"])
+        capacitance = result["vref_capacitance"]
+        current = result["reference"]
+        gm = nfet.gm(*VREF_DEVICE, current)
+        slew = capacitance * result["vref"] / current
+        settle = capacitance / gm * math.log(nfet.slope * nfet.ut / VREF_ERROR)
+        if slew + settle > hold_time:
+            hold_time = slew + settle
+            worst["hold"] = (point, result["real"])
+        values = result["values"]
+        gain = 10 ** (result["figures"]["gain_db"] / 20)
+        error = STEP_AT_SOURCE * gain + offset * values["gm1"] / values["gm2"]
+        tau = 1 / (2 * math.pi * result["figures"]["f_hp"] * design["gm3"]["series"])
+        time = tau * math.log(error / allowed)
+        if time > fast_time:
+            fast_time = time
+            worst["fast"] = (point, result["real"], error)
+    hold_cycles = math.ceil(HOLD_MARGIN * hold_time * CLOCK / COUNT_QUANTUM) * COUNT_QUANTUM
+    fast_cycles = math.ceil(FAST_MARGIN * fast_time * CLOCK / COUNT_QUANTUM) * COUNT_QUANTUM
+    count = hold_cycles + fast_cycles
+    end = count / CLOCK * 1e3
+    return {"hold_time": hold_time, "fast_time": fast_time, "hold_cycles": hold_cycles, "count": count,
+            "end_ms": end, "margin": margin(end, rows["settle_time"]), "offset": offset, "allowed": allowed,
+            "worst": worst}
+
+
+def gm3_candidates(context, gm3_target):
+    """Try each divider split, switch length and linearization factor of Gm3."""
+    pfet = context.device("pfet", "tt", 27)
+    candidates = []
+    for series in DIVIDER_RATIOS:
+        for length in SWITCH_LENGTHS:
+            for m in np.arange(1.0, 12.01, 0.25):
+                # Size at tt, 27 C: the output branch current is Gm3 times the pair's gm/ID inverse times m.
+                tail = GM3_TAIL_TARGET
+                gm_pair = pfet.gm(*DIVIDER_PAIR, tail)
+                division = gm_pair / (m * gm3_target)
+                parallel = round(division / series)
+                if parallel < 1 or parallel > context.rules["rules"]["count_max"]:
+                    continue
+                division = parallel * series
+                tail = optimize.brentq(lambda current: pfet.gm(*DIVIDER_PAIR, current) / (m * division) - gm3_target,
+                                       1e-10, 1e-7, xtol=1e-15)
+                gm_pair = pfet.gm(*DIVIDER_PAIR, tail)
+                resistor = 2 * (m - 1) / (pfet.slope * gm_pair) if m > 1 else 0.0
+                part = {"series": series, "parallel": parallel, "division": division, "m": m, "tail": tail,
+                        "resistor": resistor, "switch_length": length, "hold_length": length}
+                candidates.append(part)
+    return candidates
+
+
+def size(context):
+    """Size the stage at tt, 27 C, 1.5 V, then check it at every point."""
+    rows = context.rows
+    unit_capacitor = mim_unit(context)
+    design = {"mim_unit": unit_capacitor}
+    design["c2"] = {"units": max(1, round(C2_TARGET / unit_capacitor))}
+    design["c1"] = {"units": int(C1_MAX // unit_capacitor)}
+    c2 = design["c2"]["units"] * unit_capacitor
+    c1 = design["c1"]["units"] * unit_capacitor
+    pfet = context.device("pfet", "tt", 27)
+    nfet = context.device("nfet", "tt", 27)
+
+    # Targets from the windows' centres
+    # The gain window is in dB, so its centre is the mean of the limits.
+    gain = 10 ** ((rows["gain"]["min"] + rows["gain"]["max"]) / 40)
+    f_lp, f_hp = centre(rows["f_lp"]), centre(rows["f_hp"])
+    design["targets"] = {"gain": gain, "f_lp": f_lp, "f_hp": f_hp}
+
+    # Size Gm1's pair for the noise budget, then its current from the gain
+    gm2 = 2 * math.pi * f_lp * c2
+    units1 = 2
+    cin = 0.0
+    for _ in range(3):
+        ct = SENSOR + c1 + cin
+        gm1 = gain * ct / SENSOR * gm2
+        tail1 = 2 * solve_current(pfet, PAIR_UNIT, gm1, units1)
+        area = PAIR_UNIT[0] * PAIR_UNIT[1] * units1
+        # Take the weak-inversion gate capacitance, (n-1)/n of the oxide's, of the device on in.
+        cin = pfet.oxide_capacitance * area * 1e-12 * (pfet.slope - 1) / pfet.slope
+    gm3 = 2 * math.pi * f_hp * ct / (gm1 / gm2)
+    design["gm1"] = {"units": units1, "tail": tail1, "target": gm1, "input_capacitance": cin}
+
+    # Lengthen the mirror chains until Gm1 keeps a quarter of its noise budget spare
+    for series in MIRROR_SERIES:
+        design["gm1"].update(nfet_series=series, pfet_series=series)
+        noise = band_noise(gm1_density(pfet, nfet, design["gm1"], tail1))
+        if noise <= 0.75 * NOISE_BUDGET["gm1"]:
+            break
+    else:
+        raise SizingError(f"Gm1's mirrors leave {noise * 1e6:.3g} uV even at {series} units a chain")
+
+    # Size Gm2 for its linear range, with the division from its tail target
+    pair_gm = pfet.gm(*DIVIDER_PAIR, GM2_TAIL_TARGET)
+    ut_n = pfet.slope * pfet.ut
+    m2 = max(1.0, PEAK_INPUT * gain / (2 * ut_n * math.sqrt(12 * THD_TARGET)))
+    division2 = pair_gm / (m2 * gm2)
+    series2 = 2
+    parallel2 = max(1, round(division2 / series2))
+    division2 = parallel2 * series2
+    tail2 = optimize.brentq(lambda current: pfet.gm(*DIVIDER_PAIR, current) / (m2 * division2) - gm2, 1e-10, 1e-7, xtol=1e-15)
+    resistor2 = 2 * (m2 - 1) / (pfet.slope * pfet.gm(*DIVIDER_PAIR, tail2))
+    design["gm2"] = {"series": series2, "parallel": parallel2, "division": division2, "m": m2, "tail": tail2,
+                     "resistor": resistor2, "target": gm2}
+    design["vref"] = {"current": VREF_CURRENT}
+    design["bias_startup"] = 1e-9
+    design["gm3_target"] = gm3
+    return design
+
+
+def nominal_point(context):
+    """Return the point at tt, 27 C and the lower supply, where the stage is centred."""
+    for point in context.points:
+        if point["process"] == "tt" and point["temp"] == 27:
+            return point
+    raise SizingError("the locked corners have no tt point at 27 C")
+
+
+def finish(context, design, share, part):
+    """Attach the bias and Gm3, round the ratios, centre both corners and evaluate every point."""
+    trial = dict(design)
+    trial["gm3"] = dict(part, target=design["gm3_target"])
+    reference = PTAT_BRANCH / (1 - share)
+    for _ in range(6):
+        trial, results = centred(context, trial, share, reference)
+        # Keep the PTAT branch at its floor: when centring pulls it below, scale
+        # the ratios down, with 3 % to spare for their rounding.
+        if trial["bias"].ptat >= PTAT_BRANCH:
+            return trial, results
+        reference *= 1.03 * PTAT_BRANCH / trial["bias"].ptat
+    raise SizingError(f"the PTAT branch stays below {PTAT_BRANCH * 1e9:.0f} nA after centring")
+
+
+def centred(context, design, share, reference):
+    """Round the tail ratios against a reference current and centre both corner frequencies."""
+    trial = dict(design)
+    trial["gm1"] = dict(design["gm1"], ratio=ratio_of(design["gm1"]["tail"], reference))
+    trial["gm2"] = dict(design["gm2"], ratio=ratio_of(design["gm2"]["tail"], reference))
+    trial["gm3"] = dict(design["gm3"], ratio=ratio_of(design["gm3"]["tail"], reference))
+    trial["vref"] = dict(design["vref"], ratio=ratio_of(design["vref"]["current"], reference))
+
+    # Centre the spread of f_lp by the PTAT string and that of f_hp by Gm3's degeneration string
+    # Every Gm follows the bias and Gm3 alone follows its resistor. The
+    # geometric mean of each spread, over every point with the flat and the
+    # real resistor, lands on the window's centre.
+    targets = design["targets"]
+    pfet = context.device("pfet", "tt", 27)
+    ptat = PTAT_BRANCH
+    for _ in range(4):
+        trial["bias"] = bias.Bias(context.passives, ptat, share)
+        results = [evaluate(context, trial, point, real, with_noise=False)
+                   for point in context.points for real in (False, True)]
+        lows = [result["figures"]["f_lp"] for result in results]
+        highs = [result["figures"]["f_hp"] for result in results]
+        ptat *= targets["f_lp"] / math.sqrt(min(lows) * max(lows))
+        tail = trial["bias"].unit_nominal * float(trial["gm3"]["ratio"])
+        m = degeneration(pfet, DIVIDER_PAIR, tail, trial["gm3"]["resistor"]) * math.sqrt(min(highs) * max(highs)) / targets["f_hp"]
+        if m < 1:
+            raise SizingError("Gm3 would need a linearization factor below 1 to centre f_hp")
+        trial["gm3"]["resistor"] = 2 * (m - 1) / (pfet.slope * pfet.gm(*DIVIDER_PAIR, tail))
+        trial["gm3"]["m"] = m
+    trial["bias"] = bias.Bias(context.passives, ptat, share)
+    results = [evaluate(context, trial, point, real, with_noise=False)
+               for point in context.points for real in (False, True)]
+    return trial, results
+
+
+def window_margin(context, results, real=None):
+    """Give the least margin of gain, f_lp and f_hp over the results."""
+    least = math.inf
+    for result in results:
+        if real is not None and result["real"] != real:
+            continue
+        figures = result["figures"]
+        for name, value in (("gain", figures["gain_db"]), ("f_lp", figures["f_lp"]), ("f_hp", figures["f_hp"])):
+            least = min(least, margin(value, context.rows[name]))
+    return least
+
+
+def choose(context, design):
+    """Choose the CTAT share for the windows, then Gm3 for the leakage and the shift."""
+    candidates = gm3_candidates(context, design["gm3_target"])
+    if not candidates:
+        raise SizingError("no Gm3 divider split gives a whole parallel count")
+    # Take a middle candidate to place the bias first; Gm3's choice does not move f_lp.
+    probe = min(candidates, key=lambda part: (abs(part["m"] - 4), part["series"]))
+    shares = np.arange(0.0, 0.91, 0.05)
+    best = None
+    for share in shares:
+        try:
+            trial, results = finish(context, design, float(share), probe)
+        except SizingError as problem:
+            print(f"sizing: CTAT share {share:.2f} left out, {problem}", flush=True)
+            continue
+        score = min(window_margin(context, results, False), window_margin(context, results, True))
+        if best is None or score > best[0]:
+            best = (score, float(share))
+    share = best[1]
+
+    # Pick Gm3: the smallest m that meets equation (2) and the shift, then the
+    # shortest switch, then the largest K
+    feasible = []
+    for part in sorted(candidates, key=lambda part: (part["m"], part["switch_length"], -part["series"])):
+        try:
+            trial, results = finish(context, design, share, part)
+        except SizingError:
+            continue
+        check = leakage_check(context, trial, results)
+        if not all(leakage.meets_criterion(entry["output"], entry["sum"], LEAKAGE_RATIO) and
+                   leakage.within_shift(entry["shift"], SHIFT_LIMIT) for entry in check["gm3"]):
+            continue
+        shift = max(abs(entry["shift"]) for entry in check["gm3"])
+        count = settling(context, trial, results, shift)
+        if count["margin"] >= SETTLE_MARGIN:
+            feasible.append((part, trial, results, check))
+            break
+    if not feasible:
+        raise SizingError("no Gm3 candidate meets equation (2), the 3 mV shift at 70 C and the count's margin")
+    part, trial, results, check = feasible[0]
+    trial["ctat_share"] = share
+    results = [evaluate(context, trial, point, real) for point in context.points for real in (False, True)]
+    return trial, results, check
+
+
+def gm1_check(context, trial, results, folder):
+    """Compare Gm1 and its band noise with ngspice at tt, 27 C and ff_ll, 70 C."""
+    from sizing import ota
+
+    sizes = {"pair_units": trial["gm1"]["units"], "pair_w": PAIR_UNIT[0], "pair_l": PAIR_UNIT[1],
+             "mirror_w": MIRROR_UNIT[0], "mirror_l": MIRROR_UNIT[1],
+             "nfet_series": trial["gm1"]["nfet_series"], "pfet_series": trial["gm1"]["pfet_series"]}
+    chosen = []
+    for corner, temperature, supply in (("tt", 27, min(point["vdd"] for point in context.points)),
+                                        ("ff_ll", 70, max(point["vdd"] for point in context.points))):
+        for result in results:
+            point = result["point"]
+            if (point["corner"], point["temp"], point["vdd"], result["real"]) == (corner, temperature, supply, False):
+                chosen.append(result)
+    if len(chosen) != 2:
+        raise SizingError("the Gm1 check needs the tt point at 27 C and the ff_ll point at 70 C")
+    cases = [{"corner": result["point"]["corner"], "process": result["point"]["process"],
+              "temp": result["point"]["temp"], "vdd": result["point"]["vdd"], "tail": result["tails"]["gm1"],
+              "level": result["vref"], "gm_model": result["values"]["gm1"],
+              "noise_model": band_noise(result["gm1_noise"])} for result in chosen]
+    return ota.run(sizes, cases, folder)
+
+
+def band_noise(density, band=stage.BAND):
+    grid = np.logspace(math.log10(band[0]), math.log10(band[1]), 400)
+    return math.sqrt(np.trapezoid(density(grid), grid))
+
+
+def fmt(value, digits=3):
+    return f"{value:.{digits}g}"
+
+
+def write_params(path, trial, count):
+    """Write the sizes that the stage's netlist and layout read."""
+    gm1, gm2, gm3 = trial["gm1"], trial["gm2"], trial["gm3"]
+    entries = [
+        ("mim_unit_w", MIM_UNIT[0]), ("mim_unit_l", MIM_UNIT[1]),
+        ("c1_units", trial["c1"]["units"]), ("c2_units", trial["c2"]["units"]),
+        ("gm1_pair_units", gm1["units"]), ("gm1_pair_w", PAIR_UNIT[0]), ("gm1_pair_l", PAIR_UNIT[1]),
+        ("gm1_mirror_w", MIRROR_UNIT[0]), ("gm1_mirror_l", MIRROR_UNIT[1]),
+        ("gm1_nfet_series", gm1["nfet_series"]), ("gm1_pfet_series", gm1["pfet_series"]),
+        ("gm1_tail_in", gm1["ratio"].denominator), ("gm1_tail_out", gm1["ratio"].numerator),
+    ]
+    for name, part in (("gm2", gm2), ("gm3", gm3)):
+        entries += [
+            (f"{name}_pair_w", DIVIDER_PAIR[0]), (f"{name}_pair_l", DIVIDER_PAIR[1]),
+            (f"{name}_divider_w", DIVIDER_UNIT[0]), (f"{name}_divider_l", DIVIDER_UNIT[1]),
+            (f"{name}_parallel", part["parallel"]), (f"{name}_series", part["series"]),
+            (f"{name}_load_w", OUTPUT_PFET[0]), (f"{name}_load_l", OUTPUT_PFET[1]),
+            (f"{name}_degeneration_ohm", round(part["resistor"])),
+            (f"{name}_tail_in", part["ratio"].denominator), (f"{name}_tail_out", part["ratio"].numerator),
+        ]
+    entries += [
+        ("gm3_fast_node", gm3["series"] - 1), ("gm3_fast_ratio", gm3["series"]),
+        ("switch_w", leakage.SWITCH_WIDTH), ("fast_switch_l", gm3["switch_length"]), ("hold_switch_l", gm3["hold_length"]),
+        ("vref_w", VREF_DEVICE[0]), ("vref_l", VREF_DEVICE[1]),
+        ("vref_tail_in", trial["vref"]["ratio"].denominator), ("vref_tail_out", trial["vref"]["ratio"].numerator),
+        ("ptat_branch_a", fmt(trial["bias"].ptat, 4)),
+        ("ptat_resistor_ohm", round(trial["bias"].ptat_resistor)),
+        ("ctat_resistor_ohm", round(trial["bias"].ctat_resistor)),
+        ("ctat_share", round(trial["ctat_share"], 3)),
+        ("reference_a", fmt(trial["bias"].unit_nominal, 4)),
+        ("counter_hold_cycles", count["hold_cycles"]), ("counter_count_cycles", count["count"]),
+    ]
+    lines = ["# Generated by sizing/preamp.py from the kit's models and the locked limits; do not edit, run make sizing",
+             "# Mirror ratios are unit counts, the tail taking out units against in units of the reference.",
+             "namespace eval preamp {",
+             "    variable params [dict create \\"]
+    width = max(len(name) for name, _ in entries)
+    lines += [f"        {name.ljust(width)} {value} \\" for name, value in entries]
+    lines += ["    ]", "}", ""]
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as channel:
+        channel.write("\n".join(lines))
+
+
+def table(header, rows):
+    """Format an RST list table."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append("   * - " + str(row[0]))
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def point_name(result):
+    point = result["point"]
+    resistor = "card tc" if result["real"] else "flat"
+    return f"{point['corner']}, {point['temp']} C, {point['vdd']} V, {resistor}"
+
+
+def write_report(path, context, trial, results, check, count, comparison):
+    """Write doc/sizing.rst from the sized stage."""
+    rows = context.rows
+    gm1, gm2, gm3 = trial["gm1"], trial["gm2"], trial["gm3"]
+    nominal = next(result for result in results
+                   if result["point"]["corner"] == "tt" and result["point"]["temp"] == 27 and not result["real"])
+    values = nominal["values"]
+    worst_gm3 = min(check["gm3"], key=lambda entry: entry["ratio"])
+    worst_shift = max(check["gm3"], key=lambda entry: abs(entry["shift"]))
+    noise_worst = max(results, key=lambda result: result["noise"]["total"])
+    idd_worst = max(results, key=lambda result: result["branches"]["total"])
+
+    def spread(name, key, real):
+        chosen = [result["figures"][key] for result in results if result["real"] == real]
+        return min(chosen), max(chosen)
+
+    out = [".. Generated by sizing/preamp.py from the kit's models and the locked limits; do not edit, run make sizing",
+           "",
+           "Sizing of the first stage",
+           "=========================",
+           "",
+           "This page is written by ``make sizing``. It gives the sizes of the first stage that",
+           "``blocks/preamp/params.tcl`` holds, with the equation that sets each one and its margin,",
+           "then the leakage, noise, corner and current budgets. Every figure comes from the small-signal",
+           "model of the stage in ``sizing/stage.py`` fed with fits to ngspice runs of single kit devices,",
+           "except the last table, which runs ngspice on Gm1 itself. Equation numbers refer to",
+           "\"A Fully Integrated 0.5-7 Hz CMOS Bandpass Amplifier\", sections 2 and 3.",
+           "",
+           "Design values",
+           "-------------",
+           ""]
+    lp_flat, lp_real = spread("f_lp", "f_lp", False), spread("f_lp", "f_lp", True)
+    hp_flat, hp_real = spread("f_hp", "f_hp", False), spread("f_hp", "f_hp", True)
+    gain_all = [result["figures"]["gain_db"] for result in results]
+    design_rows = [
+        ["C2", f"{trial['c2']['units']} units of {MIM_UNIT[0]:g} by {MIM_UNIT[1]:g} um, {fmt(trial['c2']['units'] * trial['mim_unit'] * 1e12)} pF",
+         "f_lp = Gm2 / (2 pi C2)", f"f_lp {fmt(margin(min(lp_flat[0], lp_real[0]), rows['f_lp']) * 100, 2)} % above the floor, "
+         f"{fmt(margin(max(lp_flat[1], lp_real[1]), rows['f_lp']) * 100, 2)} % below the ceiling"],
+        ["C1", f"{trial['c1']['units']} units, {fmt(trial['c1']['units'] * trial['mim_unit'] * 1e12)} pF", "C1 at most 50 pF, the loop's capacitance with no sensor",
+         f"{fmt((C1_MAX - trial['c1']['units'] * trial['mim_unit']) * 1e12, 2)} pF"],
+        ["Midband gain", f"{fmt(nominal['figures']['gain_db'], 4)} dB at tt, 27 C", "A Cs / Ct with A = Gm1 / Gm2",
+         f"{fmt(min(gain_all) - rows['gain']['min'], 3)} dB above the floor, {fmt(rows['gain']['max'] - max(gain_all), 3)} dB below the ceiling"],
+        ["Gm1", f"{fmt(values['gm1'] * 1e9)} nS, {gm1['units']} units of W {PAIR_UNIT[0]:g} L {PAIR_UNIT[1]:g} um a side, tail {gm1['ratio']} of the reference",
+         "gain, with the pair sized by equations (3) and (4)", f"Gm1 noise {fmt(noise_worst['noise']['gm1'] * 1e6)} uV against {fmt(NOISE_BUDGET['gm1'] * 1e6)} uV"],
+        ["Gm1 mirrors", f"nfet and pfet chains of {gm1['nfet_series']} units of W {MIRROR_UNIT[0]:g} L {MIRROR_UNIT[1]:g} um", "equation (4), beta = gm2 / gm1 below 1", "in the Gm1 noise"],
+        ["Gm2", f"{fmt(values['gm2'] * 1e9)} nS, N2 = {gm2['division']} ({gm2['parallel']} by {gm2['series']}), m = {fmt(gm2['m'])}, R = {fmt(gm2['resistor'] / 1e6)} MOhm",
+         "equation (1), Gm = gm / (m N2); m from third-order distortion below 0.5 % at 1.5 mVpp", f"Gm2 noise {fmt(noise_worst['noise']['gm2'] * 1e6)} uV against {fmt(NOISE_BUDGET['gm2'] * 1e6)} uV"],
+        ["Gm3", f"{fmt(values['gm3'] * 1e12)} pS, N2 = {gm3['division']} ({gm3['parallel']} by {gm3['series']}), m = {fmt(gm3['m'])}, R = {fmt(gm3['resistor'] / 1e6)} MOhm",
+         "equations (1) and (2), f_hp = Gm3 A / (2 pi Ct)", f"output current {fmt(worst_gm3['ratio'])} times the leakage sum against 10"],
+        ["Fast and hold switches", f"nfet W {leakage.SWITCH_WIDTH:g} um, L {gm3['switch_length']:g} and {gm3['hold_length']:g} um, K = {gm3['series']}",
+         "mode shift = (normal leakage - fast leakage / K) / Gm3", f"shift {fmt(abs(worst_shift['shift']) * 1e3)} mV against {fmt(SHIFT_LIMIT * 1e3)} mV"],
+        ["vref", f"nfet diode W {VREF_DEVICE[0]:g} L {VREF_DEVICE[1]:g} um fed by a pfet of the same size, {fmt(nominal['reference'] * 1e9)} nA, {fmt(nominal['vref'])} V",
+         "gate area for in-band noise", f"vref noise {fmt(noise_worst['noise']['vref'] * 1e6)} uV against {fmt(NOISE_BUDGET['vref'] * 1e6)} uV"],
+        ["PTAT bias", f"{fmt(trial['bias'].ptat * 1e9)} nA a branch, string {fmt(trial['bias'].ptat_resistor / 1e6)} MOhm", "I = dVBE / R from the 1:8 pnp array", f"{fmt((trial['bias'].ptat / PTAT_BRANCH - 1) * 100, 2)} % above {fmt(PTAT_BRANCH * 1e9)} nA"],
+        ["CTAT share", f"{fmt(trial['ctat_share'] * 100)} % of the reference, string {fmt(trial['bias'].ctat_resistor / 1e6)} MOhm", "flat Gm from 0 to 70 C with the flat and the real resistor", "the least f_lp and f_hp margin, below"],
+        ["Counter", f"{count['count']} cycles, of which {count['hold_cycles']} hold", "vref settling, then the fast-mode error", f"ends at {fmt(count['end_ms'], 4)} ms, {fmt(count['margin'] * 100, 2)} % inside {rows['settle_time']['max']} ms"],
+    ]
+    out += table(["Item", "Value", "Set by", "Margin"], design_rows)
+
+    out += ["Corner frequencies and gain", "---------------------------", "",
+            "Each figure spans the locked corners at 0, 27 and 70 C and at both supplies, once with the flat",
+            "resistor that ngspice sees and once with the card's tc1 and tc2 applied to every string.", ""]
+    corner_rows = []
+    for name, key, unit in (("gain", "gain_db", "dB"), ("f_lp", "f_lp", "Hz"), ("f_hp", "f_hp", "Hz")):
+        for real in (False, True):
+            low, high = spread(name, key, real)
+            row = rows[name]
+            if name == "gain":
+                low_margin = f"{fmt(low - row['min'], 3)} dB"
+                high_margin = f"{fmt(row['max'] - high, 3)} dB"
+                ratio = "-"
+            else:
+                low_margin = f"{fmt((low / row['min'] - 1) * 100, 2)} %"
+                high_margin = f"{fmt((row['max'] / high - 1) * 100, 2)} %"
+                ratio = fmt(high / low, 3)
+            corner_rows.append([name, "card tc" if real else "flat", f"{fmt(low, 4)} to {fmt(high, 4)} {unit}", ratio,
+                                low_margin, high_margin])
+    out += table(["Figure", "Resistor", "Range", "Spread", "Margin to the floor", "Margin to the ceiling"], corner_rows)
+
+    out += ["Leakage at 70 C", "---------------", "",
+            "The sum counts every internal node of Gm3's two output chains, the fast switch open with its drain, the",
+            "drains on the output and the hold switch with its twin, at the worst process corner. Each node's",
+            "junction takes the area and sidewall that the unit rows draw and the voltage of a saturated chain",
+            "in weak inversion. Mismatch between drawn twins is taken as 25 %.", ""]
+    sums = worst_gm3["sums"]
+    leak_rows = [[name, f"{fmt(voltage * 1e3)} mV", f"{fmt(current * 1e15)} fA"] for name, voltage, current in sums["chain"]["items"]]
+    leak_rows.append(["output drains and hold switch, one side", "-", f"{fmt(sums['terminals'] * 1e15)} fA"])
+    leak_rows.append(["sum over both sides, equation (2)", "-", f"{fmt(sums['plain'] * 1e15)} fA"])
+    leak_rows.append(["output branch current", "-", f"{fmt(worst_gm3['output'] * 1e15)} fA"])
+    out += table(["Item", "Reverse voltage", "Current"], leak_rows)
+    out += [f"The worst point is {point_name(worst_gm3)}, where the output branch carries {fmt(worst_gm3['ratio'])} times the sum.",
+            f"The largest shift of out between the fast and the normal mode is {fmt(abs(worst_shift['shift']) * 1e3)} mV, at {point_name(worst_shift)}.", ""]
+
+    out += ["Noise", "-----", "",
+            "Each source is integrated from 0.5 to 7 Hz as power and referred to the sensor source through the",
+            "stage's transfer function.", ""]
+    noise_rows = []
+    for result in results:
+        noise = result["noise"]
+        noise_rows.append([point_name(result)] + [fmt(noise[name] * 1e6) for name in stage.SOURCES] +
+                          [fmt(noise["total"] * 1e6), f"{fmt(margin(noise['total'] * 1e6, rows['noise']) * 100, 3)} %"])
+    out += table(["Point", "Gm1 (uV)", "Gm2 (uV)", "Gm3 (uV)", "vref (uV)", "Total (uV)", "Margin"], noise_rows)
+
+    out += ["Current", "-------", ""]
+    budget_rows = []
+    for corner, temperature, supply in (("tt", 27, 1.5), ("ff_ll", 70, 1.8)):
+        for result in results:
+            point = result["point"]
+            if (point["corner"], point["temp"], point["vdd"]) == (corner, temperature, supply):
+                branches = result["branches"]
+                budget_rows.append([point_name(result)] + [fmt(branches[name] * 1e9) for name in
+                                   ("bias", "vref", "gm1", "gm2", "gm3", "total")] +
+                                   [f"{fmt(margin(branches['total'] * 1e9, rows['idd']) * 100, 3)} %"])
+    out += table(["Point", "Bias (nA)", "vref (nA)", "Gm1 (nA)", "Gm2 (nA)", "Gm3 (nA)", "Total (nA)", "Margin"], budget_rows)
+    out += [f"The largest supply current is {fmt(idd_worst['branches']['total'] * 1e9)} nA, at {point_name(idd_worst)}.", ""]
+
+    out += ["Fast-settling counter", "---------------------", "",
+            f"The clock runs at {CLOCK:g} Hz. The hold part lets vref charge Ct through the closed hold switch,",
+            f"which takes {fmt(count['hold_time'] * 1e3)} ms at the slowest point. It is doubled and rounded up to",
+            f"{count['hold_cycles']} cycles. The fast part takes the error at out, {fmt(count['worst']['fast'][2] * 1e3)} mV from the",
+            f"5 mV step and Gm1's 3-sigma offset of {fmt(count['offset'] * 1e3)} mV, down to {fmt(count['allowed'] * 1e3)} mV,",
+            f"which is the settle row less the mode shift. That takes {fmt(count['fast_time'] * 1e3)} ms at the slowest f_hp with",
+            f"K = {gm3['series']}, and is taken 1.5 times. The offset uses a Pelgrom coefficient of {OFFSET_COEFFICIENT * 1e3:g} mV um,",
+            "an assumed figure until the Monte Carlo runs of the stage measure it.", ""]
+
+    out += ["Device fits", "-----------", "",
+            "gm/ID comes from the swept curves directly. The ACM fit of the slope factor n and the sheet",
+            "specific current is reported beside it, over 0.3 to 100 nA per square. The flicker coefficient",
+            "K is the fitted density times the gate area at 1 Hz, from single devices of 100 to 400 um2",
+            "at 1 to 16 nA, from 0.1 Hz to 1 kHz. The thermal factor scales 2qI.", ""]
+    fit_rows = []
+    for kind in ("pfet", "nfet"):
+        for process, temperature in (("tt", 27), ("ss", 0), ("ff", 70)):
+            device = context.device(kind, process, temperature)
+            coefficient, exponent = device.flicker(10.0, 10.0, 4e-9)
+            fit_rows.append([kind, f"{process}, {temperature} C", fmt(device.slope), fmt(device.curve["sheet_current"] * 1e9),
+                             f"{fmt(device.curve['worst_error'] * 100, 2)} %", fmt(coefficient * 1e12), fmt(exponent),
+                             fmt(device.trap_density(10.0, 10.0, 4e-9)), fmt(device.thermal_factor)])
+    out += table(["Device", "Corner", "n", "I_S per square (nA)", "Worst fit error", "K at 4 nA (V2 um2 x 1e-12)",
+                  "Exponent", "N_ot (per m2)", "Thermal factor"], fit_rows)
+
+    out += ["Gm1 against ngspice", "-------------------", "",
+            "``make sizing`` draws Gm1's pair and mirror chains with the library's procedures, connects their",
+            "netlists as the symmetric OTA with its output held at vref through an ammeter, and runs",
+            "``ngspice -b`` with ``.ac`` for Gm1 and ``.noise`` for its input-referred density. The band noise is",
+            "integrated from 0.5 to 7 Hz. The ratio is ngspice's figure over the model's.", ""]
+    check_rows = []
+    for case in comparison:
+        check_rows.append([f"{case['corner']}, {case['temp']} C, {case['vdd']} V",
+                           fmt(case["gm_model"] * 1e9, 4), fmt(case["gm_spice"] * 1e9, 4), fmt(case["gm_spice"] / case["gm_model"], 3),
+                           fmt(case["noise_model"] * 1e6, 4), fmt(case["noise_spice"] * 1e6, 4),
+                           fmt(case["noise_spice"] / case["noise_model"], 3)])
+    out += table(["Point", "Gm1 model (nS)", "Gm1 ngspice (nS)", "Ratio", "Noise model (uV)", "Noise ngspice (uV)", "Ratio"], check_rows)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as channel:
+        channel.write("\n".join(out))
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Size the first stage and write its parameters and report.")
+    parser.add_argument("--params", default=PARAMS)
+    parser.add_argument("--report", default=REPORT)
+    parser.add_argument("--run", default=os.path.join(ROOT, "build", "sizing"))
+    options = parser.parse_args(arguments)
+
+    # Read the tables and fit the devices
+    print("sizing: reading the tables and fitting the devices", flush=True)
+    context = Context()
+
+    # Size at the nominal point, then choose the bias and Gm3
+    design = size(context)
+    print("sizing: choosing the CTAT share and Gm3", flush=True)
+    trial, results, check = choose(context, design)
+    shift = max(abs(entry["shift"]) for entry in check["gm3"])
+    count = settling(context, trial, results, shift)
+
+    # Check Gm1 against ngspice
+    comparison = gm1_check(context, trial, results, options.run)
+
+    # Write the parameters and the report
+    write_params(options.params, trial, count)
+    write_report(options.report, context, trial, results, check, count, comparison)
+    for case in comparison:
+        print(f"sizing: Gm1 at {case['corner']}, {case['temp']} C: ngspice {case['gm_spice'] * 1e9:.4g} nS against "
+              f"{case['gm_model'] * 1e9:.4g} nS, band noise {case['noise_spice'] * 1e6:.4g} uV against {case['noise_model'] * 1e6:.4g} uV")
+    worst = max(result["noise"]["total"] for result in results)
+    print(f"sizing: noise at most {worst * 1e6:.3g} uV, shift at most {shift * 1e3:.3g} mV, count {count['count']} cycles")
+    print(f"sizing: wrote {os.path.relpath(options.params, ROOT)} and {os.path.relpath(options.report, ROOT)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SizingError, tables.TableError, devices.FitError, leakage.LeakageError, bias.BiasError,
+            stage.StageError, rules.RuleError) as problem:
+        print(f"sizing: FAIL {problem}", file=sys.stderr)
+        sys.exit(1)
