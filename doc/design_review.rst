@@ -15,6 +15,9 @@ common-centroid MIM capacitor array, ``matchstack::capmim``, the
 res_xhigh_po resistor string, ``matchstack::resistor``, and the 1:8 pnp
 array, ``matchstack::pnp``, each with its bench. It covers DR9 and the test
 that DR1 asks for. The rest of DR1 stays open until the stage is built.
+The sizing code of the first stage, ``make sizing``, adds the leakage sum,
+the noise sum, the bias weighting and the counter's length that DR1, DR6,
+DR10, DR11, DR15 and DR19 ask of it.
 
 Runs in this release
 --------------------
@@ -51,6 +54,17 @@ Runs in this release
        corner, the ``resistor`` bench of the ``res_value`` row at tt, the
        ``pnp`` bench of the ``dvbe`` row at every corner and at 0 and 70 C,
        and the three faults. Its ``[spice]`` options set gmin to 1e-15.
+   * - ``make sizing``
+     - Sizes the first stage from the committed ngspice tables of the kit's
+       junctions, switches, single devices and passives, holds equation (2)
+       and the mode shift at 70 C, sums the noise of every source at every
+       locked point, checks Gm1's transconductance and band noise against
+       ngspice on a netlist of the library's primitives, and writes
+       ``blocks/preamp/params.tcl`` and the sizing report. CI re-runs it and
+       fails if the output differs from the committed files. The Python
+       tests under ``tests/`` check its reader, its leakage sum, its stage
+       model, its bias and its counter against hand calculations and fresh
+       ngspice runs.
    * - CI log
      - The time of each signoff run.
 
@@ -98,6 +112,10 @@ checks that were made on the second and third reviews follow the table.
        659.470 kOhm, as the card's coefficient gives. ngspice applies the
        coefficient to a plain resistor but not to the kit's string. The guide
        to the primitive library states what this means for each bias.
+       ``make sizing`` weights the CTAT share, centres the spreads of f_lp
+       and f_hp on 7.07 and 0.5 Hz, and prints each spread over the locked
+       points once with the flat resistor and once with the card's tc1 and
+       tc2, in the sizing report's section Corner frequencies and gain.
        ``make tc-study`` and the f_lp row stay open under
        ``matchstack:study:resistor_tc`` and ``preamp:spec:f_lp``.
    * - DR2
@@ -178,9 +196,16 @@ checks that were made on the second and third reviews follow the table.
        70 C, and the settle row.
      - Partly covered. The signoff run of the primitives already sets gmin to
        1e-15, as the architecture, section Sizing, requires so that the
-       default gmin does not hide junction leakage. The rest is open under
-       ``matchstack:study:leakage``, ``matchstack:study:sizing``,
-       ``preamp:spec:f_hp`` and ``preamp:spec:settle``.
+       default gmin does not hide junction leakage. ``make sizing`` sums the
+       leakage of Gm3's chains, its open fast switches and the hold switch
+       at 70 C from ngspice runs of the kit's junctions and switches at
+       gmin 1e-18, holds equation (2) at every locked point, and holds the
+       shift between the modes to 3 mV. ``tests/sizing_leakage_test.py``
+       splits a junction into area and edge by hand, counts one chain node
+       by hand and refuses the criterion and the shift just past their
+       limits. ``tests/sizing_spice_test.py`` compares a junction of another
+       shape with a fresh ngspice run. The f_hp and settle rows stay open
+       under ``preamp:spec:f_hp`` and ``preamp:spec:settle``.
    * - DR7
      - moderate
      - If the oscillator is enabled together with the stage, its start-up of
@@ -230,8 +255,11 @@ checks that were made on the second and third reviews follow the table.
        area, at least 400 um2 each. ``vref`` enters the sizing code's noise
        sum and its ``.noise`` comparison.
      - The sizing comparison table and the noise row.
-     - Not built yet. Open under ``matchstack:study:noise`` and
-       ``preamp:spec:noise``.
+     - Partly covered. The ``vref`` diode and its feeding pfet are each
+       W 20 by L 20 um, 400 um2, and ``make sizing`` adds them to the noise
+       sum with Gm1, Gm2 and Gm3 at every locked point. Its ``.noise``
+       comparison covers Gm1 alone, so ``vref`` and the whole stage stay
+       open under ``matchstack:study:noise`` and ``preamp:spec:noise``.
    * - DR11
      - serious
      - The bias that makes ``vref`` is off while ``en`` is low, and the hold
@@ -244,9 +272,12 @@ checks that were made on the second and third reviews follow the table.
        the count left for ``fast``. The switch conducts at ``vref``'s level.
        DR19 makes it a long nfet driven to vdd.
      - The settle and settle_time rows with ``in`` starting at 0 V.
-     - Not built yet. Open under ``matchstack:counter:xspice``,
-       ``matchstack:stage:preamp``, ``preamp:spec:settle`` and
-       ``preamp:spec:settle_time``.
+     - Partly covered. ``make sizing`` sizes the hold part of the count from
+       ``vref`` charging Ct through the closed switch at the slowest point,
+       doubled, and the whole count from the fast-mode error, and writes
+       both into ``blocks/preamp/params.tcl``. The counter and the rows stay
+       open under ``matchstack:counter:xspice``, ``matchstack:stage:preamp``,
+       ``preamp:spec:settle`` and ``preamp:spec:settle_time``.
    * - DR12
      - serious
      - With 12 pF loads, 3.1 uS at 120 nA gives a margin of 5 only at tt. At
@@ -294,8 +325,12 @@ checks that were made on the second and third reviews follow the table.
        bias is made there, before the ports are fixed. A switched-capacitor
        bias adds a clock port to the stage.
      - The sizing study's table and the crossing runs.
-     - Not built yet. Open under ``matchstack:study:sizing``,
-       ``matchstack:stage:preamp`` and ``matchstack:study:crossings``.
+     - Partly covered. The sizing report's section Corner frequencies and
+       gain is the study's table for the resistor bias with one CTAT weight.
+       The choice between the two biases needs the crossing and temperature
+       runs on the schematic, and stays open under
+       ``matchstack:study:sizing``, ``matchstack:stage:preamp`` and
+       ``matchstack:study:crossings``.
    * - DR16
      - serious
      - The ``op`` bench was a DC operating point, where nothing switches. It
@@ -341,8 +376,11 @@ checks that were made on the second and third reviews follow the table.
        equation (2) and in the 3 mV shift between modes. A DC test confirms
        that Gm3's output current changes by K between the modes.
      - The DC test of the two modes and the settle rows.
-     - Not built yet. Open under ``matchstack:stage:preamp``,
-       ``matchstack:study:sizing``, ``preamp:spec:settle`` and
+     - Partly covered. ``make sizing`` makes both switches W 0.42 um nfets
+       of the longest swept length that the shift needs, and counts their
+       channels and drains in equation (2) and in the shift. The DC test of
+       the two modes and the rows stay open under
+       ``matchstack:stage:preamp``, ``preamp:spec:settle`` and
        ``preamp:spec:settle_time``.
    * - DR20
      - moderate

@@ -167,18 +167,25 @@ class Device:
         return [fit for fit in self.spectra if (fit["w_um"], fit["l_um"]) == chosen]
 
     def flicker(self, width, length, current):
-        """Give the area flicker coefficient and exponent, interpolated in log current."""
+        """Give the area flicker coefficient and exponent, interpolated in log current.
+
+        Outside the fitted currents the nearest fit holds, so a divider's
+        output branch at picoamperes takes the coefficient fitted at 1 nA.
+        """
         fits = sorted(self.shape_fits(width, length), key=lambda fit: fit["id_a"])
         currents = np.log([fit["id_a"] for fit in fits])
         coefficient = np.interp(math.log(current), currents, np.log([fit["area_flicker"] for fit in fits]))
         exponent = np.interp(math.log(current), currents, [fit["exponent"] for fit in fits])
         return math.exp(coefficient), float(exponent)
 
+    def gate_flicker(self, width, length, current, frequency):
+        """Give the flicker part of the gate-referred density squared, V2/Hz."""
+        coefficient, exponent = self.flicker(width, length, current)
+        return coefficient / (width * length) / np.asarray(frequency, dtype=float) ** exponent
+
     def gate_noise(self, width, length, current, frequency):
         """Give the gate-referred noise density squared, V2/Hz, flicker and thermal."""
-        coefficient, exponent = self.flicker(width, length, current)
-        frequency = np.asarray(frequency, dtype=float)
-        flicker = coefficient / (width * length) / frequency ** exponent
+        flicker = self.gate_flicker(width, length, current, frequency)
         gm = self.gm(width, length, current)
         thermal = self.thermal_factor * 2.0 * CHARGE * current / gm ** 2
         return flicker + thermal

@@ -11,6 +11,8 @@ from sizing import tables
 # transconductors with very low transconductance.
 MISMATCH = 0.25
 SWITCH_WIDTH = 0.42
+# The closed loop leaves in within Gm1's offset of vref, a few millivolts.
+HOLD_DRAIN = 0.005
 
 
 class LeakageError(ValueError):
@@ -52,6 +54,8 @@ class Leakage:
                 raise LeakageError(f"junction {' '.join(map(str, key))}: the shapes must share area and differ in edge")
             edge = (long["current_a"] - short["current_a"]) / (long["edge_um"] - short["edge_um"])
             area = (short["current_a"] - edge * short["edge_um"]) / short["area_um2"]
+            if area < 0 or edge < 0:
+                raise LeakageError(f"junction {' '.join(map(str, key))} splits into a negative area or edge term")
             self.coefficients[key] = (area, edge)
         self.switches = {}
         for row in records["switch"]:
@@ -134,9 +138,13 @@ def output_leakage(leakage, geometry, process, temperature, vdd, vref, unit_widt
     terminals = top_n + top_p
     if hold is not None:
         # The hold switch on the output has a twin with its gate low on chain A's top.
-        # Both see at least vref, 0.35 V, as gate drive below their sources.
+        # Both see vref below their sources, taken as the nearest swept bias that is no deeper.
+        biases = sorted({key[5] for key in leakage.switches if key[:4] == ("nfet", process, temperature, hold)})
+        source = max([bias for bias in biases if bias <= vref], default=None)
+        if source is None:
+            raise LeakageError(f"no swept hold switch bias at or below vref {vref:.3f} V")
         hold_junction = leakage.junction("nfet", process, temperature, geometry.drain(SWITCH_WIDTH), vref)
-        hold_channel = leakage.switch("nfet", process, temperature, hold, -0.35, 0.35, 0.005)
+        hold_channel = leakage.switch("nfet", process, temperature, hold, -source, source, HOLD_DRAIN)
         terminals += hold_junction + hold_channel
     plain = 2 * chain["plain"] + 2 * terminals
     normal = MISMATCH * (chain["effect"] + terminals)

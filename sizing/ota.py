@@ -83,21 +83,10 @@ def bench(sizes, netlists, process, temperature, supply, tail, level):
               "hsense sense 0 vmeter 1e9",
               ".control",
               "op",
-              "let transconductance = 0",
               "ac lin 1 1 1",
               "let transconductance = abs(real(i(vmeter)))",
               "echo GM $&transconductance",
-              f"noise v(sense) vplus dec {POINTS_PER_DECADE} 0.1 100 1",
-              "setplot previous",
-              "let spectrum = inoise_spectrum",
-              "let count = length(frequency)",
-              "let index = 0",
-              "while index < count",
-              "let point = frequency[index]",
-              "let density = spectrum[index]",
-              "echo NOISE $&point $&density",
-              "let index = index + 1",
-              "end",
+              *spice.noise_lines("v(sense)", "vplus", POINTS_PER_DECADE, 0.1, 100, "NOISE"),
               ".endc", ".end", ""]
     return "\n".join(lines)
 

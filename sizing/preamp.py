@@ -13,7 +13,7 @@ from scipy import optimize
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from sizing import bias, devices, leakage, rules, stage, tables
+from sizing import bias, devices, leakage, ota, rules, spice, stage, tables
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HERE = os.path.join(ROOT, "sizing")
@@ -31,9 +31,11 @@ MIM_UNIT = (30.0, 30.0)
 PTAT_BRANCH = 20e-9
 VREF_CURRENT = 10e-9
 VREF_DEVICE = (20.0, 20.0)
-PAIR_UNIT = (10.0, 20.0)
+PAIR_UNIT = (10.0, 10.0)
 MIRROR_UNIT = (2.0, 20.0)
-DIVIDER_PAIR = (10.0, 10.0)
+DIVIDER_PAIR_UNIT = (10.0, 5.0)
+DIVIDER_PAIR_UNITS = 2
+DIVIDER_PAIR = (DIVIDER_PAIR_UNIT[0] * DIVIDER_PAIR_UNITS, DIVIDER_PAIR_UNIT[1])
 DIVIDER_UNIT = (0.42, 10.0)
 OUTPUT_PFET = (0.42, 20.0)
 GM2_TAIL_TARGET = 3.5e-9
@@ -48,11 +50,14 @@ CLOCK = 32768.0
 COUNT_QUANTUM = 1024
 THD_TARGET = 0.005
 PEAK_INPUT = 0.75e-3
-RATIO_DENOMINATOR = 32
+RATIO_DENOMINATOR = 64
 SETTLE_MARGIN = 0.2
 HOLD_MARGIN = 2.0
 FAST_MARGIN = 1.5
 VREF_ERROR = 1e-4
+HEADROOM_UT = 4.0
+GM_AGREEMENT = 0.05
+NOISE_AGREEMENT = 0.25
 # Gate area on vref besides Ct, in um2: its diode, its feed and the inverting inputs
 VREF_GATES = 400.0 + 400.0 + 200.0 + 200.0 + 100.0
 SWITCH_LENGTHS = (4.0, 8.0, 16.0)
@@ -224,19 +229,19 @@ def evaluate(context, design, point, real=False, with_noise=True):
         output = tail / part["division"]
         transconductance = values[name]
 
+        # Take the output branch's two chains and two pfets in deep weak
+        # inversion, with shot noise and the flicker of their gate area.
+        chain_shape = (DIVIDER_UNIT[0], DIVIDER_UNIT[1] * part["series"])
+        gm_chain = output / (nfet.slope * nfet.ut)
+        gm_load = output / (pfet.slope * pfet.ut)
+
         def density(frequency):
-            # Output branch: two chains and two pfets at the divided current
-            chain_length = DIVIDER_UNIT[1] * part["series"]
-            gm_chain = output / (nfet.slope * nfet.ut)
-            gm_pfet = output / (pfet.slope * pfet.ut)
-            chain = nfet.gate_noise(DIVIDER_UNIT[0], chain_length, max(output, 1e-10), frequency)
-            chain_flicker = chain - nfet.thermal_factor * 2 * devices.CHARGE * max(output, 1e-10) / nfet.gm(DIVIDER_UNIT[0], chain_length, max(output, 1e-10)) ** 2
-            load = pfet.gate_noise(*OUTPUT_PFET, max(output, 1e-10), frequency)
-            load_flicker = load - pfet.thermal_factor * 2 * devices.CHARGE * max(output, 1e-10) / pfet.gm(*OUTPUT_PFET, max(output, 1e-10)) ** 2
-            current = (4 * 2 * devices.CHARGE * output + 2 * gm_chain ** 2 * chain_flicker + 2 * gm_pfet ** 2 * load_flicker)
+            branch = (4 * 2 * devices.CHARGE * output
+                      + 2 * gm_chain ** 2 * nfet.gate_flicker(*chain_shape, output, frequency)
+                      + 2 * gm_load ** 2 * pfet.gate_flicker(*OUTPUT_PFET, output, frequency))
             pair = 2 * pfet.gate_noise(*DIVIDER_PAIR, tail, frequency)
-            resistor_noise = 4 * devices.BOLTZMANN * (temperature + 273.15) * part["resistor"] * resistor
-            return current / transconductance ** 2 + pair + resistor_noise
+            string = 4 * devices.BOLTZMANN * (temperature + 273.15) * part["resistor"] * resistor
+            return branch / transconductance ** 2 + pair + string
         return density
 
     gm_reference = nfet.gm(*VREF_DEVICE, reference)
@@ -261,8 +266,12 @@ def evaluate(context, design, point, real=False, with_noise=True):
         "gm3": 2 * tail3 + 2 * values["gm3_output"],
     }
     branches["total"] = sum(branches.values())
+    # Leave the tails room to stay saturated under the pairs, with the inputs at vref
     vref = nfet.gate_voltage(*VREF_DEVICE, reference)
-    return {"point": point, "real": real, "values": values, "figures": figures, "noise": noise,
+    gates = [pfet.gate_voltage(*PAIR_UNIT, tail1 / 2 / units1),
+             pfet.gate_voltage(*DIVIDER_PAIR, tail2), pfet.gate_voltage(*DIVIDER_PAIR, tail3)]
+    headroom = point["vdd"] - vref - max(gates)
+    return {"headroom": headroom, "headroom_needed": HEADROOM_UT * pfet.ut,"point": point, "real": real, "values": values, "figures": figures, "noise": noise,
             "branches": branches, "vref": vref, "unit": unit, "currents": currents, "gm1_noise": gm1_noise,
             "reference": reference, "tails": {"gm1": tail1, "gm2": tail2, "gm3": tail3},
             "vref_capacitance": values["ct"] + VREF_GATES * pfet.oxide_capacitance * 1e-12}
@@ -392,9 +401,9 @@ def size(context):
     f_lp, f_hp = centre(rows["f_lp"]), centre(rows["f_hp"])
     design["targets"] = {"gain": gain, "f_lp": f_lp, "f_hp": f_hp}
 
-    # Size Gm1's pair for the noise budget, then its current from the gain
+    # Size Gm1's current from the gain
     gm2 = 2 * math.pi * f_lp * c2
-    units1 = 2
+    units1 = 4
     cin = 0.0
     for _ in range(3):
         ct = SENSOR + c1 + cin
@@ -509,17 +518,24 @@ def choose(context, design):
         raise SizingError("no Gm3 divider split gives a whole parallel count")
     # Take a middle candidate to place the bias first; Gm3's choice does not move f_lp.
     probe = min(candidates, key=lambda part: (abs(part["m"] - 4), part["series"]))
-    shares = np.arange(0.0, 0.91, 0.05)
+    # Scan the share coarsely, then finely around the best
     best = None
-    for share in shares:
-        try:
-            trial, results = finish(context, design, float(share), probe)
-        except SizingError as problem:
-            print(f"sizing: CTAT share {share:.2f} left out, {problem}", flush=True)
-            continue
-        score = min(window_margin(context, results, False), window_margin(context, results, True))
-        if best is None or score > best[0]:
-            best = (score, float(share))
+    for shares in (np.arange(0.0, 0.91, 0.05), None):
+        if shares is None:
+            shares = best[1] + np.arange(-0.04, 0.041, 0.01)
+        for share in shares:
+            if not 0 <= share < 1:
+                continue
+            try:
+                trial, results = finish(context, design, float(share), probe)
+            except SizingError as problem:
+                print(f"sizing: CTAT share {share:.2f} left out, {problem}", flush=True)
+                continue
+            score = min(window_margin(context, results, False), window_margin(context, results, True))
+            if best is None or score > best[0]:
+                best = (score, float(share))
+        if best is None:
+            raise SizingError("no CTAT share gives a centred bias")
     share = best[1]
 
     # Pick Gm3: the smallest m that meets equation (2) and the shift, then the
@@ -534,6 +550,8 @@ def choose(context, design):
         if not all(leakage.meets_criterion(entry["output"], entry["sum"], LEAKAGE_RATIO) and
                    leakage.within_shift(entry["shift"], SHIFT_LIMIT) for entry in check["gm3"]):
             continue
+        if not all(leakage.meets_criterion(entry["output"], entry["sum"], LEAKAGE_RATIO) for entry in check["gm2"]):
+            continue
         shift = max(abs(entry["shift"]) for entry in check["gm3"])
         count = settling(context, trial, results, shift)
         if count["margin"] >= SETTLE_MARGIN:
@@ -544,13 +562,21 @@ def choose(context, design):
     part, trial, results, check = feasible[0]
     trial["ctat_share"] = share
     results = [evaluate(context, trial, point, real) for point in context.points for real in (False, True)]
+    check_headroom(results)
     return trial, results, check
+
+
+def check_headroom(results):
+    """Fail when a tail keeps less than its needed voltage under the pairs at any point."""
+    tight = min(results, key=lambda result: result["headroom"] - result["headroom_needed"])
+    if tight["headroom"] < tight["headroom_needed"]:
+        raise SizingError(f"the tails keep {tight['headroom'] * 1e3:.0f} mV under the pairs at {point_name(tight)}, "
+                          f"below {tight['headroom_needed'] * 1e3:.0f} mV")
+    return tight
 
 
 def gm1_check(context, trial, results, folder):
     """Compare Gm1 and its band noise with ngspice at tt, 27 C and ff_ll, 70 C."""
-    from sizing import ota
-
     sizes = {"pair_units": trial["gm1"]["units"], "pair_w": PAIR_UNIT[0], "pair_l": PAIR_UNIT[1],
              "mirror_w": MIRROR_UNIT[0], "mirror_l": MIRROR_UNIT[1],
              "nfet_series": trial["gm1"]["nfet_series"], "pfet_series": trial["gm1"]["pfet_series"]}
@@ -568,6 +594,17 @@ def gm1_check(context, trial, results, folder):
               "level": result["vref"], "gm_model": result["values"]["gm1"],
               "noise_model": band_noise(result["gm1_noise"])} for result in chosen]
     return ota.run(sizes, cases, folder)
+
+
+def check_agreement(comparison):
+    """Fail when ngspice and the model part by more than the agreed tolerances."""
+    for case in comparison:
+        where = f"{case['corner']}, {case['temp']} C"
+        for name, tolerance in (("gm", GM_AGREEMENT), ("noise", NOISE_AGREEMENT)):
+            ratio = case[f"{name}_spice"] / case[f"{name}_model"]
+            if not 1 - tolerance <= ratio <= 1 + tolerance:
+                raise SizingError(f"Gm1's {name} from ngspice is {ratio:.3f} times the model's at {where}, "
+                                  f"outside {1 - tolerance:.2f} to {1 + tolerance:.2f}")
 
 
 def band_noise(density, band=stage.BAND):
@@ -592,7 +629,8 @@ def write_params(path, trial, count):
     ]
     for name, part in (("gm2", gm2), ("gm3", gm3)):
         entries += [
-            (f"{name}_pair_w", DIVIDER_PAIR[0]), (f"{name}_pair_l", DIVIDER_PAIR[1]),
+            (f"{name}_pair_units", DIVIDER_PAIR_UNITS),
+            (f"{name}_pair_w", DIVIDER_PAIR_UNIT[0]), (f"{name}_pair_l", DIVIDER_PAIR_UNIT[1]),
             (f"{name}_divider_w", DIVIDER_UNIT[0]), (f"{name}_divider_l", DIVIDER_UNIT[1]),
             (f"{name}_parallel", part["parallel"]), (f"{name}_series", part["series"]),
             (f"{name}_load_w", OUTPUT_PFET[0]), (f"{name}_load_l", OUTPUT_PFET[1]),
@@ -646,6 +684,7 @@ def write_report(path, context, trial, results, check, count, comparison):
                    if result["point"]["corner"] == "tt" and result["point"]["temp"] == 27 and not result["real"])
     values = nominal["values"]
     worst_gm3 = min(check["gm3"], key=lambda entry: entry["ratio"])
+    worst_gm2 = min(check["gm2"], key=lambda entry: entry["ratio"])
     worst_shift = max(check["gm3"], key=lambda entry: abs(entry["shift"]))
     noise_worst = max(results, key=lambda result: result["noise"]["total"])
     idd_worst = max(results, key=lambda result: result["branches"]["total"])
@@ -666,6 +705,14 @@ def write_report(path, context, trial, results, check, count, comparison):
            "except the last table, which runs ngspice on Gm1 itself. Equation numbers refer to",
            "\"A Fully Integrated 0.5-7 Hz CMOS Bandpass Amplifier\", sections 2 and 3.",
            "",
+           "The stage's netlist must keep the structure that these figures assume. Gm2 and Gm3 are symmetric",
+           "OTAs whose pairs carry a degeneration string between their sources, with one tail for each side.",
+           "Their output mirrors are nfet chains of W 0.42 um units, and a pfet pair of the same width mirrors",
+           "one chain onto the output. Gm3's fast switch joins node S - 1 of each chain, counted from vss, to",
+           "vss, which leaves one unit and multiplies the output current by K = S. The hold switch runs from",
+           "in to vref and has a twin with its gate held low on the top node of the other chain, so that their",
+           "junctions cancel but for mismatch. Both switches are W 0.42 um nfets driven to vdd.",
+           "",
            "Design values",
            "-------------",
            ""]
@@ -674,7 +721,7 @@ def write_report(path, context, trial, results, check, count, comparison):
     gain_all = [result["figures"]["gain_db"] for result in results]
     design_rows = [
         ["C2", f"{trial['c2']['units']} units of {MIM_UNIT[0]:g} by {MIM_UNIT[1]:g} um, {fmt(trial['c2']['units'] * trial['mim_unit'] * 1e12)} pF",
-         "f_lp = Gm2 / (2 pi C2)", f"f_lp {fmt(margin(min(lp_flat[0], lp_real[0]), rows['f_lp']) * 100, 2)} % above the floor, "
+         "f_lp, about Gm2 / (2 pi C2)", f"f_lp {fmt(margin(min(lp_flat[0], lp_real[0]), rows['f_lp']) * 100, 2)} % above the floor, "
          f"{fmt(margin(max(lp_flat[1], lp_real[1]), rows['f_lp']) * 100, 2)} % below the ceiling"],
         ["C1", f"{trial['c1']['units']} units, {fmt(trial['c1']['units'] * trial['mim_unit'] * 1e12)} pF", "C1 at most 50 pF, the loop's capacitance with no sensor",
          f"{fmt((C1_MAX - trial['c1']['units'] * trial['mim_unit']) * 1e12, 2)} pF"],
@@ -682,15 +729,18 @@ def write_report(path, context, trial, results, check, count, comparison):
          f"{fmt(min(gain_all) - rows['gain']['min'], 3)} dB above the floor, {fmt(rows['gain']['max'] - max(gain_all), 3)} dB below the ceiling"],
         ["Gm1", f"{fmt(values['gm1'] * 1e9)} nS, {gm1['units']} units of W {PAIR_UNIT[0]:g} L {PAIR_UNIT[1]:g} um a side, tail {gm1['ratio']} of the reference",
          "gain, with the pair sized by equations (3) and (4)", f"Gm1 noise {fmt(noise_worst['noise']['gm1'] * 1e6)} uV against {fmt(NOISE_BUDGET['gm1'] * 1e6)} uV"],
-        ["Gm1 mirrors", f"nfet and pfet chains of {gm1['nfet_series']} units of W {MIRROR_UNIT[0]:g} L {MIRROR_UNIT[1]:g} um", "equation (4), beta = gm2 / gm1 below 1", "in the Gm1 noise"],
+        ["Gm1 mirrors", f"nfet and pfet chains of {gm1['nfet_series']} units of W {MIRROR_UNIT[0]:g} L {MIRROR_UNIT[1]:g} um", "equation (4), with beta the gm of each mirror over the pair's", "in the Gm1 noise"],
         ["Gm2", f"{fmt(values['gm2'] * 1e9)} nS, N2 = {gm2['division']} ({gm2['parallel']} by {gm2['series']}), m = {fmt(gm2['m'])}, R = {fmt(gm2['resistor'] / 1e6)} MOhm",
-         "equation (1), Gm = gm / (m N2); m from third-order distortion below 0.5 % at 1.5 mVpp", f"Gm2 noise {fmt(noise_worst['noise']['gm2'] * 1e6)} uV against {fmt(NOISE_BUDGET['gm2'] * 1e6)} uV"],
+         "equation (1), Gm = gm / (m N2); m from third-order distortion below 0.5 % at 1.5 mVpp",
+         f"Gm2 noise {fmt(noise_worst['noise']['gm2'] * 1e6)} uV against {fmt(NOISE_BUDGET['gm2'] * 1e6)} uV; output current {fmt(worst_gm2['ratio'])} times its leakage sum"],
         ["Gm3", f"{fmt(values['gm3'] * 1e12)} pS, N2 = {gm3['division']} ({gm3['parallel']} by {gm3['series']}), m = {fmt(gm3['m'])}, R = {fmt(gm3['resistor'] / 1e6)} MOhm",
-         "equations (1) and (2), f_hp = Gm3 A / (2 pi Ct)", f"output current {fmt(worst_gm3['ratio'])} times the leakage sum against 10"],
+         "equations (1) and (2), f_hp about Gm3 A / (2 pi Ct)", f"output current {fmt(worst_gm3['ratio'])} times the leakage sum against 10"],
         ["Fast and hold switches", f"nfet W {leakage.SWITCH_WIDTH:g} um, L {gm3['switch_length']:g} and {gm3['hold_length']:g} um, K = {gm3['series']}",
          "mode shift = (normal leakage - fast leakage / K) / Gm3", f"shift {fmt(abs(worst_shift['shift']) * 1e3)} mV against {fmt(SHIFT_LIMIT * 1e3)} mV"],
         ["vref", f"nfet diode W {VREF_DEVICE[0]:g} L {VREF_DEVICE[1]:g} um fed by a pfet of the same size, {fmt(nominal['reference'] * 1e9)} nA, {fmt(nominal['vref'])} V",
          "gate area for in-band noise", f"vref noise {fmt(noise_worst['noise']['vref'] * 1e6)} uV against {fmt(NOISE_BUDGET['vref'] * 1e6)} uV"],
+        ["Tail headroom", f"{fmt(min(result['headroom'] for result in results) * 1e3)} mV at the tightest point",
+         "vdd - vref - VSG of the pairs", f"{fmt(min(result['headroom'] - result['headroom_needed'] for result in results) * 1e3)} mV above 4 kT/q"],
         ["PTAT bias", f"{fmt(trial['bias'].ptat * 1e9)} nA a branch, string {fmt(trial['bias'].ptat_resistor / 1e6)} MOhm", "I = dVBE / R from the 1:8 pnp array", f"{fmt((trial['bias'].ptat / PTAT_BRANCH - 1) * 100, 2)} % above {fmt(PTAT_BRANCH * 1e9)} nA"],
         ["CTAT share", f"{fmt(trial['ctat_share'] * 100)} % of the reference, string {fmt(trial['bias'].ctat_resistor / 1e6)} MOhm", "flat Gm from 0 to 70 C with the flat and the real resistor", "the least f_lp and f_hp margin, below"],
         ["Counter", f"{count['count']} cycles, of which {count['hold_cycles']} hold", "vref settling, then the fast-mode error", f"ends at {fmt(count['end_ms'], 4)} ms, {fmt(count['margin'] * 100, 2)} % inside {rows['settle_time']['max']} ms"],
@@ -726,9 +776,15 @@ def write_report(path, context, trial, results, check, count, comparison):
     leak_rows = [[name, f"{fmt(voltage * 1e3)} mV", f"{fmt(current * 1e15)} fA"] for name, voltage, current in sums["chain"]["items"]]
     leak_rows.append(["output drains and hold switch, one side", "-", f"{fmt(sums['terminals'] * 1e15)} fA"])
     leak_rows.append(["sum over both sides, equation (2)", "-", f"{fmt(sums['plain'] * 1e15)} fA"])
-    leak_rows.append(["output branch current", "-", f"{fmt(worst_gm3['output'] * 1e15)} fA"])
+    leak_rows.append(["output branch current", "-", f"{fmt(worst_gm3['output'] * 1e12)} pA"])
     out += table(["Item", "Reverse voltage", "Current"], leak_rows)
-    out += [f"The worst point is {point_name(worst_gm3)}, where the output branch carries {fmt(worst_gm3['ratio'])} times the sum.",
+    by_process = {}
+    for entry in check["gm3"]:
+        process = entry["point"]["process"]
+        by_process[process] = max(by_process.get(process, 0.0), entry["sum"])
+    sums_text = ", ".join(f"{fmt(value * 1e15)} fA at {process}" for process, value in sorted(by_process.items()))
+    out += ["Each point takes the leakage of its own process corner. The sum at 70 C is " + sums_text + ".",
+            f"The worst point is {point_name(worst_gm3)}, where the output branch carries {fmt(worst_gm3['ratio'])} times the sum.",
             f"The largest shift of out between the fast and the normal mode is {fmt(abs(worst_shift['shift']) * 1e3)} mV, at {point_name(worst_shift)}.", ""]
 
     out += ["Noise", "-----", "",
@@ -741,7 +797,9 @@ def write_report(path, context, trial, results, check, count, comparison):
                           [fmt(noise["total"] * 1e6), f"{fmt(margin(noise['total'] * 1e6, rows['noise']) * 100, 3)} %"])
     out += table(["Point", "Gm1 (uV)", "Gm2 (uV)", "Gm3 (uV)", "vref (uV)", "Total (uV)", "Margin"], noise_rows)
 
-    out += ["Current", "-------", ""]
+    out += ["Current", "-------", "",
+            "Every branch is a mirrored current, so the model's supply current does not change with vdd. The",
+            "table gives the typical point and the budget point of the plan, ff_ll at 70 C and 1.8 V.", ""]
     budget_rows = []
     for corner, temperature, supply in (("tt", 27, 1.5), ("ff_ll", 70, 1.8)):
         for result in results:
@@ -752,7 +810,9 @@ def write_report(path, context, trial, results, check, count, comparison):
                                    ("bias", "vref", "gm1", "gm2", "gm3", "total")] +
                                    [f"{fmt(margin(branches['total'] * 1e9, rows['idd']) * 100, 3)} %"])
     out += table(["Point", "Bias (nA)", "vref (nA)", "Gm1 (nA)", "Gm2 (nA)", "Gm3 (nA)", "Total (nA)", "Margin"], budget_rows)
-    out += [f"The largest supply current is {fmt(idd_worst['branches']['total'] * 1e9)} nA, at {point_name(idd_worst)}.", ""]
+    out += [f"The largest supply current of any point is {fmt(idd_worst['branches']['total'] * 1e9)} nA, "
+            f"at {idd_worst['point']['corner']}, {idd_worst['point']['temp']} C, "
+            f"{'card tc' if idd_worst['real'] else 'flat'}.", ""]
 
     out += ["Fast-settling counter", "---------------------", "",
             f"The clock runs at {CLOCK:g} Hz. The hold part lets vref charge Ct through the closed hold switch,",
@@ -761,13 +821,22 @@ def write_report(path, context, trial, results, check, count, comparison):
             f"5 mV step and Gm1's 3-sigma offset of {fmt(count['offset'] * 1e3)} mV, down to {fmt(count['allowed'] * 1e3)} mV,",
             f"which is the settle row less the mode shift. That takes {fmt(count['fast_time'] * 1e3)} ms at the slowest f_hp with",
             f"K = {gm3['series']}, and is taken 1.5 times. The offset uses a Pelgrom coefficient of {OFFSET_COEFFICIENT * 1e3:g} mV um,",
-            "an assumed figure until the Monte Carlo runs of the stage measure it.", ""]
+            "an assumed figure until the Monte Carlo runs of the stage measure it.", "",
+            "Limits of the model", "-------------------", "",
+            "A junction's sidewall is its drawn perimeter less one gate width, which is what the models count",
+            "when Magic reports the whole perimeter. It over-counts a node between two gates by one width. The",
+            "output branches of Gm2 and Gm3 run at picoamperes, below the fitted currents, so their flicker",
+            "coefficient is held at its fit at 1 nA. The ACM fit of the pfet misses the swept gm/ID by the",
+            "error that the section Device fits gives, because the kit's pfet changes its slope across weak",
+            "inversion, and the sizing therefore reads gm/ID from the curves. The model carries no mismatch",
+            "other than the 25 % of leakage and Gm1's offset, and no junction or channel of the pair's tails.", ""]
 
     out += ["Device fits", "-----------", "",
             "gm/ID comes from the swept curves directly. The ACM fit of the slope factor n and the sheet",
             "specific current is reported beside it, over 0.3 to 100 nA per square. The flicker coefficient",
-            "K is the fitted density times the gate area at 1 Hz, from single devices of 100 to 400 um2",
-            "at 1 to 16 nA, from 0.1 Hz to 1 kHz. The thermal factor scales 2qI.", ""]
+            "K is the fitted density times the gate area at 1 Hz, from single devices of W 2 L 20, W 10 L 10",
+            "and W 20 L 20 um at 1 to 16 nA, from 0.1 Hz to 1 kHz. Each size takes the fit of the nearest",
+            "W/L. The thermal factor scales 2qI.", ""]
     fit_rows = []
     for kind in ("pfet", "nfet"):
         for process, temperature in (("tt", 27), ("ss", 0), ("ff", 70)):
@@ -816,6 +885,7 @@ def main(arguments=None):
 
     # Check Gm1 against ngspice
     comparison = gm1_check(context, trial, results, options.run)
+    check_agreement(comparison)
 
     # Write the parameters and the report
     write_params(options.params, trial, count)
@@ -831,7 +901,7 @@ def main(arguments=None):
 if __name__ == "__main__":
     try:
         main()
-    except (SizingError, tables.TableError, devices.FitError, leakage.LeakageError, bias.BiasError,
-            stage.StageError, rules.RuleError) as problem:
+    except (SizingError, ota.CheckError, spice.SpiceError, tables.TableError, devices.FitError,
+            leakage.LeakageError, bias.BiasError, stage.StageError, rules.RuleError) as problem:
         print(f"sizing: FAIL {problem}", file=sys.stderr)
         sys.exit(1)

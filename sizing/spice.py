@@ -53,6 +53,21 @@ def run(deck, timeout=600):
     return lines
 
 
+def noise_lines(output, source, points, start, stop, tag):
+    """Write the control lines of a .noise run that print each point after a tag."""
+    return [f"noise {output} {source} dec {points} {start} {stop} 1",
+            "setplot previous",
+            "let spectrum = inoise_spectrum",
+            "let count = length(frequency)",
+            "let index = 0",
+            "while index < count",
+            "let point = frequency[index]",
+            "let density = spectrum[index]",
+            f"echo {tag} $&point $&density",
+            "let index = index + 1",
+            "end"]
+
+
 def values(lines, tag):
     """Collect the numbers printed after a tag, one list per tagged line."""
     rows = []

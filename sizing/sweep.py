@@ -210,17 +210,8 @@ def noise_section():
             control += [f"let drain = i(v{tag}m)",
                         f"echo BIAS {device} {width} {length} {current} $&drain"]
         for device, width, length, tag in duts:
-            control += [f"noise v(o{tag}) v{tag}gate dec {NOISE_DECADE_POINTS} {NOISE_START} {NOISE_STOP} 1",
-                        "setplot previous",
-                        "let spectrum = inoise_spectrum",
-                        "let count = length(frequency)",
-                        "let index = 0",
-                        "while index < count",
-                        "let point = frequency[index]",
-                        "let density = spectrum[index]",
-                        f"echo NOISE {device} {width} {length} {current} $&point $&density",
-                        "let index = index + 1",
-                        "end"]
+            control += spice.noise_lines(f"v(o{tag})", f"v{tag}gate", NOISE_DECADE_POINTS, NOISE_START, NOISE_STOP,
+                                         f"NOISE {device} {width} {length} {current}")
     return lines, control
 
 

@@ -14,11 +14,13 @@ if {[lindex $argv 0] eq "--directory"} {
 }
 set plain [lsort [glob -nocomplain -directory $folder *.test]]
 set layout [lsort [glob -nocomplain -directory [file join $folder layout] *.tcl]]
+set python [lsort [glob -nocomplain -directory $folder *_test.py]]
 if {[llength $argv] > 0} {
     set plain [lmap path $plain {expr {[file tail $path] in $argv ? $path : [continue]}}]
     set layout [lmap path $layout {expr {[file tail $path] in $argv ? $path : [continue]}}]
+    set python [lmap path $python {expr {[file tail $path] in $argv ? $path : [continue]}}]
 }
-if {[llength $plain] + [llength $layout] == 0} {
+if {[llength $plain] + [llength $layout] + [llength $python] == 0} {
     puts "FAIL no test file found in $folder"
     puts "0 passed, 1 failed"
     exit 1
@@ -75,6 +77,16 @@ if {[llength $layout] > 0 && ![file exists $rcfile]} {
 }
 foreach path $layout {
     run_file [list magic -dnull -noconsole -rcfile $rcfile] $path {Loading "*" from command line.}
+}
+
+# Run the Python tests of the sizing code
+if {[llength $python] > 0 && [auto_execok python3] eq ""} {
+    puts "FAIL Python tests: no python3 on the PATH"
+    incr failed [llength $python]
+    set python {}
+}
+foreach path $python {
+    run_file [list python3] $path
 }
 
 puts "$passed passed, $failed failed"

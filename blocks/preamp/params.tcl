@@ -6,36 +6,38 @@ namespace eval preamp {
         mim_unit_l           30.0 \
         c1_units             27 \
         c2_units             28 \
-        gm1_pair_units       2 \
+        gm1_pair_units       4 \
         gm1_pair_w           10.0 \
-        gm1_pair_l           20.0 \
+        gm1_pair_l           10.0 \
         gm1_mirror_w         2.0 \
         gm1_mirror_l         20.0 \
         gm1_nfet_series      8 \
         gm1_pfet_series      8 \
-        gm1_tail_in          27 \
-        gm1_tail_out         4 \
+        gm1_tail_in          18 \
+        gm1_tail_out         1 \
+        gm2_pair_units       2 \
         gm2_pair_w           10.0 \
-        gm2_pair_l           10.0 \
+        gm2_pair_l           5.0 \
         gm2_divider_w        0.42 \
         gm2_divider_l        10.0 \
-        gm2_parallel         9 \
+        gm2_parallel         11 \
         gm2_series           2 \
         gm2_load_w           0.42 \
         gm2_load_l           20.0 \
-        gm2_degeneration_ohm 7871114 \
-        gm2_tail_in          29 \
+        gm2_degeneration_ohm 6440002 \
+        gm2_tail_in          64 \
         gm2_tail_out         1 \
+        gm3_pair_units       2 \
         gm3_pair_w           10.0 \
-        gm3_pair_l           10.0 \
+        gm3_pair_l           5.0 \
         gm3_divider_w        0.42 \
         gm3_divider_l        10.0 \
-        gm3_parallel         122 \
+        gm3_parallel         112 \
         gm3_series           4 \
         gm3_load_w           0.42 \
         gm3_load_l           20.0 \
-        gm3_degeneration_ohm 43294005 \
-        gm3_tail_in          16 \
+        gm3_degeneration_ohm 49248016 \
+        gm3_tail_in          39 \
         gm3_tail_out         1 \
         gm3_fast_node        3 \
         gm3_fast_ratio       4 \
@@ -44,13 +46,13 @@ namespace eval preamp {
         hold_switch_l        16.0 \
         vref_w               20.0 \
         vref_l               20.0 \
-        vref_tail_in         29 \
-        vref_tail_out        3 \
-        ptat_branch_a        2.06e-08 \
-        ptat_resistor_ohm    2666704 \
-        ctat_resistor_ohm    28049271 \
-        ctat_share           0.75 \
-        reference_a          8.24e-08 \
+        vref_tail_in         47 \
+        vref_tail_out        2 \
+        ptat_branch_a        2.002e-08 \
+        ptat_resistor_ohm    2744719 \
+        ctat_resistor_ohm    28828297 \
+        ctat_share           0.9 \
+        reference_a          2.002e-07 \
         counter_hold_cycles  4096 \
         counter_count_cycles 22528 \
     ]
