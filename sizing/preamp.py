@@ -63,6 +63,7 @@ VREF_GATES = 400.0 + 400.0 + 200.0 + 200.0 + 100.0
 SWITCH_LENGTHS = (4.0, 8.0, 16.0)
 DIVIDER_RATIOS = tuple(range(2, 9))
 MIRROR_SERIES = (4, 8, 16)
+PAIR_UNITS = (2, 4, 6, 8)
 
 
 class SizingError(RuntimeError):
@@ -401,28 +402,34 @@ def size(context):
     f_lp, f_hp = centre(rows["f_lp"]), centre(rows["f_hp"])
     design["targets"] = {"gain": gain, "f_lp": f_lp, "f_hp": f_hp}
 
-    # Size Gm1's current from the gain
+    # Size Gm1's pair and mirror chains for the noise budget, and its current from the gain
+    # Take the pair and chains of least gate area that keep a quarter of
+    # Gm1's budget spare; the pair's input capacitance joins Ct.
     gm2 = 2 * math.pi * f_lp * c2
-    units1 = 4
-    cin = 0.0
-    for _ in range(3):
-        ct = SENSOR + c1 + cin
-        gm1 = gain * ct / SENSOR * gm2
-        tail1 = 2 * solve_current(pfet, PAIR_UNIT, gm1, units1)
-        area = PAIR_UNIT[0] * PAIR_UNIT[1] * units1
-        # Take the weak-inversion gate capacitance, (n-1)/n of the oxide's, of the device on in.
-        cin = pfet.oxide_capacitance * area * 1e-12 * (pfet.slope - 1) / pfet.slope
+    chosen, noise = None, math.inf
+    for units1 in PAIR_UNITS:
+        cin = 0.0
+        for _ in range(3):
+            ct = SENSOR + c1 + cin
+            gm1 = gain * ct / SENSOR * gm2
+            tail1 = 2 * solve_current(pfet, PAIR_UNIT, gm1, units1)
+            area = PAIR_UNIT[0] * PAIR_UNIT[1] * units1
+            # Take the weak-inversion gate capacitance, (n-1)/n of the oxide's, of the device on in.
+            cin = pfet.oxide_capacitance * area * 1e-12 * (pfet.slope - 1) / pfet.slope
+        for series in MIRROR_SERIES:
+            part = {"units": units1, "tail": tail1, "target": gm1, "input_capacitance": cin,
+                    "nfet_series": series, "pfet_series": series}
+            trial_noise = band_noise(gm1_density(pfet, nfet, part, tail1))
+            gate_area = 2 * area + 6 * series * MIRROR_UNIT[0] * MIRROR_UNIT[1]
+            if trial_noise <= 0.75 * NOISE_BUDGET["gm1"] and (chosen is None or gate_area < chosen[2]):
+                chosen = (part, ct, gate_area)
+            noise = min(noise, trial_noise)
+    if chosen is None:
+        raise SizingError(f"Gm1 leaves at least {noise * 1e6:.3g} uV with every pair and chain")
+    design["gm1"], ct, _ = chosen
+    gm1 = design["gm1"]["target"]
+    tail1 = design["gm1"]["tail"]
     gm3 = 2 * math.pi * f_hp * ct / (gm1 / gm2)
-    design["gm1"] = {"units": units1, "tail": tail1, "target": gm1, "input_capacitance": cin}
-
-    # Lengthen the mirror chains until Gm1 keeps a quarter of its noise budget spare
-    for series in MIRROR_SERIES:
-        design["gm1"].update(nfet_series=series, pfet_series=series)
-        noise = band_noise(gm1_density(pfet, nfet, design["gm1"], tail1))
-        if noise <= 0.75 * NOISE_BUDGET["gm1"]:
-            break
-    else:
-        raise SizingError(f"Gm1's mirrors leave {noise * 1e6:.3g} uV even at {series} units a chain")
 
     # Size Gm2 for its linear range, with the division from its tail target
     pair_gm = pfet.gm(*DIVIDER_PAIR, GM2_TAIL_TARGET)
