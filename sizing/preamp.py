@@ -41,6 +41,7 @@ OUTPUT_PFET = (0.42, 20.0)
 GM2_TAIL_TARGET = 3.5e-9
 GM3_TAIL_TARGET = 6e-9
 NOISE_BUDGET = {"gm1": 8e-6, "gm2": 1e-6, "gm3": 3e-6, "vref": 4e-6}
+PLAN_CURRENT = {"bias": 40e-9, "vref": 10e-9, "gm1": 16e-9, "gm2": 8e-9, "gm3": 22e-9}
 LEAKAGE_RATIO = 10.0
 SHIFT_LIMIT = 3e-3
 LEAKAGE_TEMPERATURE = 70
@@ -119,6 +120,11 @@ def margin(value, row):
     if "max" in row:
         margins.append(row["max"] / value - 1)
     return min(margins)
+
+
+def below(value, limit):
+    """Give how far a value lies below an upper limit, as a share of the limit."""
+    return 1 - value / limit
 
 
 def ratio_of(current, unit):
@@ -694,6 +700,7 @@ def write_report(path, context, trial, results, check, count, comparison):
     worst_gm2 = min(check["gm2"], key=lambda entry: entry["ratio"])
     worst_shift = max(check["gm3"], key=lambda entry: abs(entry["shift"]))
     noise_worst = max(results, key=lambda result: result["noise"]["total"])
+    source_worst = {name: max(result["noise"][name] for result in results) for name in stage.SOURCES}
     idd_worst = max(results, key=lambda result: result["branches"]["total"])
 
     def spread(name, key, real):
@@ -735,23 +742,30 @@ def write_report(path, context, trial, results, check, count, comparison):
         ["Midband gain", f"{fmt(nominal['figures']['gain_db'], 4)} dB at tt, 27 C", "A Cs / Ct with A = Gm1 / Gm2",
          f"{fmt(min(gain_all) - rows['gain']['min'], 3)} dB above the floor, {fmt(rows['gain']['max'] - max(gain_all), 3)} dB below the ceiling"],
         ["Gm1", f"{fmt(values['gm1'] * 1e9)} nS, {gm1['units']} units of W {PAIR_UNIT[0]:g} L {PAIR_UNIT[1]:g} um a side, tail {gm1['ratio']} of the reference",
-         "gain, with the pair sized by equations (3) and (4)", f"Gm1 noise {fmt(noise_worst['noise']['gm1'] * 1e6)} uV against {fmt(NOISE_BUDGET['gm1'] * 1e6)} uV"],
+         "gain, with the pair sized by equations (3) and (4)", f"Gm1 noise {fmt(source_worst['gm1'] * 1e6)} uV against {fmt(NOISE_BUDGET['gm1'] * 1e6)} uV"],
         ["Gm1 mirrors", f"nfet and pfet chains of {gm1['nfet_series']} units of W {MIRROR_UNIT[0]:g} L {MIRROR_UNIT[1]:g} um", "equation (4), with beta the gm of each mirror over the pair's", "in the Gm1 noise"],
         ["Gm2", f"{fmt(values['gm2'] * 1e9)} nS, N2 = {gm2['division']} ({gm2['parallel']} by {gm2['series']}), m = {fmt(gm2['m'])}, R = {fmt(gm2['resistor'] / 1e6)} MOhm",
          "equation (1), Gm = gm / (m N2); m from third-order distortion below 0.5 % at 1.5 mVpp",
-         f"Gm2 noise {fmt(noise_worst['noise']['gm2'] * 1e6)} uV against {fmt(NOISE_BUDGET['gm2'] * 1e6)} uV; output current {fmt(worst_gm2['ratio'])} times its leakage sum"],
+         f"Gm2 noise {fmt(source_worst['gm2'] * 1e6)} uV against {fmt(NOISE_BUDGET['gm2'] * 1e6)} uV; output current {fmt(worst_gm2['ratio'])} times its leakage sum"],
         ["Gm3", f"{fmt(values['gm3'] * 1e12)} pS, N2 = {gm3['division']} ({gm3['parallel']} by {gm3['series']}), m = {fmt(gm3['m'])}, R = {fmt(gm3['resistor'] / 1e6)} MOhm",
          "equations (1) and (2), f_hp about Gm3 A / (2 pi Ct)", f"output current {fmt(worst_gm3['ratio'])} times the leakage sum against 10"],
         ["Fast and hold switches", f"nfet W {leakage.SWITCH_WIDTH:g} um, L {gm3['switch_length']:g} and {gm3['hold_length']:g} um, K = {gm3['series']}",
          "mode shift = (normal leakage - fast leakage / K) / Gm3", f"shift {fmt(abs(worst_shift['shift']) * 1e3)} mV against {fmt(SHIFT_LIMIT * 1e3)} mV"],
         ["vref", f"nfet diode W {VREF_DEVICE[0]:g} L {VREF_DEVICE[1]:g} um fed by a pfet of the same size, {fmt(nominal['reference'] * 1e9)} nA, {fmt(nominal['vref'])} V",
-         "gate area for in-band noise", f"vref noise {fmt(noise_worst['noise']['vref'] * 1e6)} uV against {fmt(NOISE_BUDGET['vref'] * 1e6)} uV"],
+         "gate area for in-band noise", f"vref noise {fmt(source_worst['vref'] * 1e6)} uV against {fmt(NOISE_BUDGET['vref'] * 1e6)} uV"],
         ["Tail headroom", f"{fmt(min(result['headroom'] for result in results) * 1e3)} mV at the tightest point",
          "vdd - vref - VSG of the pairs", f"{fmt(min(result['headroom'] - result['headroom_needed'] for result in results) * 1e3)} mV above 4 kT/q"],
         ["PTAT bias", f"{fmt(trial['bias'].ptat * 1e9)} nA a branch, string {fmt(trial['bias'].ptat_resistor / 1e6)} MOhm", "I = dVBE / R from the 1:8 pnp array", f"{fmt((trial['bias'].ptat / PTAT_BRANCH - 1) * 100, 2)} % above {fmt(PTAT_BRANCH * 1e9)} nA"],
         ["CTAT share", f"{fmt(trial['ctat_share'] * 100)} % of the reference, string {fmt(trial['bias'].ctat_resistor / 1e6)} MOhm", "flat Gm from 0 to 70 C with the flat and the real resistor", "the least f_lp and f_hp margin, below"],
-        ["Counter", f"{count['count']} cycles, of which {count['hold_cycles']} hold", "vref settling, then the fast-mode error", f"ends at {fmt(count['end_ms'], 4)} ms, {fmt(count['margin'] * 100, 2)} % inside {rows['settle_time']['max']} ms"],
+        ["Counter", f"{count['count']} cycles, of which {count['hold_cycles']} hold", "vref settling, then the fast-mode error", f"ends at {fmt(count['end_ms'], 4)} ms, {fmt(below(count['end_ms'], rows['settle_time']['max']) * 100, 2)} % below {rows['settle_time']['max']} ms"],
     ]
+    for name in stage.SOURCES:
+        design_rows.append([f"{name} noise budget", f"{fmt(source_worst[name] * 1e6)} uV at the worst point", "summed from 0.5 to 7 Hz as power",
+                            f"{fmt(below(source_worst[name], NOISE_BUDGET[name]) * 100, 3)} % below {fmt(NOISE_BUDGET[name] * 1e6)} uV"])
+    design_rows.append(["Total noise", f"{fmt(noise_worst['noise']['total'] * 1e6)} uV at {point_name(noise_worst)}", "noise row",
+                        f"{fmt(below(noise_worst['noise']['total'] * 1e6, rows['noise']['max']) * 100, 3)} % below {rows['noise']['max']} uV"])
+    design_rows.append(["Supply current", f"{fmt(idd_worst['branches']['total'] * 1e9)} nA at the worst point", "idd row",
+                        f"{fmt(below(idd_worst['branches']['total'] * 1e9, rows['idd']['max']) * 100, 3)} % below {rows['idd']['max']} nA"])
     out += table(["Item", "Value", "Set by", "Margin"], design_rows)
 
     out += ["Corner frequencies and gain", "---------------------------", "",
@@ -801,8 +815,8 @@ def write_report(path, context, trial, results, check, count, comparison):
     for result in results:
         noise = result["noise"]
         noise_rows.append([point_name(result)] + [fmt(noise[name] * 1e6) for name in stage.SOURCES] +
-                          [fmt(noise["total"] * 1e6), f"{fmt(margin(noise['total'] * 1e6, rows['noise']) * 100, 3)} %"])
-    out += table(["Point", "Gm1 (uV)", "Gm2 (uV)", "Gm3 (uV)", "vref (uV)", "Total (uV)", "Margin"], noise_rows)
+                          [fmt(noise["total"] * 1e6), f"{fmt(below(noise['total'] * 1e6, rows['noise']['max']) * 100, 3)} %"])
+    out += table(["Point", "Gm1 (uV)", "Gm2 (uV)", "Gm3 (uV)", "vref (uV)", "Total (uV)", "Below the row"], noise_rows)
 
     out += ["Current", "-------", "",
             "Every branch is a mirrored current, so the model's supply current does not change with vdd. The",
@@ -815,8 +829,14 @@ def write_report(path, context, trial, results, check, count, comparison):
                 branches = result["branches"]
                 budget_rows.append([point_name(result)] + [fmt(branches[name] * 1e9) for name in
                                    ("bias", "vref", "gm1", "gm2", "gm3", "total")] +
-                                   [f"{fmt(margin(branches['total'] * 1e9, rows['idd']) * 100, 3)} %"])
-    out += table(["Point", "Bias (nA)", "vref (nA)", "Gm1 (nA)", "Gm2 (nA)", "Gm3 (nA)", "Total (nA)", "Margin"], budget_rows)
+                                   [f"{fmt(below(branches['total'] * 1e9, rows['idd']['max']) * 100, 3)} %"])
+    budget_rows.append(["plan, tt, 27 C, 1.5 V"] + [fmt(PLAN_CURRENT[name] * 1e9) for name in ("bias", "vref", "gm1", "gm2", "gm3")]
+                       + [fmt(sum(PLAN_CURRENT.values()) * 1e9), "-"])
+    out += table(["Point", "Bias (nA)", "vref (nA)", "Gm1 (nA)", "Gm2 (nA)", "Gm3 (nA)", "Total (nA)", "Below the row"], budget_rows)
+    ratio = values["gm1"] / (nominal["tails"]["gm1"] / 2)
+    out += ["The last row is the plan's budget. The bias takes more because the CTAT generator and its",
+            "VBE branch each carry the PTAT branch current. Gm1 takes more because the kit's pfet gives the",
+            f"pair a gm/ID of {fmt(ratio)} /V at its current, where the plan's 4 nA a device for 110 nS assumed 27.5 /V.", ""]
     out += [f"The largest supply current of any point is {fmt(idd_worst['branches']['total'] * 1e9)} nA, "
             f"at {idd_worst['point']['corner']}, {idd_worst['point']['temp']} C, "
             f"{'card tc' if idd_worst['real'] else 'flat'}.", ""]
@@ -870,6 +890,28 @@ def write_report(path, context, trial, results, check, count, comparison):
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as channel:
         channel.write("\n".join(out))
+    return design_rows
+
+
+def budget_misses(results, check):
+    """List every budget row that the sized stage misses."""
+    misses = []
+    for name in stage.SOURCES:
+        worst = max(result["noise"][name] for result in results)
+        if worst > NOISE_BUDGET[name]:
+            misses.append(f"{name} noise {worst * 1e6:.3g} uV exceeds its budget of {NOISE_BUDGET[name] * 1e6:.3g} uV")
+    for name in ("gm2", "gm3"):
+        worst = min(entry["ratio"] for entry in check[name])
+        if worst < LEAKAGE_RATIO:
+            misses.append(f"{name}'s output branch carries only {worst:.3g} times its leakage sum")
+    return misses
+
+
+def print_rows(rows):
+    """Print the design values as a plain table."""
+    widths = [max(len(str(row[index])) for row in rows) for index in range(len(rows[0]))]
+    for row in rows:
+        print("  " + "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
 
 
 def main(arguments=None):
@@ -896,13 +938,20 @@ def main(arguments=None):
 
     # Write the parameters and the report
     write_params(options.params, trial, count)
-    write_report(options.report, context, trial, results, check, count, comparison)
+    design_rows = write_report(options.report, context, trial, results, check, count, comparison)
     for case in comparison:
         print(f"sizing: Gm1 at {case['corner']}, {case['temp']} C: ngspice {case['gm_spice'] * 1e9:.4g} nS against "
               f"{case['gm_model'] * 1e9:.4g} nS, band noise {case['noise_spice'] * 1e6:.4g} uV against {case['noise_model'] * 1e6:.4g} uV")
     worst = max(result["noise"]["total"] for result in results)
     print(f"sizing: noise at most {worst * 1e6:.3g} uV, shift at most {shift * 1e3:.3g} mV, count {count['count']} cycles")
     print(f"sizing: wrote {os.path.relpath(options.params, ROOT)} and {os.path.relpath(options.report, ROOT)}")
+    misses = budget_misses(results, check)
+    for miss in misses:
+        print(f"sizing: MISS {miss}")
+    print("sizing: design values")
+    print_rows([["Item", "Value", "Set by", "Margin"]] + design_rows)
+    if misses:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

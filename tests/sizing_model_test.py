@@ -192,4 +192,21 @@ def ratios():
 
 test.case("sizing_mirror_ratios", ratios)
 
+# Report a noise budget just past its limit, and none just inside, in both orders
+def budgets():
+    inside = {name: value * (1 - 1e-6) for name, value in preamp.NOISE_BUDGET.items()}
+    past = dict(inside, gm2=preamp.NOISE_BUDGET["gm2"] * (1 + 1e-6))
+    check = {"gm2": [{"ratio": 11.0}], "gm3": [{"ratio": 10.0}]}
+    for noises in ([inside, past], [past, inside]):
+        misses = preamp.budget_misses([{"noise": noise} for noise in noises], check)
+        equal("misses", len(misses), 1)
+        if "gm2 noise" not in misses[0]:
+            raise AssertionError(f"the miss names another budget: {misses[0]}")
+    equal("none inside", preamp.budget_misses([{"noise": inside}], check), [])
+    short = {"gm2": [{"ratio": 11.0}], "gm3": [{"ratio": 10.0}, {"ratio": 10.0 * (1 - 1e-6)}]}
+    equal("leakage misses", len(preamp.budget_misses([{"noise": inside}], short)), 1)
+
+
+test.case("sizing_budget_misses", budgets)
+
 sys.exit(test.finish())
