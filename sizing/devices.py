@@ -135,11 +135,6 @@ class Device:
     def slope(self):
         return self.curve["slope"]
 
-    def acm_gm(self, width, length, current):
-        """Give the gate transconductance from the ACM fit."""
-        specific = self.curve["sheet_current"] * width / length
-        return current * acm_gm_over_id(current, self.slope, specific) / self.ut
-
     def gm(self, width, length, current):
         """Give the gate transconductance from the swept curve of the nearest W/L."""
         shape = min(self.curves, key=lambda key: abs(math.log(key[0] / key[1] * length / width)))

@@ -455,14 +455,6 @@ def size(context):
     return design
 
 
-def nominal_point(context):
-    """Return the point at tt, 27 C and the lower supply, where the stage is centred."""
-    for point in context.points:
-        if point["process"] == "tt" and point["temp"] == 27:
-            return point
-    raise SizingError("the locked corners have no tt point at 27 C")
-
-
 def finish(context, design, share, part):
     """Attach the bias and Gm3, round the ratios, centre both corners and evaluate every point."""
     trial = dict(design)
@@ -703,7 +695,7 @@ def write_report(path, context, trial, results, check, count, comparison):
     source_worst = {name: max(result["noise"][name] for result in results) for name in stage.SOURCES}
     idd_worst = max(results, key=lambda result: result["branches"]["total"])
 
-    def spread(name, key, real):
+    def spread(key, real):
         chosen = [result["figures"][key] for result in results if result["real"] == real]
         return min(chosen), max(chosen)
 
@@ -730,8 +722,8 @@ def write_report(path, context, trial, results, check, count, comparison):
            "Design values",
            "-------------",
            ""]
-    lp_flat, lp_real = spread("f_lp", "f_lp", False), spread("f_lp", "f_lp", True)
-    hp_flat, hp_real = spread("f_hp", "f_hp", False), spread("f_hp", "f_hp", True)
+    lp_flat, lp_real = spread("f_lp", False), spread("f_lp", True)
+    hp_flat, hp_real = spread("f_hp", False), spread("f_hp", True)
     gain_all = [result["figures"]["gain_db"] for result in results]
     design_rows = [
         ["C2", f"{trial['c2']['units']} units of {MIM_UNIT[0]:g} by {MIM_UNIT[1]:g} um, {fmt(trial['c2']['units'] * trial['mim_unit'] * 1e12)} pF",
@@ -774,7 +766,7 @@ def write_report(path, context, trial, results, check, count, comparison):
     corner_rows = []
     for name, key, unit in (("gain", "gain_db", "dB"), ("f_lp", "f_lp", "Hz"), ("f_hp", "f_hp", "Hz")):
         for real in (False, True):
-            low, high = spread(name, key, real)
+            low, high = spread(key, real)
             row = rows[name]
             if name == "gain":
                 low_margin = f"{fmt(low - row['min'], 3)} dB"
@@ -803,8 +795,10 @@ def write_report(path, context, trial, results, check, count, comparison):
     for entry in check["gm3"]:
         process = entry["point"]["process"]
         by_process[process] = max(by_process.get(process, 0.0), entry["sum"])
-    sums_text = ", ".join(f"{fmt(value * 1e15)} fA at {process}" for process, value in sorted(by_process.items()))
-    out += ["Each point takes the leakage of its own process corner. The sum at 70 C is " + sums_text + ".",
+    sums_text = ", ".join(f"{fmt(value * 1e12)} pA at {process}" for process, value in sorted(by_process.items()))
+    largest = leakage.worst(by_process)[0]
+    out += ["Each point takes the leakage of its own process corner. The sum at 70 C is " + sums_text
+            + f", the largest at {largest}.",
             f"The worst point is {point_name(worst_gm3)}, where the output branch carries {fmt(worst_gm3['ratio'])} times the sum.",
             f"The largest shift of out between the fast and the normal mode is {fmt(abs(worst_shift['shift']) * 1e3)} mV, at {point_name(worst_shift)}.", ""]
 
