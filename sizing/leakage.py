@@ -93,6 +93,22 @@ class Leakage:
                             [0.0] + [point[1] for point in points])
         return float(current) * width / SWITCH_WIDTH
 
+    def off_current(self, device, process, temperature, length, drive, drain_source):
+        """Give the channel current of a switch whose gate sits drive volts below its source.
+
+        The source sits drive volts above the body, as for a switch with its
+        gate at vss and its source at vref. The current is interpolated in its
+        logarithm between the swept drives.
+        """
+        drives = sorted({-key[4] for key in self.switches
+                         if key[:4] == (device, process, temperature, length) and key[4] == -key[5]})
+        if not drives or not drives[0] <= drive <= drives[-1]:
+            raise LeakageError(f"drive {drive:.4g} V lies outside the swept drives {drives} of {device} L {length} um")
+        currents = [self.switch(device, process, temperature, length, -level, level, drain_source) for level in drives]
+        if min(currents) <= 0:
+            return float(np.interp(drive, drives, currents))
+        return float(np.exp(np.interp(drive, drives, np.log(currents))))
+
 
 def chain_voltages(series, ut):
     """Give the voltage of each internal node of a saturated weak-inversion chain."""
@@ -124,32 +140,37 @@ def chain_leakage(leakage, geometry, process, temperature, unit_width, series, u
     return {"plain": plain, "effect": effect, "items": items}
 
 
-def output_leakage(leakage, geometry, process, temperature, vdd, vref, unit_width, series, ut,
+def output_leakage(leakage, geometry, process, temperature, vdd, vref, mirror_node, unit_width, series, ut,
                    pfet_width, switch=None, hold=None):
     """Sum the leakage of a series-parallel transconductor's output branch.
 
-    Chain A feeds the pfet mirror and chain B sinks from the output. Every
-    leak has a drawn twin on the other side, so only their mismatch reaches
-    the output, except where the count below says otherwise.
+    Chain A feeds the pfet mirror's diode at mirror_node and chain B sinks
+    from the output at vref. Each terminal leak on the output has a drawn
+    twin on chain A's top node, so 25 % of it reaches the output as mismatch,
+    and the part by which the twin's voltage makes it differ reaches it whole.
     """
     chain = chain_leakage(leakage, geometry, process, temperature, unit_width, series, ut, switch)
-    top_n = leakage.junction("nfet", process, temperature, geometry.drain(unit_width), vref)
-    top_p = leakage.junction("pfet", process, temperature, geometry.drain(pfet_width), vdd - vref)
-    terminals = top_n + top_p
+    # List each terminal leak as (on the output, its twin on chain A's top)
+    pairs = [
+        ("nfet chain tops", leakage.junction("nfet", process, temperature, geometry.drain(unit_width), vref),
+         leakage.junction("nfet", process, temperature, geometry.drain(unit_width), mirror_node)),
+        ("pfet mirror drains", leakage.junction("pfet", process, temperature, geometry.drain(pfet_width), vdd - vref),
+         leakage.junction("pfet", process, temperature, geometry.drain(pfet_width), vdd - mirror_node)),
+    ]
     if hold is not None:
-        # The hold switch on the output has a twin with its gate low on chain A's top.
-        # Both see vref below their sources, taken as the nearest swept bias that is no deeper.
-        biases = sorted({key[5] for key in leakage.switches if key[:4] == ("nfet", process, temperature, hold)})
-        source = max([bias for bias in biases if bias <= vref], default=None)
-        if source is None:
-            raise LeakageError(f"no swept hold switch bias at or below vref {vref:.3f} V")
-        hold_junction = leakage.junction("nfet", process, temperature, geometry.drain(SWITCH_WIDTH), vref)
-        hold_channel = leakage.switch("nfet", process, temperature, hold, -source, source, HOLD_DRAIN)
-        terminals += hold_junction + hold_channel
-    plain = 2 * chain["plain"] + 2 * terminals
-    normal = MISMATCH * (chain["effect"] + terminals)
-    fast = MISMATCH * terminals
-    return {"plain": plain, "normal": normal, "fast": fast, "chain": chain, "terminals": terminals}
+        # The hold switch runs from the output to vref, and its twin from chain A's top to vref, both with the gate low.
+        drain = geometry.drain(SWITCH_WIDTH)
+        pairs.append(("hold switch drains", leakage.junction("nfet", process, temperature, drain, vref),
+                      leakage.junction("nfet", process, temperature, drain, mirror_node)))
+        pairs.append(("hold switch channels", leakage.off_current("nfet", process, temperature, hold, vref, HOLD_DRAIN),
+                      leakage.off_current("nfet", process, temperature, hold, vref, mirror_node - vref)))
+    terminals = sum(max(output, twin) for _, output, twin in pairs)
+    unmatched = sum(abs(output - twin) for _, output, twin in pairs)
+    plain = 2 * chain["plain"] + sum(output + twin for _, output, twin in pairs)
+    normal = MISMATCH * (chain["effect"] + terminals) + unmatched
+    fast = MISMATCH * terminals + unmatched
+    return {"plain": plain, "normal": normal, "fast": fast, "chain": chain, "terminals": terminals,
+            "unmatched": unmatched, "pairs": pairs}
 
 
 def mode_shift(result, transconductance, ratio):

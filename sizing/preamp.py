@@ -284,19 +284,20 @@ def evaluate(context, design, point, real=False, with_noise=True):
             "vref_capacitance": values["ct"] + VREF_GATES * pfet.oxide_capacitance * 1e-12}
 
 
-def gm3_leakage(context, design, process, supply, vref, part):
-    """Sum Gm3's leakage at the leakage temperature."""
-    nfet = context.device("nfet", process, LEAKAGE_TEMPERATURE)
-    switch = (part["series"] - 1, part["switch_length"])
-    return leakage.output_leakage(context.leakage, context.geometry, process, LEAKAGE_TEMPERATURE, supply, vref,
-                                  DIVIDER_UNIT[0], part["series"], nfet.ut, OUTPUT_PFET[0], switch=switch,
-                                  hold=part["hold_length"])
+def divider_leakage(context, process, supply, vref, part, output, fast_and_hold):
+    """Sum a divider OTA's leakage at the leakage temperature.
 
-
-def gm2_leakage(context, process, supply, vref, part):
+    Chain A's top sits at the pfet mirror's diode, one VSG of the output
+    pfet below vdd at the output branch current.
+    """
     nfet = context.device("nfet", process, LEAKAGE_TEMPERATURE)
+    pfet = context.device("pfet", process, LEAKAGE_TEMPERATURE)
+    mirror_node = supply - pfet.gate_voltage(*OUTPUT_PFET, output)
+    switch = (part["series"] - 1, part["switch_length"]) if fast_and_hold else None
+    hold = part["hold_length"] if fast_and_hold else None
     return leakage.output_leakage(context.leakage, context.geometry, process, LEAKAGE_TEMPERATURE, supply, vref,
-                                  DIVIDER_UNIT[0], part["series"], nfet.ut, OUTPUT_PFET[0])
+                                  mirror_node, DIVIDER_UNIT[0], part["series"], nfet.ut, OUTPUT_PFET[0],
+                                  switch=switch, hold=hold)
 
 
 def leakage_check(context, design, results):
@@ -309,13 +310,9 @@ def leakage_check(context, design, results):
         values = result["values"]
         for name in ("gm2", "gm3"):
             part = design[name]
-            if name == "gm3":
-                sums = gm3_leakage(context, design, point["process"], point["vdd"], result["vref"], part)
-                shift = leakage.mode_shift(sums, values["gm3"], part["series"])
-            else:
-                sums = gm2_leakage(context, point["process"], point["vdd"], result["vref"], part)
-                shift = 0.0
             output = values[name + "_output"]
+            sums = divider_leakage(context, point["process"], point["vdd"], result["vref"], part, output, name == "gm3")
+            shift = leakage.mode_shift(sums, values["gm3"], part["series"]) if name == "gm3" else 0.0
             report[name].append({"point": point, "real": result["real"], "sum": sums["plain"], "output": output,
                                  "ratio": output / sums["plain"], "shift": shift, "sums": sums})
     return report
@@ -716,8 +713,8 @@ def write_report(path, context, trial, results, check, count, comparison):
            "Their output mirrors are nfet chains of W 0.42 um units, and a pfet pair of the same width mirrors",
            "one chain onto the output. Gm3's fast switch joins node S - 1 of each chain, counted from vss, to",
            "vss, which leaves one unit and multiplies the output current by K = S. The hold switch runs from",
-           "in to vref and has a twin with its gate held low on the top node of the other chain, so that their",
-           "junctions cancel but for mismatch. Both switches are W 0.42 um nfets driven to vdd.",
+           "in to vref and has a twin, also to vref with its gate held low, on the top node of the other chain,",
+           "so that their junctions cancel but for mismatch. Both switches are W 0.42 um nfets driven to vdd.",
            "",
            "Design values",
            "-------------",
@@ -782,12 +779,14 @@ def write_report(path, context, trial, results, check, count, comparison):
 
     out += ["Leakage at 70 C", "---------------", "",
             "The sum counts every internal node of Gm3's two output chains, the fast switch open with its drain, the",
-            "drains on the output and the hold switch with its twin, at the worst process corner. Each node's",
-            "junction takes the area and sidewall that the unit rows draw and the voltage of a saturated chain",
-            "in weak inversion. Mismatch between drawn twins is taken as 25 %.", ""]
+            "drains on the output and the hold switch with their twins on the other chain's top, at each process",
+            "corner. Each node's junction takes the area and sidewall that the unit rows draw and the voltage of",
+            "a saturated chain in weak inversion. Mismatch between drawn twins is taken as 25 %, and the part by",
+            "which a twin's own voltage makes it differ counts whole.", ""]
     sums = worst_gm3["sums"]
     leak_rows = [[name, f"{fmt(voltage * 1e3)} mV", f"{fmt(current * 1e15)} fA"] for name, voltage, current in sums["chain"]["items"]]
-    leak_rows.append(["output drains and hold switch, one side", "-", f"{fmt(sums['terminals'] * 1e15)} fA"])
+    for name, output, twin in sums["pairs"]:
+        leak_rows.append([f"{name}, on the output and on its twin", "-", f"{fmt(output * 1e15)} and {fmt(twin * 1e15)} fA"])
     leak_rows.append(["sum over both sides, equation (2)", "-", f"{fmt(sums['plain'] * 1e15)} fA"])
     leak_rows.append(["output branch current", "-", f"{fmt(worst_gm3['output'] * 1e12)} pA"])
     out += table(["Item", "Reverse voltage", "Current"], leak_rows)

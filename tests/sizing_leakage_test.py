@@ -100,6 +100,40 @@ def worst_both_orders():
 
 test.case("leakage_worst_both_orders", worst_both_orders)
 
+# Interpolate the off current between swept drives by hand
+# At ff, 70 C and 0.1 V the L 16 um nfet passes 196.267 fA at a drive of 0 V
+# and 4.77049e-3 fA at 0.35 V, so at 0.175 V the log mean is 0.967620 fA.
+def off_current_by_hand():
+    near("at a swept drive", model.off_current("nfet", "ff", 70, 16.0, 0.35, 0.1), 4.77049e-18, 1e-5)
+    near("between drives", model.off_current("nfet", "ff", 70, 16.0, 0.175, 0.1), 0.967620e-15, 1e-4)
+    raises(lambda: model.off_current("nfet", "ff", 70, 16.0, 0.51, 0.1), leakage.LeakageError, "outside the swept drives")
+    raises(lambda: model.off_current("nfet", "ff", 70, 16.0, -0.01, 0.1), leakage.LeakageError, "outside the swept drives")
+
+
+test.case("leakage_off_current_by_hand", off_current_by_hand)
+
+# Split the terminal leaks into matched and unmatched parts
+# With the twin's node 5 mV above vref each junction pair is nearly equal.
+# With it at 1.2 V the plain sum is both chains and every leak on either
+# side, and the unequal parts count whole in both modes.
+def terminal_pairs():
+    ut = 0.0296
+    common = dict(unit_width=0.42, series=4, ut=ut, pfet_width=0.42, switch=(3, 16.0), hold=16.0)
+    level = leakage.output_leakage(model, geometry, "ff", 70, 1.8, 0.4, 0.4 + 0.005, **common)
+    junctions = [pair for pair in level["pairs"] if "channels" not in pair[0]]
+    for name, output, twin in junctions:
+        near(f"{name} at equal voltages", output, twin, 0.05)
+    raised = leakage.output_leakage(model, geometry, "ff", 70, 1.8, 0.4, 1.2, **common)
+    near("plain sum", raised["plain"],
+         2 * raised["chain"]["plain"] + sum(output + twin for _, output, twin in raised["pairs"]), 1e-12)
+    near("unmatched part", raised["unmatched"], sum(abs(output - twin) for _, output, twin in raised["pairs"]), 1e-12)
+    near("fast mode", raised["fast"], leakage.MISMATCH * raised["terminals"] + raised["unmatched"], 1e-12)
+    if not raised["normal"] > raised["fast"]:
+        raise AssertionError("the normal mode leaks no more than the fast mode")
+
+
+test.case("leakage_terminal_pairs", terminal_pairs)
+
 # Show the switch off current at ff, 70 C against minimum length
 def switch_lengths():
     short = model.switch("nfet", "ff", 70, 0.15, 0.0, 0.0, 0.1)

@@ -32,11 +32,11 @@ namespace eval preamp {
         gm3_pair_l           5.0 \
         gm3_divider_w        0.42 \
         gm3_divider_l        10.0 \
-        gm3_parallel         112 \
+        gm3_parallel         116 \
         gm3_series           4 \
         gm3_load_w           0.42 \
         gm3_load_l           20.0 \
-        gm3_degeneration_ohm 49248016 \
+        gm3_degeneration_ohm 47187613 \
         gm3_tail_in          39 \
         gm3_tail_out         1 \
         gm3_fast_node        3 \
@@ -49,8 +49,8 @@ namespace eval preamp {
         vref_tail_in         47 \
         vref_tail_out        2 \
         ptat_branch_a        2.002e-08 \
-        ptat_resistor_ohm    2744719 \
-        ctat_resistor_ohm    28828297 \
+        ptat_resistor_ohm    2744363 \
+        ctat_resistor_ohm    28824749 \
         ctat_share           0.9 \
         reference_a          2.002e-07 \
         counter_hold_cycles  4096 \
