@@ -8,7 +8,7 @@ CONFIGURATIONS := primitives
 LIBRARY := $(wildcard lib/matchstack/*.tcl)
 PYTHON ?= python3
 
-.PHONY: all cells views signoff check-rings sizing sizing-sweep test clean $(addprefix signoff-,$(CONFIGURATIONS))
+.PHONY: all cells views signoff check-rings sizing sizing-sweep schematic test clean $(addprefix signoff-,$(CONFIGURATIONS))
 
 all: signoff
 
@@ -43,6 +43,13 @@ sizing:
 # Sweep the kit's junctions, switches, devices and passives into the tables
 sizing-sweep:
 	$(PYTHON) sizing/sweep.py
+
+# Write the first stage's schematic from the primitives at the sized values
+schematic: blocks/preamp/preamp.spice
+
+blocks/preamp/preamp.spice: blocks/preamp/schematic.tcl blocks/preamp/params.tcl $(LIBRARY)
+	$(MAGIC) blocks/preamp/schematic.tcl
+	test -s $@
 
 # Run the project's own tests
 test:

@@ -1,0 +1,209 @@
+# First-stage schematic writer
+
+# Load the package and the sized parameters
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root lib]
+package require matchstack
+source [file join $root blocks preamp params.tcl]
+set cells_folder [file join $root build preamp cells]
+set output [file join $root blocks preamp preamp.spice]
+file delete -force $cells_folder
+file mkdir $cells_folder
+
+proc param {name} {
+    return [dict get $::preamp::params $name]
+}
+
+# Bias units
+# The core's pfets are wide and short, because each core nfet's drain sits
+# one pfet VSG below vdd and its source one VBE above vss, which leaves only
+# about 0.13 V at ss, 0 C and 1.5 V with this unit. Every pfet ratio is taken
+# in parallel counts of one unit, because the kit's pfet cards break
+# series-parallel equivalence.
+set bias_pfet {-w 10 -l 1}
+set tail_pfet {-w 2 -l 20}
+set follower {-w 4 -l 4}
+set bias_nfet {-w 2 -l 10}
+set logic {-w 0.42 -l 1}
+set sum_units 32
+
+# Draw one primitive and keep its subcircuit
+set cells {}
+proc cell {procedure args} {
+    global cells cells_folder
+    set name [matchstack::$procedure {*}$args -netlist $cells_folder]
+    if {$name ni $cells} {
+        lappend cells $name
+    }
+    return $name
+}
+
+# Build the instance lines of the stage
+set instances {}
+proc place {name nets cell} {
+    lappend ::instances "x$name [join $nets { }] $cell"
+}
+
+# Split the reference into its PTAT and CTAT parts for Gm1's tail
+# The tail takes out/in of a reference that is the PTAT branch plus gain times
+# the CTAT branch, so its PTAT part is one unit of a diode of in/out units.
+set share [param ctat_share]
+set ctat_gain [expr {$share / (1.0 - $share)}]
+set gm1_fraction [expr {double([param gm1_tail_out]) / [param gm1_tail_in]}]
+set ptat_units [expr {1.0 / $gm1_fraction}]
+set ctat_units [expr {1.0 / ($gm1_fraction * $ctat_gain)}]
+foreach {label value} [list PTAT $ptat_units CTAT $ctat_units] {
+    if {abs($value - round($value)) > 1e-6} {
+        error "schematic: the $label diode of Gm1's tail needs [format %.4g $value] units, not a whole count"
+    }
+}
+set ptat_units [expr {round($ptat_units)}]
+set ctat_units [expr {round($ctat_units)}]
+
+# Round the other tails to unit counts of the summing diode
+# The summing diode carries Gm1's tail current.
+proc sum_count {name} {
+    set fraction [expr {double([param ${name}_tail_out]) / [param ${name}_tail_in]}]
+    return [expr {max(1, round($fraction / $::gm1_fraction * $::sum_units))}]
+}
+set gm2_sink [sum_count gm2]
+set gm3_sink [sum_count gm3]
+set vref_sink [sum_count vref]
+
+# PTAT core
+set pnp [cell pnp -device pnp_05v5_W3p40L3p40]
+set core_mirror [cell mirror -device pfet_01v8 -input [list $ptat_units 1] -output [list $ptat_units 1] {*}$bias_pfet]
+set core_nfet [cell array -device nfet_01v8 -parallel 4 -series 1 {*}$follower]
+set ptat_string [cell resistor -r [param ptat_resistor_ohm] -w 0.35]
+place core_mirror {pgate ngate vdd vdd} $core_mirror
+place core_diode {ngate ngate emitter1 vss} $core_nfet
+place core_copy {pgate ngate string_top vss} $core_nfet
+place ptat_string {string_top emitter8 vss} $ptat_string
+place pnp {emitter1 emitter8 vss vss} $pnp
+
+# CTAT generator
+set ctat_diode [cell array -device pfet_01v8 -parallel $ctat_units -series 1 {*}$bias_pfet]
+set ctat_string [cell resistor -r [param ctat_resistor_ohm] -w 0.35]
+place ctat_diode {cgate cgate vdd vdd} $ctat_diode
+place ctat_follower {cgate ngate ctat_top vss} $core_nfet
+place ctat_string {ctat_top vss vss} $ctat_string
+
+# Start-up and power-down
+set pull_up [cell array -device pfet_01v8 -parallel 1 -series 4 -w 0.42 -l 20]
+set logic_pfet [cell array -device pfet_01v8 -parallel 1 -series 1 {*}$logic]
+set logic_nfet [cell array -device nfet_01v8 -parallel 1 -series 1 {*}$logic]
+set kick [cell array -device nfet_01v8 -parallel 1 -series 1 {*}$bias_nfet]
+place inverter_p {en_b en vdd vdd} $logic_pfet
+place inverter_n {en_b en vss vss} $logic_nfet
+place start_enable {start_supply en_b vdd vdd} $logic_pfet
+place start_pull {start ngate start_supply vdd} $pull_up
+place start_sense {start ngate vss vss} $kick
+place start_kick {pgate start vss vss} $kick
+place off_pgate {pgate en vdd vdd} $logic_pfet
+place off_ngate {ngate en_b vss vss} $logic_nfet
+place off_start {start en_b vss vss} $logic_nfet
+
+# Tail of Gm1, one unit on each diode
+set bias_unit [cell array -device pfet_01v8 -parallel 1 -series 1 {*}$bias_pfet]
+place gm1_tail_ptat {gm1_tail pgate vdd vdd} $bias_unit
+place gm1_tail_ctat {gm1_tail cgate vdd vdd} $bias_unit
+
+# Summing diode and its sinks
+set sum_diode [cell array -device nfet_01v8 -parallel $sum_units -series 1 {*}$bias_nfet]
+place sum_ptat {sum pgate vdd vdd} $bias_unit
+place sum_ctat {sum cgate vdd vdd} $bias_unit
+place sum_diode {sum sum vss vss} $sum_diode
+foreach name {gm2 gm3 vref} {
+    set count [set ${name}_sink]
+    set sink [cell array -device nfet_01v8 -parallel $count -series 1 {*}$bias_nfet]
+    place ${name}_sink [list ${name}_bias sum vss vss] $sink
+}
+
+# Reference voltage
+set vref_feed [cell mirror -device pfet_01v8 -input {2 1} -output {2 1} -w [expr {[param vref_w] / 2}] -l [param vref_l]]
+set vref_diode [cell array -device nfet_01v8 -parallel 2 -series 1 -w [expr {[param vref_w] / 2}] -l [param vref_l]]
+place vref_feed {vref_bias vref vdd vdd} $vref_feed
+place vref_diode {vref vref vss vss} $vref_diode
+
+# Gm1, a symmetric OTA with in on the second side
+set gm1_pair [cell pair -device pfet_01v8 -units [param gm1_pair_units] -w [param gm1_pair_w] -l [param gm1_pair_l]]
+set gm1_nfet [cell mirror -device nfet_01v8 -input [list 1 [param gm1_nfet_series]] -output [list 1 [param gm1_nfet_series]] \
+    -w [param gm1_mirror_w] -l [param gm1_mirror_l]]
+set gm1_pfet [cell mirror -device pfet_01v8 -input [list 1 [param gm1_pfet_series]] -output [list 1 [param gm1_pfet_series]] \
+    -w [param gm1_mirror_w] -l [param gm1_mirror_l]]
+place gm1_pair {gm1_drain_a gm1_drain_b vref in gm1_tail vdd} $gm1_pair
+place gm1_mirror_a {gm1_drain_a gm1_load vss vss} $gm1_nfet
+place gm1_mirror_b {gm1_drain_b out vss vss} $gm1_nfet
+place gm1_load {gm1_load out vdd vdd} $gm1_pfet
+
+# Gm2 and Gm3, degenerated pairs over series-parallel dividers
+# The first side takes out and reaches the output through the pfet mirror.
+# Gm3 builds each output chain from a top unit over S - 1 units, so that the
+# fast switch can reach the node between them.
+foreach {name target} {gm2 out gm3 in} {
+    set pair [cell array -device pfet_01v8 -parallel [param ${name}_pair_units] -series 1 \
+        -w [param ${name}_pair_w] -l [param ${name}_pair_l]]
+    set string [cell resistor -r [param ${name}_degeneration_ohm] -w 0.35]
+    set load [cell mirror -device pfet_01v8 -input {1 1} -output {1 1} -w [param ${name}_load_w] -l [param ${name}_load_l]]
+    set divider_size [list -w [param ${name}_divider_w] -l [param ${name}_divider_l]]
+    set parallel [param ${name}_parallel]
+    set series [param ${name}_series]
+
+    # Tails from their own diode
+    set tail_unit [cell array -device pfet_01v8 -parallel 1 -series 1 {*}$tail_pfet]
+    place ${name}_tail_diode [list ${name}_bias ${name}_bias vdd vdd] $tail_unit
+    place ${name}_tail_a [list ${name}_source_a ${name}_bias vdd vdd] $tail_unit
+    place ${name}_tail_b [list ${name}_source_b ${name}_bias vdd vdd] $tail_unit
+
+    # Pair and degeneration string
+    place ${name}_pair_a [list ${name}_drain_a out ${name}_source_a vdd] $pair
+    place ${name}_pair_b [list ${name}_drain_b vref ${name}_source_b vdd] $pair
+    place ${name}_string [list ${name}_source_a ${name}_source_b vss] $string
+    place ${name}_load [list ${name}_top_a $target vdd vdd] $load
+
+    # Dividers
+    if {$name eq "gm2"} {
+        set divider [cell mirror -device nfet_01v8 -input [list $parallel 1] -output [list 1 $series] {*}$divider_size]
+        place gm2_divider_a {gm2_drain_a gm2_top_a vss vss} $divider
+        place gm2_divider_b {gm2_drain_b out vss vss} $divider
+        continue
+    }
+    set diode [cell array -device nfet_01v8 -parallel $parallel -series 1 {*}$divider_size]
+    set top [cell array -device nfet_01v8 -parallel 1 -series 1 {*}$divider_size]
+    set lower [cell array -device nfet_01v8 -parallel 1 -series [expr {$series - 1}] {*}$divider_size]
+    set switch [cell array -device nfet_01v8 -parallel 1 -series 1 -w [param switch_w] -l [param fast_switch_l]]
+    foreach {side chain_top} [list a gm3_top_a b in] {
+        place gm3_diode_$side [list gm3_drain_$side gm3_drain_$side vss vss] $diode
+        place gm3_top_$side [list $chain_top gm3_drain_$side gm3_tap_$side vss] $top
+        place gm3_lower_$side [list gm3_tap_$side gm3_drain_$side vss vss] $lower
+        place gm3_fast_$side [list gm3_tap_$side fast vss vss] $switch
+    }
+}
+
+# Hold switch and its twin on the other chain's top
+set hold [cell array -device nfet_01v8 -parallel 1 -series 1 -w [param switch_w] -l [param hold_switch_l]]
+place hold {in hold vref vss} $hold
+place hold_twin {gm3_top_a vss vref vss} $hold
+
+# C1 and C2 in one common-centroid array
+set capacitors [cell capmim -counts [list [param c1_units] [param c2_units]] -w [param mim_unit_w] -l [param mim_unit_l]]
+place capacitors {in out vss} $capacitors
+
+# Write the stage with every subcircuit it uses
+set lines [list \
+    "* First stage of the 0.5 to 7 Hz bandpass preamplifier" \
+    "* Generated by blocks/preamp/schematic.tcl from blocks/preamp/params.tcl; do not edit, run make schematic" \
+    "* Tail sinks in summing-diode units of $sum_units: Gm2 $gm2_sink, Gm3 $gm3_sink, vref $vref_sink" \
+    ""]
+foreach name $cells {
+    set channel [open [file join $cells_folder $name.spice]]
+    lappend lines [string trimright [read $channel]] ""
+    close $channel
+}
+lappend lines "* Stage, ports vdd vss in out en hold fast" ".subckt preamp vdd vss in out en hold fast" {*}$instances ".ends preamp"
+set channel [open $output.partial w]
+puts $channel [join $lines \n]
+close $channel
+file rename -force $output.partial $output
+puts "schematic: wrote $output with [llength $cells] cells and [llength $instances] instances"
+quit -noprompt
