@@ -8,7 +8,7 @@ CONFIGURATIONS := primitives
 LIBRARY := $(wildcard lib/matchstack/*.tcl)
 PYTHON ?= python3
 
-.PHONY: all cells views signoff check-rings sizing sizing-sweep schematic test clean $(addprefix signoff-,$(CONFIGURATIONS))
+.PHONY: all cells views signoff check-rings sizing sizing-sweep sizing-annotate schematic noise-check modes crossings test clean $(addprefix signoff-,$(CONFIGURATIONS))
 
 all: signoff
 
@@ -50,6 +50,22 @@ schematic: blocks/preamp/preamp.spice
 blocks/preamp/preamp.spice: blocks/preamp/schematic.tcl blocks/preamp/params.tcl $(LIBRARY)
 	$(MAGIC) blocks/preamp/schematic.tcl
 	test -s $@
+
+# Back-annotate the sizing model's Gm from the schematic's bandpass runs
+sizing-annotate: blocks/preamp/preamp.spice
+	$(PYTHON) sizing/annotate.py
+
+# Compare the stage's .noise with the sizing model's noise sum, source by source
+noise-check: blocks/preamp/preamp.spice
+	$(PYTHON) sizing/noise_check.py
+
+# Check Gm3's normal and fast modes and the settling from en on the schematic
+modes: blocks/preamp/preamp.spice
+	tclsh benches/preamp/modes.tcl
+
+# Run the crossing and temperature corners on the schematic and choose the bias
+crossings: blocks/preamp/preamp.spice
+	tclsh benches/preamp/crossings.tcl
 
 # Run the project's own tests
 test:

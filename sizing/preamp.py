@@ -19,6 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HERE = os.path.join(ROOT, "sizing")
 LIMITS = os.path.join(ROOT, "signoff", "preamp.limits.toml")
 PARAMS = os.path.join(ROOT, "blocks", "preamp", "params.tcl")
+ANNOTATION = os.path.join(HERE, "schematic.tsv")
 REPORT = os.path.join(ROOT, "doc", "sizing.rst")
 
 # Design choices
@@ -51,7 +52,11 @@ CLOCK = 32768.0
 COUNT_QUANTUM = 1024
 THD_TARGET = 0.005
 PEAK_INPUT = 0.75e-3
-RATIO_DENOMINATOR = 64
+PTAT_UNITS = 18
+SUM_UNITS = 32
+CTAT_UNITS = range(1, 13)
+CTAT_COPIES = range(1, 5)
+SHARE_MAX = 0.95
 SETTLE_MARGIN = 0.2
 HOLD_MARGIN = 2.0
 FAST_MARGIN = 1.5
@@ -128,17 +133,96 @@ def below(value, limit):
 
 
 def ratio_of(current, unit):
-    """Round a branch current to a mirror ratio of whole unit counts."""
-    fraction = Fraction(current / unit).limit_denominator(RATIO_DENOMINATOR)
+    """Round a branch current to whole sink units of the summing diode.
+
+    The summing diode carries the reference over the PTAT diode's unit count,
+    so a tail of n sink units takes n / (PTAT_UNITS SUM_UNITS) of it.
+    """
+    denominator = PTAT_UNITS * SUM_UNITS
+    fraction = Fraction(round(current / unit * denominator), denominator)
     if fraction <= 0:
-        raise SizingError(f"branch current {current:.3g} A rounds to no mirror ratio")
+        raise SizingError(f"branch current {current:.3g} A rounds to no sink unit")
     return fraction
+
+
+def sink_units(fraction):
+    """Give the sink's unit count of a tail ratio."""
+    return int(fraction * PTAT_UNITS * SUM_UNITS)
+
+
+def realizable_shares():
+    """List the CTAT shares that whole copies of the two diodes reach.
+
+    The summing branch takes one unit of the PTAT diode and some units of the
+    CTAT diode, so the CTAT gain is copies times PTAT_UNITS over the CTAT
+    diode's units.
+    """
+    shares = {}
+    for units in CTAT_UNITS:
+        for copies in CTAT_COPIES:
+            gain = copies * PTAT_UNITS / units
+            share = gain / (1 + gain)
+            if share <= SHARE_MAX:
+                shares.setdefault(round(share, 6), (copies, units))
+    return sorted((share, shape) for share, shape in shares.items())
+
+
+def read_annotation(path, points):
+    """Read the schematic's Gm factors at every point, or fail on a missing one."""
+    records = tables.read(path, tables.ANNOTATION)["point"]
+    factors = {}
+    for record in records:
+        key = (record["corner"], record["temp_c"], record["vdd_v"])
+        factors[key] = {name: record[name + "_factor"] for name in ("gm1", "gm2", "gm3")}
+    for point in points:
+        if (point["corner"], point["temp"], point["vdd"]) not in factors:
+            raise SizingError(f"{path}: no factors at {point['corner']}, {point['temp']} C, {point['vdd']} V; run make sizing-annotate")
+    return factors
+
+
+SOURCE_CURRENTS = (0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9, 20e-9)
+SOURCE_LEVELS = {"gate": 0.4, "drain": 0.3, "supply": 1.5}
+
+
+def source_deck(process):
+    """Write the deck that reads a degenerated pair side's gm and gmbs over current and temperature."""
+    width, length = DIVIDER_PAIR
+    lines = [spice.header(process, 27, gmin="1e-15"),
+             f"vsupply supply 0 {SOURCE_LEVELS['supply']}", f"vgate gate 0 {SOURCE_LEVELS['gate']}",
+             f"vdrain drain 0 {SOURCE_LEVELS['drain']}", f"isource supply source {SOURCE_CURRENTS[0]}",
+             f"xside drain gate source supply sky130_fd_pr__pfet_01v8 w={width} l={length}", ".control"]
+    for temperature in (0, 27, 70):
+        lines.append(f"option temp={temperature}")
+        for current in SOURCE_CURRENTS:
+            lines += [f"alter isource dc = {current}", "op",
+                      "let ratio = 1 + @m.xside.msky130_fd_pr__pfet_01v8[gmbs]/@m.xside.msky130_fd_pr__pfet_01v8[gm]",
+                      f"echo SOURCE {temperature} {current} $&ratio"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def source_factors(processes=spice.PROCESSES):
+    """Give (gm + gmbs) / gm of a Gm2 or Gm3 pair side at each process, temperature and current.
+
+    The degeneration string sees the source move with the body held at vdd,
+    so its linearization uses this factor, not the slope factor of the
+    gm/ID curve, which the kit's pfet makes about 2 in weak inversion.
+    """
+    factors = {}
+    for process in processes:
+        rows = spice.values(spice.run(source_deck(process)), "SOURCE")
+        if len(rows) != 3 * len(SOURCE_CURRENTS):
+            raise SizingError(f"the source-factor deck at {process} printed {len(rows)} of {3 * len(SOURCE_CURRENTS)} lines")
+        for temperature, current, ratio in rows:
+            if not 1 <= ratio < 3:
+                raise SizingError(f"source factor {ratio:.3g} at {process}, {temperature:g} C, {current:.3g} A is not plausible")
+            factors.setdefault((process, int(temperature)), []).append((math.log(current), ratio))
+    return factors
 
 
 class Context:
     """Tables, fits and rules that every step reads."""
 
-    def __init__(self, folder=HERE, limits=LIMITS):
+    def __init__(self, folder=HERE, limits=LIMITS, annotation=ANNOTATION):
         self.leakage_records = tables.read(os.path.join(folder, "leakage.tsv"), tables.LEAKAGE)
         self.device_records = tables.read(os.path.join(folder, "devices.tsv"), tables.DEVICES)
         self.passive_records = tables.read(os.path.join(folder, "passives.tsv"), tables.PASSIVES)
@@ -149,6 +233,20 @@ class Context:
         self.passives = bias.Passives(self.passive_records, bias.card_coefficients())
         self.rows, self.corners = read_limits(limits)
         self.points = corner_points(self.rows, self.corners)
+        self.annotation = annotation
+        self.factors = read_annotation(annotation, self.points) if annotation else None
+        self.source = source_factors()
+
+    def source_factor(self, process, temperature, current):
+        """Interpolate the pair side's (gm + gmbs) / gm in log current."""
+        points = self.source[(process, temperature)]
+        return float(np.interp(math.log(current), [point[0] for point in points], [point[1] for point in points]))
+
+    def factor(self, point, name):
+        """Give the schematic's factor on a Gm at a point, 1 when not annotated."""
+        if self.factors is None:
+            return 1.0
+        return self.factors[(point["corner"], point["temp"], point["vdd"])][name]
 
     def device(self, kind, process, temperature):
         return self.devices[(kind, process, temperature)]
@@ -167,10 +265,13 @@ def mim_unit(context):
     return rule["mim_model_area_ff"] * 1e-15 * (width + rule["mim_model_growth"]) * (length + rule["mim_model_growth"])
 
 
-def degeneration(device, shape, current, resistor):
-    """Give the linearization factor m = 1 + gms R/2 of a pair with R between its sources."""
+def degeneration(device, shape, current, resistor, source=1.0):
+    """Give the linearization factor m = 1 + gms R/2 of a pair with R between its sources.
+
+    gms is the side's source transconductance, gm times the source factor.
+    """
     gm = device.gm(*shape, current)
-    return 1 + device.slope * gm * resistor / 2
+    return 1 + source * gm * resistor / 2
 
 
 def gm1_density(pfet, nfet, part, tail):
@@ -216,11 +317,13 @@ def evaluate(context, design, point, real=False, with_noise=True):
     # Transconductances
     units1 = design["gm1"]["units"]
     gm1 = units1 * pfet.gm(*PAIR_UNIT, tail1 / 2 / units1)
-    values = {"gm1": gm1}
+    values = {"gm1_model": gm1, "gm1": gm1 * context.factor(point, "gm1")}
     for name, tail in (("gm2", tail2), ("gm3", tail3)):
         part = design[name]
-        m = degeneration(pfet, DIVIDER_PAIR, tail, part["resistor"] * resistor)
-        values[name] = pfet.gm(*DIVIDER_PAIR, tail) / (m * part["division"])
+        m = degeneration(pfet, DIVIDER_PAIR, tail, part["resistor"] * resistor,
+                         context.source_factor(process, temperature, tail))
+        values[name + "_model"] = pfet.gm(*DIVIDER_PAIR, tail) / (m * part["division"])
+        values[name] = values[name + "_model"] * context.factor(point, name)
         values[name + "_m"] = m
         values[name + "_output"] = tail / part["division"]
     cin = design["gm1"]["input_capacitance"]
@@ -265,12 +368,14 @@ def evaluate(context, design, point, real=False, with_noise=True):
                                          "gm3": divider_noise("gm3", tail3), "vref": vref_noise})
 
     # Supply current by branch
+    # Each tail and the vref feed has its own pfet diode on a sink of the
+    # summing diode, which carries the reference over the PTAT diode's units.
     branches = {
-        "bias": 3 * currents["ptat"] + currents["ctat"] + design["bias_startup"],
-        "vref": reference,
-        "gm1": 2 * tail1,
-        "gm2": 2 * tail2 + 2 * values["gm2_output"],
-        "gm3": 2 * tail3 + 2 * values["gm3_output"],
+        "bias": 2 * currents["ptat"] + currents["ctat"] + unit / PTAT_UNITS + design["bias_startup"],
+        "vref": 2 * reference,
+        "gm1": 3 * tail1,
+        "gm2": 3 * tail2 + 2 * values["gm2_output"],
+        "gm3": 3 * tail3 + 2 * values["gm3_output"],
     }
     branches["total"] = sum(branches.values())
     # Leave the tails room to stay saturated under the pairs, with the inputs at vref
@@ -380,7 +485,7 @@ def gm3_candidates(context, gm3_target):
                 tail = optimize.brentq(lambda current: pfet.gm(*DIVIDER_PAIR, current) / (m * division) - gm3_target,
                                        1e-10, 1e-7, xtol=1e-15)
                 gm_pair = pfet.gm(*DIVIDER_PAIR, tail)
-                resistor = 2 * (m - 1) / (pfet.slope * gm_pair) if m > 1 else 0.0
+                resistor = 2 * (m - 1) / (context.source_factor("tt", 27, tail) * gm_pair) if m > 1 else 0.0
                 part = {"series": series, "parallel": parallel, "division": division, "m": m, "tail": tail,
                         "resistor": resistor, "switch_length": length, "hold_length": length}
                 candidates.append(part)
@@ -398,6 +503,9 @@ def size(context):
     c1 = design["c1"]["units"] * unit_capacitor
     pfet = context.device("pfet", "tt", 27)
     nfet = context.device("nfet", "tt", 27)
+    nominal = next(point for point in context.points
+                   if point["process"] == "tt" and point["temp"] == 27 and point["vdd"] == min(p["vdd"] for p in context.points))
+    factors = {name: context.factor(nominal, name) for name in ("gm1", "gm2", "gm3")}
 
     # Targets from the windows' centres
     # The gain window is in dB, so its centre is the mean of the limits.
@@ -414,7 +522,7 @@ def size(context):
         cin = 0.0
         for _ in range(3):
             ct = SENSOR + c1 + cin
-            gm1 = gain * ct / SENSOR * gm2
+            gm1 = gain * ct / SENSOR * gm2 / factors["gm1"]
             tail1 = 2 * solve_current(pfet, PAIR_UNIT, gm1, units1)
             area = PAIR_UNIT[0] * PAIR_UNIT[1] * units1
             # Take the weak-inversion gate capacitance, (n-1)/n of the oxide's, of the device on in.
@@ -432,7 +540,9 @@ def size(context):
     design["gm1"], ct, _ = chosen
     gm1 = design["gm1"]["target"]
     tail1 = design["gm1"]["tail"]
-    gm3 = 2 * math.pi * f_hp * ct / (gm1 / gm2)
+    gm3 = 2 * math.pi * f_hp * ct / (gm1 * factors["gm1"] / gm2) / factors["gm3"]
+    # Size the model's Gm2 so that the schematic's meets the target
+    gm2 /= factors["gm2"]
 
     # Size Gm2 for its linear range, with the division from its tail target
     pair_gm = pfet.gm(*DIVIDER_PAIR, GM2_TAIL_TARGET)
@@ -443,7 +553,7 @@ def size(context):
     parallel2 = max(1, round(division2 / series2))
     division2 = parallel2 * series2
     tail2 = optimize.brentq(lambda current: pfet.gm(*DIVIDER_PAIR, current) / (m2 * division2) - gm2, 1e-10, 1e-7, xtol=1e-15)
-    resistor2 = 2 * (m2 - 1) / (pfet.slope * pfet.gm(*DIVIDER_PAIR, tail2))
+    resistor2 = 2 * (m2 - 1) / (context.source_factor("tt", 27, tail2) * pfet.gm(*DIVIDER_PAIR, tail2))
     design["gm2"] = {"series": series2, "parallel": parallel2, "division": division2, "m": m2, "tail": tail2,
                      "resistor": resistor2, "target": gm2}
     design["vref"] = {"current": VREF_CURRENT}
@@ -490,10 +600,11 @@ def centred(context, design, share, reference):
         highs = [result["figures"]["f_hp"] for result in results]
         ptat *= targets["f_lp"] / math.sqrt(min(lows) * max(lows))
         tail = trial["bias"].unit_nominal * float(trial["gm3"]["ratio"])
-        m = degeneration(pfet, DIVIDER_PAIR, tail, trial["gm3"]["resistor"]) * math.sqrt(min(highs) * max(highs)) / targets["f_hp"]
+        source = context.source_factor("tt", 27, tail)
+        m = degeneration(pfet, DIVIDER_PAIR, tail, trial["gm3"]["resistor"], source) * math.sqrt(min(highs) * max(highs)) / targets["f_hp"]
         if m < 1:
             raise SizingError("Gm3 would need a linearization factor below 1 to centre f_hp")
-        trial["gm3"]["resistor"] = 2 * (m - 1) / (pfet.slope * pfet.gm(*DIVIDER_PAIR, tail))
+        trial["gm3"]["resistor"] = 2 * (m - 1) / (source * pfet.gm(*DIVIDER_PAIR, tail))
         trial["gm3"]["m"] = m
     trial["bias"] = bias.Bias(context.passives, ptat, share)
     results = [evaluate(context, trial, point, real, with_noise=False)
@@ -520,25 +631,20 @@ def choose(context, design):
         raise SizingError("no Gm3 divider split gives a whole parallel count")
     # Take a middle candidate to place the bias first; Gm3's choice does not move f_lp.
     probe = min(candidates, key=lambda part: (abs(part["m"] - 4), part["series"]))
-    # Scan the share coarsely, then finely around the best
+    # Scan every share that whole diode copies reach
     best = None
-    for shares in (np.arange(0.0, 0.91, 0.05), None):
-        if shares is None:
-            shares = best[1] + np.arange(-0.04, 0.041, 0.01)
-        for share in shares:
-            if not 0 <= share < 1:
-                continue
-            try:
-                trial, results = finish(context, design, float(share), probe)
-            except SizingError as problem:
-                print(f"sizing: CTAT share {share:.2f} left out, {problem}", flush=True)
-                continue
-            score = min(window_margin(context, results, False), window_margin(context, results, True))
-            if best is None or score > best[0]:
-                best = (score, float(share))
-        if best is None:
-            raise SizingError("no CTAT share gives a centred bias")
-    share = best[1]
+    for share, shape in realizable_shares():
+        try:
+            trial, results = finish(context, design, share, probe)
+        except SizingError as problem:
+            print(f"sizing: CTAT share {share:.3f} left out, {problem}", flush=True)
+            continue
+        score = min(window_margin(context, results, False), window_margin(context, results, True))
+        if best is None or score > best[0]:
+            best = (score, share, shape)
+    if best is None:
+        raise SizingError("no CTAT share gives a centred bias")
+    share, shape = best[1], best[2]
 
     # Pick Gm3: the smallest m that meets equation (2) and the shift, then the
     # shortest switch, then the largest K
@@ -563,6 +669,7 @@ def choose(context, design):
         raise SizingError("no Gm3 candidate meets equation (2), the 3 mV shift at 70 C and the count's margin")
     part, trial, results, check = feasible[0]
     trial["ctat_share"] = share
+    trial["ctat_copies"], trial["ctat_units"] = shape
     results = [evaluate(context, trial, point, real) for point in context.points for real in (False, True)]
     check_headroom(results)
     return trial, results, check
@@ -593,7 +700,7 @@ def gm1_check(context, trial, results, folder):
         raise SizingError("the Gm1 check needs the tt point at 27 C and the ff_ll point at 70 C")
     cases = [{"corner": result["point"]["corner"], "process": result["point"]["process"],
               "temp": result["point"]["temp"], "vdd": result["point"]["vdd"], "tail": result["tails"]["gm1"],
-              "level": result["vref"], "gm_model": result["values"]["gm1"],
+              "level": result["vref"], "gm_model": result["values"]["gm1_model"],
               "noise_model": band_noise(result["gm1_noise"])} for result in chosen]
     return ota.run(sizes, cases, folder)
 
@@ -627,7 +734,7 @@ def write_params(path, trial, count):
         ("gm1_pair_units", gm1["units"]), ("gm1_pair_w", PAIR_UNIT[0]), ("gm1_pair_l", PAIR_UNIT[1]),
         ("gm1_mirror_w", MIRROR_UNIT[0]), ("gm1_mirror_l", MIRROR_UNIT[1]),
         ("gm1_nfet_series", gm1["nfet_series"]), ("gm1_pfet_series", gm1["pfet_series"]),
-        ("gm1_tail_in", gm1["ratio"].denominator), ("gm1_tail_out", gm1["ratio"].numerator),
+        ("gm1_sink", sink_units(gm1["ratio"])),
     ]
     for name, part in (("gm2", gm2), ("gm3", gm3)):
         entries += [
@@ -637,22 +744,25 @@ def write_params(path, trial, count):
             (f"{name}_parallel", part["parallel"]), (f"{name}_series", part["series"]),
             (f"{name}_load_w", OUTPUT_PFET[0]), (f"{name}_load_l", OUTPUT_PFET[1]),
             (f"{name}_degeneration_ohm", round(part["resistor"])),
-            (f"{name}_tail_in", part["ratio"].denominator), (f"{name}_tail_out", part["ratio"].numerator),
+            (f"{name}_sink", sink_units(part["ratio"])),
         ]
     entries += [
         ("gm3_fast_node", gm3["series"] - 1), ("gm3_fast_ratio", gm3["series"]),
         ("switch_w", leakage.SWITCH_WIDTH), ("fast_switch_l", gm3["switch_length"]), ("hold_switch_l", gm3["hold_length"]),
         ("vref_w", VREF_DEVICE[0]), ("vref_l", VREF_DEVICE[1]),
-        ("vref_tail_in", trial["vref"]["ratio"].denominator), ("vref_tail_out", trial["vref"]["ratio"].numerator),
+        ("vref_sink", sink_units(trial["vref"]["ratio"])),
         ("ptat_branch_a", fmt(trial["bias"].ptat, 4)),
         ("ptat_resistor_ohm", round(trial["bias"].ptat_resistor)),
         ("ctat_resistor_ohm", round(trial["bias"].ctat_resistor)),
         ("ctat_share", round(trial["ctat_share"], 3)),
+        ("ptat_units", PTAT_UNITS), ("ctat_units", trial["ctat_units"]), ("ctat_copies", trial["ctat_copies"]),
+        ("sum_units", SUM_UNITS),
         ("reference_a", fmt(trial["bias"].unit_nominal, 4)),
         ("counter_hold_cycles", count["hold_cycles"]), ("counter_count_cycles", count["count"]),
     ]
     lines = ["# Generated by sizing/preamp.py from the kit's models and the locked limits; do not edit, run make sizing",
-             "# Mirror ratios are unit counts, the tail taking out units against in units of the reference.",
+             "# The summing diode takes one unit of the PTAT diode and ctat_copies units of the CTAT diode;",
+             "# each tail's sink is a count of the summing diode's units.",
              "namespace eval preamp {",
              "    variable params [dict create \\"]
     width = max(len(name) for name, _ in entries)
@@ -730,7 +840,7 @@ def write_report(path, context, trial, results, check, count, comparison):
          f"{fmt((C1_MAX - trial['c1']['units'] * trial['mim_unit']) * 1e12, 2)} pF"],
         ["Midband gain", f"{fmt(nominal['figures']['gain_db'], 4)} dB at tt, 27 C", "A Cs / Ct with A = Gm1 / Gm2",
          f"{fmt(min(gain_all) - rows['gain']['min'], 3)} dB above the floor, {fmt(rows['gain']['max'] - max(gain_all), 3)} dB below the ceiling"],
-        ["Gm1", f"{fmt(values['gm1'] * 1e9)} nS, {gm1['units']} units of W {PAIR_UNIT[0]:g} L {PAIR_UNIT[1]:g} um a side, tail {gm1['ratio']} of the reference",
+        ["Gm1", f"{fmt(values['gm1'] * 1e9)} nS, {gm1['units']} units of W {PAIR_UNIT[0]:g} L {PAIR_UNIT[1]:g} um a side, tail of {sink_units(gm1['ratio'])} summing units",
          "gain, with the pair sized by equations (3) and (4)", f"Gm1 noise {fmt(source_worst['gm1'] * 1e6)} uV against {fmt(NOISE_BUDGET['gm1'] * 1e6)} uV"],
         ["Gm1 mirrors", f"nfet and pfet chains of {gm1['nfet_series']} units of W {MIRROR_UNIT[0]:g} L {MIRROR_UNIT[1]:g} um", "equation (4), with beta the gm of each mirror over the pair's", "in the Gm1 noise"],
         ["Gm2", f"{fmt(values['gm2'] * 1e9)} nS, N2 = {gm2['division']} ({gm2['parallel']} by {gm2['series']}), m = {fmt(gm2['m'])}, R = {fmt(gm2['resistor'] / 1e6)} MOhm",
@@ -912,11 +1022,13 @@ def main(arguments=None):
     parser.add_argument("--params", default=PARAMS)
     parser.add_argument("--report", default=REPORT)
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "sizing"))
+    parser.add_argument("--annotation", default=ANNOTATION,
+                        help="the schematic's Gm factors, or 'none' to size from the device fits alone")
     options = parser.parse_args(arguments)
 
     # Read the tables and fit the devices
     print("sizing: reading the tables and fitting the devices", flush=True)
-    context = Context()
+    context = Context(annotation=None if options.annotation == "none" else options.annotation)
 
     # Size at the nominal point, then choose the bias and Gm3
     design = size(context)

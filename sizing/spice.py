@@ -28,11 +28,18 @@ def header(process, temperature, gmin="1e-18"):
     ])
 
 
-def run(deck, timeout=600):
-    """Run one deck in batch mode and return the lines it printed."""
+def run(deck, timeout=600, init=()):
+    """Run one deck in batch mode and return the lines it printed.
+
+    Lines in init go to the run folder's .spiceinit, which ngspice reads
+    before it parses the deck.
+    """
     # Keep ngspice to one thread, because the sweeps share the cores with other runs.
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with tempfile.TemporaryDirectory(prefix="sizing-") as folder:
+        if init:
+            with open(os.path.join(folder, ".spiceinit"), "w") as channel:
+                channel.write("\n".join(init) + "\n")
         path = os.path.join(folder, "deck.sp")
         with open(path, "w") as channel:
             channel.write(deck)

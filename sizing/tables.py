@@ -18,7 +18,11 @@ PASSIVES = {
     "capacitor": ("process", "passives", "temp_c", "w_um", "l_um", "farads"),
     "vbe": ("process", "passives", "temp_c", "count", "current_a", "vbe_v"),
 }
-TEXT_FIELDS = {"device", "process", "shape", "passives"}
+ANNOTATION = {
+    "point": ("corner", "process", "passives", "temp_c", "vdd_v", "gain_db", "f_lp_hz", "f_hp_hz",
+              "gm1_factor", "gm2_factor", "gm3_factor"),
+}
+TEXT_FIELDS = {"device", "process", "shape", "passives", "corner"}
 
 
 class TableError(ValueError):

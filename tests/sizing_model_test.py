@@ -187,7 +187,7 @@ test.case("sizing_headroom_just_short_refused", headroom)
 # Round branch currents to whole unit counts and refuse one too small to round
 def ratios():
     equal("ratio", preamp.ratio_of(10e-9, 30e-9), preamp.Fraction(1, 3))
-    raises(lambda: preamp.ratio_of(1e-12, 30e-9), preamp.SizingError, "rounds to no mirror ratio")
+    raises(lambda: preamp.ratio_of(1e-12, 30e-9), preamp.SizingError, "rounds to no sink unit")
 
 
 test.case("sizing_mirror_ratios", ratios)

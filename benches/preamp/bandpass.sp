@@ -20,6 +20,11 @@ csensor source in 550p
 
 xdut vdd vss in out en hold fast preamp
 
+* Start the operating point near vref
+* Without it, the solver settled at some corners on a false point with in at
+* vdd and Gm2's pair sources above vdd, which no current in the stage allows.
+.nodeset v(in)=0.4 v(out)=0.4
+
 .control
 set num_threads=1
 

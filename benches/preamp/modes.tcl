@@ -1,0 +1,893 @@
+# Modes of the first stage
+
+# Usage: tclsh benches/preamp/modes.tcl, through make modes. Sourced by
+# tests/preamp_modes.test for the DC check, which then runs nothing else.
+
+namespace eval modes {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable netlist [file join $root blocks preamp preamp.spice]
+    variable params_file [file join $root blocks preamp params.tcl]
+    variable bandpass [file join $root benches preamp bandpass.sp]
+    variable limits_file [file join $root signoff preamp.limits.toml]
+    variable sizing_page [file join $root doc sizing.rst]
+    variable page [file join $root doc modes.rst]
+    variable runs [file join $root build modes]
+    variable library [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
+        sky130A libs.tech combined sky130.lib.spice]
+
+    # Operating point of the DC check
+    variable dc_point {name ss process ss res typ cap typ temp 0 vdd 1.5}
+
+    # Fast over normal current of each chain, as a fraction of K
+    # The kit's nfet at W 0.42 L 10 um does not keep series-parallel
+    # equivalence. At ss and 0 C, one unit over S units in series reads 9 %
+    # (S = 2) to 17 % (S = 8) below S, and 14 % below for S = 4, so the low
+    # edge takes S up to 8 with 3 points to spare. The break never raises the
+    # ratio, and the high edge only allows for the top unit's drain voltage,
+    # which moves it by under 2 %.
+    variable ratio_low -0.20
+    variable ratio_high 0.05
+
+    # Counter and transient settings
+    # Limit the step to 1 ms so that the slow settling keeps a point every
+    # millisecond, and tighten the charge tolerance, because ngspice's default
+    # of 1e-14 C is 10 mV on a 1 pF node that moves at picoamperes.
+    variable clock 32768.0
+    variable enable_at 1e-3
+    variable edge 1e-6
+    variable max_step 1e-3
+    variable after_count 1e-3
+    variable options "gmin=1e-15 reltol=1e-4 chgtol=1e-16"
+    variable corners {tt ss_hh}
+
+    # Limits of a transient run
+    # Compare the final operating point's supply current with the end of the
+    # count, because at gmin=1e-15 an operating point that needs true gmin
+    # stepping can land on a spurious state.
+    variable start_limit_mv 10
+    variable vref_limit_mv 0.1
+    variable supply_limit 0.01
+
+    # Run control
+    variable parallel 2
+    variable run_limit_s 1800
+}
+
+# Read a whole file
+proc modes::slurp {path} {
+    if {![file readable $path]} {
+        error "$path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write a whole file
+proc modes::spill {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Read the stage's sizes
+proc modes::params {} {
+    variable params_file
+    namespace eval ::preamp {}
+    uplevel #0 [list source $params_file]
+    return $::preamp::params
+}
+
+# Read the TOML blocks of one kind as dictionaries of plain values
+proc modes::toml_blocks {text kind} {
+    set blocks {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "\[\[$kind\]\]"} {
+            if {$inside} {
+                lappend blocks $block
+            }
+            set block {}
+            set inside 1
+        } elseif {[string index $line 0] eq "\["} {
+            if {$inside} {
+                lappend blocks $block
+            }
+            set inside 0
+        } elseif {$inside && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            dict set block $key [string trim $value \"]
+        }
+    }
+    if {$inside} {
+        lappend blocks $block
+    }
+    return $blocks
+}
+
+# Read the corners, the settle row and its steps from the locked limits
+proc modes::limits {} {
+    variable limits_file
+    set text [slurp $limits_file]
+    set corners {}
+    foreach block [toml_blocks $text corner] {
+        set corner [dict merge {res typ cap typ} $block]
+        dict set corners [dict get $corner name] $corner
+    }
+    foreach block [toml_blocks $text spec] {
+        if {[dict get $block name] ne "settle"} {
+            continue
+        }
+        foreach key {min max at} {
+            if {![dict exists $block $key]} {
+                error "the settle row has no $key"
+            }
+        }
+        if {![regexp {vin_step_mv\s*=\s*\[([^\]]*)\]} [dict get $block at] -> steps]} {
+            error "the settle row names no sensor steps"
+        }
+        return [dict create corners $corners settle_min [dict get $block min] \
+            settle_max [dict get $block max] steps [string map {, " "} $steps]]
+    }
+    error "the limits hold no settle row"
+}
+
+# Read the sensor capacitance from the bandpass bench
+proc modes::sensor {} {
+    variable bandpass
+    if {![regexp -line -nocase {^csensor\s+source\s+in\s+(\S+)\s*$} [slurp $bandpass] -> value]} {
+        error "the bandpass bench has no sensor capacitor"
+    }
+    return $value
+}
+
+# Give Gm1's 3-sigma offset in mV
+# Take it from the sizing page and check it against the pair's gate area, so
+# that a page left behind by a change of the sizes stops the run.
+proc modes::gm1_offset_mv {} {
+    variable sizing_page
+    set text [string map {\n " "} [slurp $sizing_page]]
+    if {![regexp {3-sigma offset of\s+([0-9.eE+-]+)\s+mV} $text -> offset]} {
+        error "the sizing page gives no 3-sigma offset of Gm1"
+    }
+    if {![regexp {Pelgrom coefficient of\s+([0-9.eE+-]+)\s+mV um} $text -> coefficient]} {
+        error "the sizing page gives no Pelgrom coefficient"
+    }
+    set params [params]
+    set area [expr {[dict get $params gm1_pair_units] * [dict get $params gm1_pair_w] * [dict get $params gm1_pair_l]}]
+    set expected [expr {3.0 * $coefficient / sqrt($area)}]
+    if {abs($offset / $expected - 1.0) > 0.01} {
+        error "the sizing page gives Gm1 an offset of $offset mV, but its pair of $area um2 gives [format %.3g $expected] mV. Run make sizing."
+    }
+    return $offset
+}
+
+# Give the model lines of one corner
+# Write the kit's section out with whole paths, and swap in the passive
+# corner when it is not typical, because the kit pairs its passive corners
+# with typical transistors only.
+proc modes::model_lines {corner} {
+    variable library
+    set lines [section_lines $library [dict get $corner process]]
+    set res [dict get $corner res]
+    set cap [dict get $corner cap]
+    if {$res ne "typ"} {
+        set text [join $lines \n]
+        if {[string first res_nom $text] < 0} {
+            error "section [dict get $corner process] of the kit names no passive corner to replace"
+        }
+        set text [string map [list res_nom res_$res cap_nom cap_$cap \
+            res_typical__cap_typical res_${res}__cap_$cap] $text]
+        set lines [split $text \n]
+    }
+    return $lines
+}
+
+# Give the dot lines of one section of a model library, with its calls written out
+proc modes::section_lines {path name} {
+    set folder [file dirname $path]
+    set lines {}
+    set inside 0
+    foreach line [split [slurp $path] \n] {
+        set words [lmap word [regexp -all -inline {\S+} $line] {string trim $word {"'}}]
+        if {!$inside} {
+            set inside [expr {[lindex $words 0] eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $name}]
+            continue
+        }
+        switch -- [string tolower [lindex $words 0]] {
+            .endl {
+                return $lines
+            }
+            .lib {
+                lappend lines {*}[section_lines [file join $folder [lindex $words 1]] [lindex $words 2]]
+            }
+            .include {
+                lappend lines ".include [file join $folder [lindex $words 1]]"
+            }
+            default {
+                if {[string index [lindex $words 0] 0] eq "."} {
+                    lappend lines [string trim $line]
+                }
+            }
+        }
+    }
+    error "$path has no section $name"
+}
+
+# Give the current vectors of an instance's devices whose drain is its first port
+proc modes::drain_vectors {netlist instance} {
+    set lines [split [slurp $netlist] \n]
+    set cell ""
+    set inside 0
+    foreach line $lines {
+        set words [string tolower [regexp -all -inline {\S+} $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "preamp"}]
+        } elseif {$inside && [lindex $words 0] eq $instance} {
+            set cell [lindex $words end]
+        }
+    }
+    if {$cell eq ""} {
+        error "the stage has no instance $instance"
+    }
+    set vectors {}
+    set ports {}
+    foreach line $lines {
+        set words [string tolower [regexp -all -inline {\S+} $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set ports [expr {[lindex $words 1] eq $cell ? [lrange $words 2 end] : {}}]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set ports {}
+        } elseif {[llength $ports] > 0 && [string match x* [lindex $words 0]] && [lindex $words 1] eq [lindex $ports 0]} {
+            lappend vectors "@m.xdut.$instance.[lindex $words 0].m[lindex $words 5]\[id\]"
+        }
+    }
+    if {[llength $vectors] == 0} {
+        error "cell $cell of $instance has no device on its drain"
+    }
+    return $vectors
+}
+
+# Write the kit's start-up settings beside a deck
+# The W 0.42 um pfet fails BSIM4's parameter check without ngbehavior=hsa.
+proc modes::spiceinit {folder} {
+    spill [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+}
+
+# Write the DC deck of both modes
+proc modes::dc_deck {folder netlist} {
+    variable dc_point
+    variable options
+    set vdd [dict get $dc_point vdd]
+    foreach chain {a b} {
+        set sum($chain) [join [drain_vectors $netlist xgm3_top_$chain] " + "]
+    }
+    set lines [list "Normal and fast mode of Gm3 at DC" "" "* Load the models and the stage"]
+    lappend lines {*}[model_lines $dc_point] ".include $netlist" ".option $options" \
+        ".temp [dict get $dc_point temp]" "" \
+        "* Enable the stage with the hold switch open" \
+        "vdd vdd 0 $vdd" "vss vss 0 0" "ven en 0 $vdd" "vhold hold 0 0" "vfast fast 0 0" \
+        "vs source 0 0" "csensor source in [sensor]" "xdut vdd vss in out en hold fast preamp" "" \
+        ".control" "set num_threads=1" "" \
+        "* Read the top unit of each chain in the normal mode" "op" \
+        "let normal_a = $sum(a)" "let normal_b = $sum(b)" "print normal_a normal_b" "" \
+        "* Read them again in the fast mode" "alter vfast dc=$vdd" "op" \
+        "let fast_a = $sum(a)" "let fast_b = $sum(b)" "print fast_a fast_b" \
+        ".endc" ".end"
+    set deck [file join $folder dc.sp]
+    spill $deck [join $lines \n]\n
+    spiceinit $folder
+    return $deck
+}
+
+# Tell whether a value is a plain finite number
+proc modes::is_number {value} {
+    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]
+}
+
+# Refuse an ngspice log with an error line
+proc modes::check_log {output} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M|doAnalyses|simulation interrupted|aborted|timestep too small} $line]} {
+            error "ngspice reported: [string trim $line]"
+        }
+    }
+}
+
+# Read named figures from an ngspice log
+# Take the last value printed under each name, and refuse a missing one or
+# one that is not a finite number.
+proc modes::read_figures {output names} {
+    check_log $output
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set found $name $value
+        }
+    }
+    set figures {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "ngspice printed no $name"
+        }
+        set value [dict get $found $name]
+        if {![is_number $value]} {
+            error "$name reads '$value', not a number"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Judge the fast over normal current of both chains against K
+# Give each chain's ratio, or fail naming the chain that is further outside
+# the band.
+proc modes::judge_ratios {currents fast_ratio} {
+    variable ratio_low
+    variable ratio_high
+    set worst ""
+    set excess 0.0
+    set ratios {}
+    foreach chain {a b} {
+        foreach mode {normal fast} {
+            set name ${mode}_$chain
+            if {![dict exists $currents $name]} {
+                error "current $name is missing"
+            }
+            set value [dict get $currents $name]
+            if {![is_number $value] || $value <= 0} {
+                error "current $name reads '$value', not a positive number"
+            }
+        }
+        set value [expr {[dict get $currents fast_$chain] / [dict get $currents normal_$chain]}]
+        set deviation [expr {$value / $fast_ratio - 1.0}]
+        dict set ratios $chain $value
+        set outside [expr {max($ratio_low - $deviation, $deviation - $ratio_high)}]
+        if {$outside > $excess} {
+            set excess $outside
+            set worst [format "chain %s: fast over normal current %.4g is %+.1f %% from K = %s, outside %+.0f %% to %+.0f %%" \
+                [string toupper $chain] $value [expr {100 * $deviation}] $fast_ratio \
+                [expr {100 * $ratio_low}] [expr {100 * $ratio_high}]]
+        }
+    }
+    if {$worst ne ""} {
+        error $worst
+    }
+    return $ratios
+}
+
+# Start one ngspice run in its folder
+proc modes::start {name} {
+    variable jobs
+    variable run_limit_s
+    set folder [dict get $jobs $name folder]
+    set ::env(SPICE_USERINIT_DIR) $folder
+    set channel [open |[list ngspice -b [dict get $jobs $name deck] 2>@1] r]
+    fconfigure $channel -blocking 0
+    dict set jobs $name channel $channel
+    dict set jobs $name output ""
+    dict set jobs $name started [clock milliseconds]
+    dict set jobs $name timer [after [expr {$run_limit_s * 1000}] [list modes::stop $name]]
+    fileevent $channel readable [list modes::collect $name]
+    puts "  started $name"
+    flush stdout
+}
+
+# Stop a run that takes too long
+proc modes::stop {name} {
+    variable jobs
+    dict set jobs $name stopped 1
+    catch {exec kill {*}[pid [dict get $jobs $name channel]]}
+}
+
+# Collect a run's output, and end the wait on an error
+# An error inside a file event would otherwise leave the wait hanging.
+proc modes::collect {name} {
+    if {[catch {collect_output $name} message]} {
+        variable failure $message
+        set ::modes::finished 1
+    }
+}
+
+# Take a run's output, and start the next run when it ends
+proc modes::collect_output {name} {
+    variable jobs
+    variable waiting
+    variable running
+    set channel [dict get $jobs $name channel]
+    set text [read $channel]
+    dict set jobs $name output "[dict get $jobs $name output]$text"
+    if {![eof $channel]} {
+        return
+    }
+    after cancel [dict get $jobs $name timer]
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    set seconds [expr {([clock milliseconds] - [dict get $jobs $name started]) / 1000.0}]
+    dict set jobs $name seconds $seconds
+    dict set jobs $name status $status
+    if {$status} {
+        dict set jobs $name message $message
+    }
+    spill [file join [dict get $jobs $name folder] ngspice.log] [dict get $jobs $name output]
+    puts [format "  finished %s in %.0f s%s" $name $seconds [expr {$status ? ", exit status non-zero" : ""}]]
+    flush stdout
+    incr running -1
+    if {[llength $waiting] > 0} {
+        set waiting [lassign $waiting next]
+        incr running
+        start $next
+    } elseif {$running == 0} {
+        set ::modes::finished 1
+    }
+}
+
+# Run the decks, at most two at a time
+# Each job is a name with its folder and deck. The answer gives each name its
+# log, exit status, any stop and its time in seconds.
+proc modes::run_all {list} {
+    variable jobs {}
+    variable waiting {}
+    variable running 0
+    variable failure ""
+    variable parallel
+    if {[auto_execok ngspice] eq ""} {
+        error "no ngspice on the PATH"
+    }
+    foreach {name folder deck} $list {
+        dict set jobs $name [dict create folder $folder deck $deck stopped 0]
+        lappend waiting $name
+    }
+    if {[llength $waiting] == 0} {
+        return {}
+    }
+    while {$running < $parallel && [llength $waiting] > 0} {
+        set waiting [lassign $waiting next]
+        incr running
+        start $next
+    }
+    vwait ::modes::finished
+    if {$failure ne ""} {
+        error "the run control failed: $failure"
+    }
+    set results {}
+    dict for {name job} $jobs {
+        dict set results $name [dict filter $job key output status stopped seconds message]
+    }
+    return $results
+}
+
+# Refuse a run that failed, stopped or left an error in its log
+proc modes::check_run {result} {
+    if {[dict get $result stopped]} {
+        error "ngspice was stopped after its time limit"
+    }
+    check_log [dict get $result output]
+    if {[dict get $result status]} {
+        error "ngspice failed: [dict get $result message]"
+    }
+}
+
+# Copy the stage's netlist, sizes and sizing page into a folder and use the copies
+# Read the design once, because the sizes can be regenerated while the runs go on.
+proc modes::snapshot {folder} {
+    variable netlist
+    variable params_file
+    variable sizing_page
+    file mkdir $folder
+    foreach name {netlist params_file sizing_page} {
+        set copy [file join $folder [file tail [set $name]]]
+        file copy -force [set $name] $copy
+        set $name $copy
+    }
+}
+
+# Run the DC check of both modes in one folder
+# The answer holds the four currents, the two ratios and the run time.
+proc modes::dc_check {folder {netlist ""}} {
+    variable dc_point
+    if {$netlist eq ""} {
+        set netlist $modes::netlist
+    }
+    file delete -force $folder
+    file mkdir $folder
+    set copy [file join $folder stage.spice]
+    file copy $netlist $copy
+    set netlist $copy
+    set ratio [dict get [params] gm3_fast_ratio]
+    puts [format "  DC check at %s, %s C, %s V, K = %s" [dict get $dc_point name] \
+        [dict get $dc_point temp] [dict get $dc_point vdd] $ratio]
+    flush stdout
+    set deck [dc_deck $folder $netlist]
+    set result [dict get [run_all [list dc $folder $deck]] dc]
+    check_run $result
+    set currents [read_figures [dict get $result output] {normal_a normal_b fast_a fast_b}]
+    foreach chain {a b} {
+        puts [format "  chain %s: %.3f pA normal, %.3f pA fast, ratio %.4f" [string toupper $chain] \
+            [expr {1e12 * [dict get $currents normal_$chain]}] [expr {1e12 * [dict get $currents fast_$chain]}] \
+            [expr {[dict get $currents fast_$chain] / [dict get $currents normal_$chain]}]]
+    }
+    set ratios [judge_ratios $currents $ratio]
+    return [dict create currents $currents ratios $ratios ratio $ratio seconds [dict get $result seconds]]
+}
+
+# Copy the stage with a source in series with Gm1's in gate
+proc modes::offset_netlist {path offset_mv} {
+    variable netlist
+    set lines {}
+    set found 0
+    set inside 0
+    foreach line [split [slurp $netlist] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq "preamp"}]
+        }
+        if {$inside && [string tolower [lindex $words 0]] eq "xgm1_pair"} {
+            if {[llength $words] < 8 || [lindex $words 4] ne "in"} {
+                error "Gm1's pair does not take in on its second gate: $line"
+            }
+            lappend lines "vgm1_offset gm1_offset_in in [format %.6g [expr {$offset_mv * 1e-3}]]"
+            set line [join [lreplace $words 4 4 gm1_offset_in]]
+            incr found
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        error "the stage holds $found instances of Gm1's pair"
+    }
+    spill $path [join $lines \n]
+}
+
+# Give the times of the counter's edges, in seconds
+proc modes::timing {} {
+    variable clock
+    variable enable_at
+    variable after_count
+    set params [params]
+    set hold [expr {$enable_at + [dict get $params counter_hold_cycles] / $clock}]
+    set end [expr {$enable_at + [dict get $params counter_count_cycles] / $clock}]
+    return [dict create enable $enable_at hold $hold end $end stop [expr {$end + $after_count}]]
+}
+
+# Write the transient deck of one run
+proc modes::transient_deck {folder corner step_mv offset_mv} {
+    variable netlist
+    variable options
+    variable edge
+    variable max_step
+    set vdd [dict get $corner vdd]
+    set time [timing]
+    set stage $netlist
+    if {$offset_mv != 0} {
+        set stage [file join $folder preamp_offset.spice]
+        offset_netlist $stage $offset_mv
+    }
+    set enable [dict get $time enable]
+    set hold [dict get $time hold]
+    set end [dict get $time end]
+    set step [format %.6g [expr {$step_mv * 1e-3}]]
+    set lines [list "Modes of the first stage at [dict get $corner name], step $step_mv mV, offset $offset_mv mV" "" \
+        "* Load the models and the stage"]
+    lappend lines {*}[model_lines $corner] ".include $stage" ".option $options" \
+        ".temp [dict get $corner temp]" "" \
+        "* Drive the supply and the counter's outputs" \
+        "* The dc values set the final operating point, and the transient starts" \
+        "* from the waveforms' values at 0 s." \
+        "vdd vdd 0 $vdd" "vss vss 0 0" \
+        [format "ven en 0 dc %s pwl(0 0 %.9g 0 %.9g %s)" $vdd $enable [expr {$enable + $edge}] $vdd] \
+        [format "vhold hold 0 dc 0 pwl(0 %s %.9g %s %.9g 0)" $vdd $hold $vdd [expr {$hold + $edge}]] \
+        [format "vfast fast 0 dc 0 pwl(0 %s %.9g %s %.9g 0)" $vdd $end $vdd [expr {$end + $edge}]] "" \
+        "* Step the sensor source when hold falls, from in at 0 V" \
+        [format "vs source 0 dc 0 pwl(0 0 %.9g 0 %.9g %s)" $hold [expr {$hold + $edge}] $step] \
+        "csensor source in [sensor]" ".ic v(in)=0" "xdut vdd vss in out en hold fast preamp" "" \
+        ".control" "set num_threads=1" "" \
+        "* Read the final value with en high and hold and fast low" "op" \
+        "let out_final = v(out)" "let vref_final = v(xdut.vref)" "let supply_final = i(vdd)" \
+        "print out_final vref_final supply_final" "" \
+        "* Run from en low to past the end of the count" \
+        [format "tran 10u %.9g 0 %g" [dict get $time stop] $max_step] \
+        [format "meas tran in_start find v(in) at=%.9g" $enable] \
+        [format "meas tran vref_hold find v(xdut.vref) at=%.9g" $hold] \
+        [format "meas tran out_end find v(out) at=%.9g" $end] \
+        [format "meas tran supply_end find i(vdd) at=%.9g" $end] \
+        "let end_s = time\[length(time) - 1\]" "print end_s" \
+        "wrdata [file join $folder waveforms.txt] v(en) v(in) v(xdut.vref) v(out)" \
+        ".endc" ".end"
+    set deck [file join $folder deck.sp]
+    spill $deck [join $lines \n]\n
+    spiceinit $folder
+    return $deck
+}
+
+# Judge one transient run
+# Give its two errors in mV and its result, with the reason of a failure.
+proc modes::judge_run {result settle_min settle_max} {
+    variable start_limit_mv
+    variable vref_limit_mv
+    variable supply_limit
+    set time [timing]
+    set judged [dict create vref_mv "" out_mv "" passed 0 reason ""]
+    try {
+        check_run $result
+        set figures [read_figures [dict get $result output] \
+            {out_final vref_final supply_final in_start vref_hold out_end supply_end end_s}]
+        if {[dict get $figures end_s] < [dict get $time stop] * (1 - 1e-6)} {
+            error [format "the run ended at %.4f s, before %.4f s" [dict get $figures end_s] [dict get $time stop]]
+        }
+        set supply [expr {[dict get $figures supply_final] / [dict get $figures supply_end]}]
+        if {abs($supply - 1.0) > $supply_limit} {
+            error [format "the operating point draws %.2f times the supply current of the end of the count, so it is not the state that the run settles to" $supply]
+        }
+        set start_mv [expr {1e3 * [dict get $figures in_start]}]
+        if {abs($start_mv) > $start_limit_mv} {
+            error [format "in starts at %+.1f mV when en rises" $start_mv]
+        }
+        set vref_mv [expr {1e3 * ([dict get $figures vref_hold] - [dict get $figures vref_final])}]
+        set out_mv [expr {1e3 * ([dict get $figures out_end] - [dict get $figures out_final])}]
+        dict set judged vref_mv $vref_mv
+        dict set judged out_mv $out_mv
+        if {abs($vref_mv) > $vref_limit_mv} {
+            error [format "vref is %+.3f mV from its final value when hold falls" $vref_mv]
+        }
+        if {$out_mv < $settle_min || $out_mv > $settle_max} {
+            error [format "out is %+.2f mV from its final value at the end of the count" $out_mv]
+        }
+        dict set judged passed 1
+    } on error message {
+        dict set judged reason $message
+    }
+    return $judged
+}
+
+# Run the six transients
+proc modes::transients {} {
+    variable runs
+    variable corners
+    set limits [limits]
+    set offset [gm1_offset_mv]
+    set steps [dict get $limits steps]
+    set cases {}
+    foreach step $steps {
+        lappend cases [expr {$step < 0 ? "step_minus_[expr {-$step}]mv" : "step_plus_${step}mv"}] $step 0
+    }
+    set largest [lindex [lsort -real $steps] end]
+    lappend cases "step_plus_${largest}mv_offset" $largest $offset
+    set list {}
+    set plan {}
+    foreach name $corners {
+        if {![dict exists $limits corners $name]} {
+            error "the limits have no corner $name"
+        }
+        set corner [dict get $limits corners $name]
+        foreach {label step offset_mv} $cases {
+            set run ${name}_$label
+            set folder [file join $runs $run]
+            file delete -force $folder
+            file mkdir $folder
+            lappend list $run $folder [transient_deck $folder $corner $step $offset_mv]
+            dict set plan $run [dict create corner $name step $step offset $offset_mv]
+        }
+    }
+    set results [run_all $list]
+    set judged {}
+    dict for {run entry} $plan {
+        set result [dict get $results $run]
+        set verdict [judge_run $result [dict get $limits settle_min] [dict get $limits settle_max]]
+        dict set judged $run [dict merge $entry $verdict [dict create seconds [dict get $result seconds]]]
+        if {[dict get $verdict passed]} {
+            puts [format "pass %s: vref %+.3f mV, out %+.2f mV" $run [dict get $verdict vref_mv] [dict get $verdict out_mv]]
+        } else {
+            puts "FAIL $run: [dict get $verdict reason]"
+        }
+    }
+    return [dict create runs $judged offset $offset limits $limits]
+}
+
+# Format a number for the page, or a dash when there is none
+proc modes::figure {format value} {
+    if {$value eq ""} {
+        return "-"
+    }
+    return [format $format $value]
+}
+
+# Give a SPICE capacitance in pF
+proc modes::picofarads {value} {
+    set scale {f 1e-3 p 1 n 1e3 u 1e6}
+    if {![regexp -nocase {^([0-9.eE+-]+)([fpnu]?)f?$} $value -> number unit] || ![is_number $number]} {
+        error "capacitance '$value' is not read"
+    }
+    set factor [expr {$unit eq "" ? 1e12 : [dict get $scale [string tolower $unit]]}]
+    return [format %g [expr {$number * $factor}]]
+}
+
+# Give the lines of a list table
+proc modes::table {header rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [linsert $rows 0 $header] {
+        set marker "   * - "
+        foreach cell $row {
+            lappend lines "$marker$cell"
+            set marker "     - "
+        }
+    }
+    return [concat $lines [list ""]]
+}
+
+# Write the page
+proc modes::write_page {dc transient} {
+    variable page
+    variable dc_point
+    variable ratio_low
+    variable ratio_high
+    variable start_limit_mv
+    variable vref_limit_mv
+    variable supply_limit
+    variable max_step
+    variable clock
+    variable options
+    set params [params]
+    set time [timing]
+    set limits [dict get $transient limits]
+    set ratio [dict get $params gm3_fast_ratio]
+    set series [dict get $params gm3_series]
+    set hold_ms [expr {1e3 * ([dict get $time hold] - [dict get $time enable])}]
+    set end_ms [expr {1e3 * ([dict get $time end] - [dict get $time enable])}]
+    set settle [expr {max(-[dict get $limits settle_min], [dict get $limits settle_max])}]
+    set steps [join [lmap step [dict get $limits steps] {format %+g $step}] " and "]
+    set largest [format %+g [lindex [lsort -real [dict get $limits steps]] end]]
+
+    # Design and controls
+    set lines {}
+    lappend lines \
+        ".. Generated by benches/preamp/modes.tcl. Do not edit it, run make modes to write it again." "" \
+        "Normal and fast modes of the first stage" \
+        "========================================" "" \
+        "This page shows you how the first stage leaves its start-up modes, on its schematic netlist" \
+        "and with the sizes of the stage when the page was written. Gm3's output mirror has two" \
+        "chains, each a top unit over [expr {$series - 1}] series units. A fast switch on each chain joins the node" \
+        "under the top unit to vss, so that Gm3's output current grows by K = $ratio. The hold switch" \
+        "ties ``in`` to ``vref`` and lets the DC loop start at its operating point. The counter" \
+        "drives both controls after ``en`` rises." "" \
+        {*}[table {Port Role} [list \
+            [list ``en`` "Bias on when high"] \
+            [list ``hold`` "Hold switch closed when high, for the first part of the count"] \
+            [list ``fast`` "Gm3 at K times its normal output current when high, until the count ends"]]] \
+        "You run both checks, and write this page again, with ``make modes``. It copies the netlist," \
+        "the sizes and the sizing page into ``build/modes/design/`` first, so that all runs see one" \
+        "design. Each ngspice run keeps its deck, its log and its waveforms in its own folder under" \
+        "``build/modes/``. The runs use one thread and gmin of 1e-15, and no more than two run at" \
+        "a time." ""
+
+    # Output current in both modes
+    lappend lines \
+        "Output current in both modes" \
+        "----------------------------" "" \
+        [format "The DC check takes two operating points at %s, %s C and %s V with ``en`` high and" \
+            [dict get $dc_point name] [dict get $dc_point temp] [dict get $dc_point vdd]] \
+        "``hold`` low, first with ``fast`` low and then with it high. It reads the drain current of" \
+        "each chain's top unit, which is the chain's output current. ``make test`` runs the same" \
+        "check in the project test ``preamp_modes.test``." "" \
+        [format "A chain passes when its fast over normal current lies within %+.0f %% and %+.0f %% of K." \
+            [expr {100 * $ratio_low}] [expr {100 * $ratio_high}]] \
+        "The band is wide on the low side because the kit's nfet does not keep series-parallel" \
+        "equivalence. At ss and 0 C, the current of one W 0.42 L 10 um unit over that of S such" \
+        "units in series reads 9 % (S = 2) to 17 % (S = 8) below S, and 14 % below for S = 4. A fast" \
+        "switch that does not conduct leaves the ratio near 1." ""
+    set rows {}
+    foreach chain {a b} {
+        if {![dict exists $dc currents]} {
+            lappend rows [list [string toupper $chain] - - - - fail]
+            continue
+        }
+        set normal [dict get $dc currents normal_$chain]
+        set fast [dict get $dc currents fast_$chain]
+        set deviation [expr {100 * ($fast / $normal / $ratio - 1)}]
+        set passed [expr {$deviation >= 100 * $ratio_low && $deviation <= 100 * $ratio_high}]
+        lappend rows [list [string toupper $chain] [format %.3f [expr {1e12 * $normal}]] \
+            [format %.3f [expr {1e12 * $fast}]] [format %.3f [expr {$fast / $normal}]] \
+            [format "%+.1f %%" $deviation] [expr {$passed ? "pass" : "fail"}]]
+    }
+    lappend lines {*}[table {Chain {Normal (pA)} {Fast (pA)} Ratio {From K} Result} $rows]
+    if {[dict exists $dc reason]} {
+        lappend lines "The DC check failed. [string toupper [dict get $dc reason] 0 0]." ""
+    }
+
+    # Settling from en
+    lappend lines \
+        "Settling from en" \
+        "----------------" "" \
+        "Each transient run stands in for the counter with three sources, timed from the rise of" \
+        [format "``en`` with a clock of %.0f Hz. A run starts with ``en`` low, ``hold`` and ``fast`` high" $clock] \
+        "and ``in`` at 0 V, so the hold switch has to bring ``in`` up to ``vref`` once the bias starts." ""
+    lappend lines {*}[table {Event Cycles {Time from en (ms)}} [list \
+        [list "``en`` rises" 0 0] \
+        [list "``hold`` falls and the sensor source steps" [dict get $params counter_hold_cycles] [format %.3f $hold_ms]] \
+        [list "``fast`` falls at the end of the count" [dict get $params counter_count_cycles] [format %.3f $end_ms]]]]
+    lappend lines \
+        "The sensor is the bandpass bench's [picofarads [sensor]] pF capacitor in series with the source ``vs``." \
+        "Two runs at each corner step the source by $steps mV. The third adds Gm1's 3-sigma offset" \
+        [format "of %s mV, taken from the sizing page, as a source in series with the pair's gate on ``in``" [dict get $transient offset]] \
+        "in a copy of the netlist. Its sign adds to the error of the $largest mV step at ``out``. The" \
+        "final value of each node comes from an operating point in the same deck with ``en`` high and" \
+        "``hold`` and ``fast`` low. The error at the end of the count therefore holds the shift of" \
+        "``out`` between the fast and the normal mode." "" \
+        "A run passes when all of the following hold." "" \
+        "- ``in`` is within $start_limit_mv mV of 0 V when ``en`` rises." \
+        "- ``vref`` is within [format %g $vref_limit_mv] mV of its final value when ``hold`` falls. The sizing code sizes the hold part of the count to this error." \
+        "- ``out`` is within $settle mV of its final value at the end of the count, the settle row's limit." \
+        [format "- The final operating point draws the supply current of the end of the count within %g %%." [expr {100 * $supply_limit}]] "" \
+        "A run that ngspice does not finish, or that stops before the end of the count, fails. The" \
+        [format "runs use ``.option %s`` and a time step of at most %g ms." $options [expr {1e3 * $max_step}]] \
+        "The corners are the locked ones, and ss_hh takes the kit's ss transistors with its high" \
+        "resistor and capacitor models swapped in." ""
+    set rows {}
+    set failures {}
+    dict for {run entry} [dict get $transient runs] {
+        set corner [dict get $limits corners [dict get $entry corner]]
+        set step [format "%+g mV" [dict get $entry step]]
+        if {[dict get $entry offset] != 0} {
+            append step " with offset"
+        }
+        lappend rows [list [format "%s, %s C, %s V" [dict get $entry corner] [dict get $corner temp] [dict get $corner vdd]] \
+            $step [figure %+.3f [dict get $entry vref_mv]] [figure %+.2f [dict get $entry out_mv]] \
+            [expr {[dict get $entry passed] ? "pass" : "fail"}]]
+        if {![dict get $entry passed]} {
+            lappend failures "- ``$run``: [dict get $entry reason]."
+        }
+    }
+    lappend lines {*}[table {Corner Step {vref error (mV)} {out error (mV)} Result} $rows]
+    if {[llength $failures] > 0} {
+        lappend lines "These runs failed." "" {*}$failures ""
+    }
+    spill $page [join [lrange $lines 0 end-1] \n]\n
+}
+
+# Run both checks and write the page
+proc modes::main {} {
+    variable runs
+    file mkdir $runs
+    snapshot [file join $runs design]
+    set started [clock milliseconds]
+    puts "modes: DC check of both modes"
+    flush stdout
+    set failed 0
+    try {
+        set dc [dc_check [file join $runs dc_ss]]
+        puts "pass DC check"
+    } on error message {
+        puts "FAIL DC check: $message"
+        set dc [dict create reason $message]
+        set failed 1
+        set log [file join $runs dc_ss ngspice.log]
+        if {[file exists $log]} {
+            catch {
+                set currents [read_figures [slurp $log] {normal_a normal_b fast_a fast_b}]
+                dict set dc currents $currents
+            }
+        }
+    }
+    puts "modes: transient runs, two at a time"
+    flush stdout
+    set transient [transients]
+    set count 1
+    set passed [expr {!$failed}]
+    dict for {run entry} [dict get $transient runs] {
+        incr count
+        if {[dict get $entry passed]} {
+            incr passed
+        } else {
+            set failed 1
+        }
+    }
+    write_page $dc $transient
+    puts [format "modes: wrote %s after %.0f s" [file tail $modes::page] \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+    puts "modes: $passed of $count checks passed"
+    return $failed
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [modes::main]
+}

@@ -1,0 +1,163 @@
+# Normal and fast modes of Gm3
+
+# Load the harness and the mode checks
+set tests [file dirname [file normalize [info script]]]
+source [file join $tests harness.tcl]
+source [file join $harness::root benches preamp modes.tcl]
+set cases [file join $harness::root tests cases modes]
+set scratch [harness::scratch preamp_modes]
+
+# Read a case log
+proc case_log {name} {
+    return [harness::slurp [file join $::cases $name.txt]]
+}
+
+# Run the stage at ss, 0 C and 1.5 V in both modes
+harness::case modes_dc_ratio_within_band {
+    set result [modes::dc_check [file join $scratch dc]]
+    puts [format "  both chains within the band after %.0f s of ngspice" [dict get $result seconds]]
+}
+
+# Refuse a stage that ngspice cannot run
+harness::case modes_dc_garbled_stage_refused {
+    harness::raises {modes::dc_check [file join $scratch garbled] [file join $cases preamp_garbled.spice]} \
+        "ngspice reported: *"
+}
+
+# Refuse a stage without a chain's top unit
+harness::case modes_dc_missing_top_unit_refused {
+    harness::raises {modes::dc_check [file join $scratch without_top_b] [file join $cases preamp_without_top_b.spice]} \
+        "the stage has no instance xgm3_top_b"
+}
+
+# Refuse a run without ngspice
+# Clear the cache of auto_execok along with the search path, because it keeps
+# what it found before.
+harness::case modes_dc_without_ngspice_refused {
+    set path $::env(PATH)
+    set ::env(PATH) [file join $scratch no_tools]
+    array unset ::auto_execs
+    try {
+        harness::raises {modes::dc_check [file join $scratch no_tools_run]} "no ngspice on the PATH"
+    } finally {
+        set ::env(PATH) $path
+        array unset ::auto_execs
+    }
+}
+
+# Read the four currents from a log
+set names {normal_a normal_b fast_a fast_b}
+harness::case modes_log_read {
+    harness::equal "currents" [modes::read_figures [case_log dc_good] $names] \
+        {normal_a 1.369927e-11 normal_b 1.438711e-11 fast_a 4.763460e-11 fast_b 4.960325e-11}
+}
+
+# Refuse logs with a missing, garbled or failed current
+harness::case modes_log_missing_current_refused {
+    harness::raises {modes::read_figures [case_log dc_missing_current] $names} "ngspice printed no fast_b"
+}
+harness::case modes_log_garbled_current_refused {
+    harness::raises {modes::read_figures [case_log dc_garbled_current] $names} "fast_a reads 'nan', not a number"
+}
+harness::case modes_log_error_refused {
+    harness::raises {modes::read_figures [case_log dc_error] $names} "ngspice reported: Error: no such vector*"
+}
+
+# Give the currents of two chains with their ratios as fractions off K
+# Chain A reads 10 pA and chain B 11 pA in the normal mode.
+set fast_ratio 4
+proc currents {deviation_a deviation_b} {
+    return [dict create normal_a 1e-11 normal_b 1.1e-11 \
+        fast_a [expr {1e-11 * $::fast_ratio * (1 + $deviation_a)}] \
+        fast_b [expr {1.1e-11 * $::fast_ratio * (1 + $deviation_b)}]]
+}
+set inside_low [expr {$modes::ratio_low + 0.001}]
+set inside_high [expr {$modes::ratio_high - 0.001}]
+set past_low [expr {$modes::ratio_low - 0.001}]
+set past_high [expr {$modes::ratio_high + 0.001}]
+
+# Pass both chains just inside each edge
+harness::case modes_judge_inside_band {
+    foreach {a b} [list $inside_low $inside_high $inside_high $inside_low -0.14 -0.13] {
+        set ratios [modes::judge_ratios [currents $a $b] $fast_ratio]
+        harness::equal "ratio of chain A" [format %.4f [dict get $ratios a]] [format %.4f [expr {$fast_ratio * (1 + $a)}]]
+        harness::equal "ratio of chain B" [format %.4f [dict get $ratios b]] [format %.4f [expr {$fast_ratio * (1 + $b)}]]
+    }
+}
+
+# Refuse either chain just past each edge
+harness::case modes_judge_chain_a_low_refused {
+    harness::raises {modes::judge_ratios [currents $past_low -0.14] $fast_ratio} "chain A: *-20.1 %*"
+}
+harness::case modes_judge_chain_b_low_refused {
+    harness::raises {modes::judge_ratios [currents -0.14 $past_low] $fast_ratio} "chain B: *-20.1 %*"
+}
+harness::case modes_judge_chain_a_high_refused {
+    harness::raises {modes::judge_ratios [currents $past_high -0.14] $fast_ratio} "chain A: *+5.1 %*"
+}
+harness::case modes_judge_chain_b_high_refused {
+    harness::raises {modes::judge_ratios [currents -0.14 $past_high] $fast_ratio} "chain B: *+5.1 %*"
+}
+
+# Name the chain further outside when both are
+harness::case modes_judge_worse_chain_named {
+    harness::raises {modes::judge_ratios [currents -0.30 $past_low] $fast_ratio} "chain A: *"
+    harness::raises {modes::judge_ratios [currents $past_low -0.30] $fast_ratio} "chain B: *"
+    harness::raises {modes::judge_ratios [currents $past_high -0.75] $fast_ratio} "chain B: *"
+    harness::raises {modes::judge_ratios [currents -0.75 $past_high] $fast_ratio} "chain A: *"
+}
+
+# Refuse a garbled, missing or non-positive current
+harness::case modes_judge_garbled_current_refused {
+    foreach value {nan 4.7e-11x {} -4.7e-11 0} {
+        set currents [dict replace [currents -0.14 -0.14] fast_b $value]
+        harness::raises {modes::judge_ratios $currents $fast_ratio} "current fast_b reads '$value', not a positive number"
+    }
+}
+harness::case modes_judge_missing_current_refused {
+    set currents [dict remove [currents -0.14 -0.14] normal_a]
+    harness::raises {modes::judge_ratios $currents $fast_ratio} "current normal_a is missing"
+}
+
+# Give a transient log that ends at a time, with out off its final value in mV
+proc transient_log {end_s out_mv} {
+    set lines [list "out_final = 4.0e-01" "vref_final = 3.9e-01" "supply_final = -1.23e-07" \
+        "in_start = 1.0e-08" "vref_hold = 3.90001e-01" [format "out_end = %.9e" [expr {0.4 + 1e-3 * $out_mv}]] \
+        "supply_end = -1.23e-07" [format "end_s = %.9e" $end_s]]
+    return [dict create output [join $lines \n] status 0 stopped 0 seconds 1 message ""]
+}
+set stop [dict get [modes::timing] stop]
+
+# Pass a transient run that reaches its end inside the settle row
+harness::case modes_transient_judged {
+    set judged [modes::judge_run [transient_log $stop 9.9] -10 10]
+    harness::equal "result" [dict get $judged passed] 1
+    harness::equal "out error" [format %.2f [dict get $judged out_mv]] 9.90
+}
+
+# Fail a transient run that settles too little, stops early or fails
+harness::case modes_transient_unsettled_failed {
+    set judged [modes::judge_run [transient_log $stop -10.1] -10 10]
+    harness::equal "result" [dict get $judged passed] 0
+    harness::equal "reason" [dict get $judged reason] "out is -10.10 mV from its final value at the end of the count"
+}
+harness::case modes_transient_short_failed {
+    set judged [modes::judge_run [transient_log [expr {$stop / 2}] 0] -10 10]
+    harness::equal "result" [dict get $judged passed] 0
+    harness::equal "reason" [string match "the run ended at *" [dict get $judged reason]] 1
+}
+harness::case modes_transient_spurious_operating_point_failed {
+    set log [transient_log $stop 0]
+    dict set log output [string map {"supply_final = -1.23e-07" "supply_final = -8.4e-05"} [dict get $log output]]
+    set judged [modes::judge_run $log -10 10]
+    harness::equal "result" [dict get $judged passed] 0
+    harness::equal "reason" [string match "the operating point draws *" [dict get $judged reason]] 1
+}
+harness::case modes_transient_failed_run_failed {
+    set log [dict merge [transient_log $stop 0] {status 1 message "child process exited abnormally"}]
+    harness::equal "result" [dict get [modes::judge_run $log -10 10] passed] 0
+    set log [dict merge [transient_log $stop 0] {stopped 1}]
+    harness::equal "result after a stop" [dict get [modes::judge_run $log -10 10] passed] 0
+}
+
+exit [harness::finish]
