@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
-CONFIGURATIONS := primitives
+CONFIGURATIONS := primitives preamp
 LIBRARY := $(wildcard lib/matchstack/*.tcl)
 PYTHON ?= python3
 
@@ -32,6 +32,9 @@ signoff: $(addprefix signoff-,$(CONFIGURATIONS))
 signoff-primitives: build/cells.txt
 	signoff run signoff/primitives.toml
 
+signoff-preamp: blocks/preamp/preamp.spice
+	signoff run signoff/preamp.toml
+
 # Check the tap ring and end dummies of each mirror, pair and ring cell
 check-rings: build/cells.txt
 	$(MAGIC) cells/check_rings.tcl
@@ -48,6 +51,7 @@ sizing-sweep:
 schematic: blocks/preamp/preamp.spice
 
 blocks/preamp/preamp.spice: blocks/preamp/schematic.tcl blocks/preamp/params.tcl $(LIBRARY)
+	rm -f $@
 	$(MAGIC) blocks/preamp/schematic.tcl
 	test -s $@
 

@@ -38,7 +38,7 @@ TIMEOUT = 900
 # the pair, its mirrors and its load alone.
 GROUPS = (
     ("vref", ("xvref_diode", "xvref_feed", "xvref_sink")),
-    ("bias", ("xcore_*", "xptat_string", "xpnp", "xctat_*", "xsum_*", "xgm1_tail", "xgm1_tail_*", "xgm1_sink",
+    ("bias", ("xcore_*", "xptat_*", "xpnp", "xctat_*", "xsum_*", "xgm1_tail", "xgm1_tail_*", "xgm1_sink",
               "xstart_*", "xoff_*", "xinverter_*")),
     ("gm1", ("xgm1_*",)),
     ("gm2", ("xgm2_*",)),

@@ -38,7 +38,10 @@ DIVIDER_PAIR_UNIT = (10.0, 5.0)
 DIVIDER_PAIR_UNITS = 2
 DIVIDER_PAIR = (DIVIDER_PAIR_UNIT[0] * DIVIDER_PAIR_UNITS, DIVIDER_PAIR_UNIT[1])
 DIVIDER_UNIT = (0.42, 10.0)
-OUTPUT_PFET = (0.42, 20.0)
+# The output pfets are 16 um long, because the kit's ss card of the W 0.42 um
+# L 20 um pfet has a negative pclm, which gives a negative output conductance
+# and lets the solver find operating points above vdd.
+OUTPUT_PFET = (0.42, 16.0)
 GM2_TAIL_TARGET = 3.5e-9
 GM3_TAIL_TARGET = 6e-9
 NOISE_BUDGET = {"gm1": 8e-6, "gm2": 1e-6, "gm3": 3e-6, "vref": 4e-6}
@@ -54,6 +57,7 @@ THD_TARGET = 0.005
 PEAK_INPUT = 0.75e-3
 PTAT_UNITS = 18
 SUM_UNITS = 32
+AMPLIFIER_SINK = 4
 CTAT_UNITS = range(1, 13)
 CTAT_COPIES = range(1, 5)
 SHARE_MAX = 0.95
@@ -371,7 +375,8 @@ def evaluate(context, design, point, real=False, with_noise=True):
     # Each tail and the vref feed has its own pfet diode on a sink of the
     # summing diode, which carries the reference over the PTAT diode's units.
     branches = {
-        "bias": 2 * currents["ptat"] + currents["ctat"] + unit / PTAT_UNITS + design["bias_startup"],
+        "bias": (2 * currents["ptat"] + currents["ctat"] + unit / PTAT_UNITS * (1 + 2 * AMPLIFIER_SINK / SUM_UNITS)
+                 + design["bias_startup"]),
         "vref": 2 * reference,
         "gm1": 3 * tail1,
         "gm2": 3 * tail2 + 2 * values["gm2_output"],
@@ -756,7 +761,7 @@ def write_params(path, trial, count):
         ("ctat_resistor_ohm", round(trial["bias"].ctat_resistor)),
         ("ctat_share", round(trial["ctat_share"], 3)),
         ("ptat_units", PTAT_UNITS), ("ctat_units", trial["ctat_units"]), ("ctat_copies", trial["ctat_copies"]),
-        ("sum_units", SUM_UNITS),
+        ("sum_units", SUM_UNITS), ("amplifier_sink", AMPLIFIER_SINK),
         ("reference_a", fmt(trial["bias"].unit_nominal, 4)),
         ("counter_hold_cycles", count["hold_cycles"]), ("counter_count_cycles", count["count"]),
     ]
@@ -815,7 +820,8 @@ def write_report(path, context, trial, results, check, count, comparison):
            "``blocks/preamp/params.tcl`` holds, with the equation that sets each one and its margin,",
            "then the leakage, noise, corner and current budgets. Every figure comes from the small-signal",
            "model of the stage in ``sizing/stage.py`` fed with fits to ngspice runs of single kit devices,",
-           "except the last table, which runs ngspice on Gm1 itself. Equation numbers refer to",
+           "with each Gm scaled by the schematic's factor at its point (section Schematic annotation),",
+           "except the Gm1 table, which runs ngspice on Gm1 itself. Equation numbers refer to",
            "\"A Fully Integrated 0.5-7 Hz CMOS Bandpass Amplifier\", sections 2 and 3.",
            "",
            "The stage's netlist must keep the structure that these figures assume. Gm2 and Gm3 are symmetric",
@@ -825,6 +831,10 @@ def write_report(path, context, trial, results, check, count, comparison):
            "vss, which leaves one unit and multiplies the output current by K = S. The hold switch runs from",
            "in to vref and has a twin, also to vref with its gate held low, on the top node of the other chain,",
            "so that their junctions cancel but for mismatch. Both switches are W 0.42 um nfets driven to vdd.",
+           f"The bias sums one unit of the {PTAT_UNITS}-unit PTAT diode and whole units of the CTAT diode into an nfet",
+           f"diode of {SUM_UNITS} units, and each tail and the vref feed is a count of those units that feeds its own",
+           "pfet diode, so every ratio of the bias is a whole count. Two amplifiers hold the PTAT and the CTAT",
+           "string's tops at the single emitter, with their tails on the summing diode.",
            "",
            "Design values",
            "-------------",
@@ -937,8 +947,10 @@ def write_report(path, context, trial, results, check, count, comparison):
                        + [fmt(sum(PLAN_CURRENT.values()) * 1e9), "-"])
     out += table(["Point", "Bias (nA)", "vref (nA)", "Gm1 (nA)", "Gm2 (nA)", "Gm3 (nA)", "Total (nA)", "Below the row"], budget_rows)
     ratio = values["gm1"] / (nominal["tails"]["gm1"] / 2)
-    out += ["The last row is the plan's budget. The bias takes more because the CTAT generator and its",
-            "VBE branch each carry the PTAT branch current. Gm1 takes more because the kit's pfet gives the",
+    out += ["The last row is the plan's budget. The bias takes more because the CTAT generator carries",
+            "the PTAT branch current beside the two core branches, and the summing diode and the tails of the",
+            "core's two amplifiers add their own branches.",
+            "Each tail and the vref feed take twice their current, through their own pfet diode. Gm1 takes more because the kit's pfet gives the",
             f"pair a gm/ID of {fmt(ratio)} /V at its current, where the plan's 4 nA a device for 110 nS assumed 27.5 /V.", ""]
     out += [f"The largest supply current of any point is {fmt(idd_worst['branches']['total'] * 1e9)} nA, "
             f"at {idd_worst['point']['corner']}, {idd_worst['point']['temp']} C, "
@@ -990,6 +1002,26 @@ def write_report(path, context, trial, results, check, count, comparison):
                            fmt(case["noise_model"] * 1e6, 4), fmt(case["noise_spice"] * 1e6, 4),
                            fmt(case["noise_spice"] / case["noise_model"], 3)])
     out += table(["Point", "Gm1 model (nS)", "Gm1 ngspice (nS)", "Ratio", "Noise model (uV)", "Noise ngspice (uV)", "Ratio"], check_rows)
+    out += ["Schematic annotation", "--------------------", "",
+            "The kit's models part from the fits in two ways that the stage model cannot see from single",
+            "devices. A series chain of nfet units carries 9 to 17 % more than its share at long L, and the",
+            "bias realization moves each tail with vdd. ``make sizing-annotate`` runs the bandpass bench on",
+            "the schematic at every point, backs out the three Gm that make the stage model give the",
+            "measured gain, f_lp and f_hp, and writes each over the model's own into ``sizing/schematic.tsv``.",
+            "``make sizing`` multiplies each Gm by its factor. You repeat ``make sizing``, ``make schematic``",
+            "and ``make sizing-annotate`` until the parameters stop moving, then run ``make sizing`` once more.", ""]
+    if context.factors is None:
+        out += ["This sizing ran without the annotation.", ""]
+    else:
+        annotation_rows = []
+        for point in context.points:
+            key = (point["corner"], point["temp"], point["vdd"])
+            annotation_rows.append([f"{point['corner']}, {point['temp']} C, {point['vdd']} V",
+                                    *(fmt(context.factors[key][name], 4) for name in ("gm1", "gm2", "gm3"))])
+        out += table(["Point", "Gm1 factor", "Gm2 factor", "Gm3 factor"], annotation_rows)
+    out += ["The crossing runs, the choice of bias and the noise on the schematic follow. Each is written",
+            "by its own command, named in its section.", "",
+            ".. include:: crossings.rst", "", ".. include:: noise.rst", ""]
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as channel:
         channel.write("\n".join(out))

@@ -37,7 +37,7 @@ namespace eval modes {
     variable edge 1e-6
     variable max_step 1e-3
     variable after_count 1e-3
-    variable options "gmin=1e-15 reltol=1e-4 chgtol=1e-16"
+    variable options "gmin=1e-15 rshunt=1e15 gminsteps=0 reltol=1e-4 chgtol=1e-16"
     variable corners {tt ss_hh}
 
     # Limits of a transient run
@@ -53,23 +53,10 @@ namespace eval modes {
     variable run_limit_s 1800
 }
 
-# Read a whole file
-proc modes::slurp {path} {
-    if {![file readable $path]} {
-        error "$path cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Write a whole file
-proc modes::spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+# Read and write whole files
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+interp alias {} modes::slurp {} benchfiles::read
+interp alias {} modes::spill {} benchfiles::write
 
 # Read the stage's sizes
 proc modes::params {} {
@@ -582,17 +569,24 @@ proc modes::transient_deck {folder corner step_mv offset_mv} {
         [format "vs source 0 dc 0 pwl(0 0 %.9g 0 %.9g %s)" $hold [expr {$hold + $edge}] $step] \
         "csensor source in [sensor]" ".ic v(in)=0" "xdut vdd vss in out en hold fast preamp" "" \
         ".control" "set num_threads=1" "" \
-        "* Read the final value with en high and hold and fast low" "op" \
-        "let out_final = v(out)" "let vref_final = v(xdut.vref)" "let supply_final = i(vdd)" \
-        "print out_final vref_final supply_final" "" \
         "* Run from en low to past the end of the count" \
+        "* The transient runs first, because an operating point taken before it" \
+        "* seeds its initial solution, and in one run at tt that left ngspice" \
+        "* crossing the rise of en in steps of well under a nanosecond." \
         [format "tran 10u %.9g 0 %g" [dict get $time stop] $max_step] \
         [format "meas tran in_start find v(in) at=%.9g" $enable] \
         [format "meas tran vref_hold find v(xdut.vref) at=%.9g" $hold] \
         [format "meas tran out_end find v(out) at=%.9g" $end] \
         [format "meas tran supply_end find i(vdd) at=%.9g" $end] \
         "let end_s = time\[length(time) - 1\]" "print end_s" \
-        "wrdata [file join $folder waveforms.txt] v(en) v(in) v(xdut.vref) v(out)" \
+        "wrdata [file join $folder waveforms.txt] v(en) v(in) v(xdut.vref) v(out)" "" \
+        "* Read the final value with en high and hold and fast low" \
+        "* The operating point takes ngspice's default reltol, because at ss_hh its" \
+        "* source stepping fails at 1e-4 and the fallback lands on a false state." \
+        "* At tt both tolerances give the same point within 0.1 uV." \
+        "option reltol=1e-3" "op" \
+        "let out_final = v(out)" "let vref_final = v(xdut.vref)" "let supply_final = i(vdd)" \
+        "print out_final vref_final supply_final" \
         ".endc" ".end"
     set deck [file join $folder deck.sp]
     spill $deck [join $lines \n]\n
@@ -820,6 +814,8 @@ proc modes::write_page {dc transient} {
         [format "- The final operating point draws the supply current of the end of the count within %g %%." [expr {100 * $supply_limit}]] "" \
         "A run that ngspice does not finish, or that stops before the end of the count, fails. The" \
         [format "runs use ``.option %s`` and a time step of at most %g ms." $options [expr {1e3 * $max_step}]] \
+        "The final operating point is taken after the transient with reltol at ngspice's default of" \
+        "1e-3, because at ss_hh its source stepping fails at 1e-4 and lands on a false state." \
         "The corners are the locked ones, and ss_hh takes the kit's ss transistors with its high" \
         "resistor and capacitor models swapped in." ""
     set rows {}

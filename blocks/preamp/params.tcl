@@ -14,7 +14,7 @@ namespace eval preamp {
         gm1_mirror_l         20.0 \
         gm1_nfet_series      8 \
         gm1_pfet_series      8 \
-        gm1_sink             27 \
+        gm1_sink             57 \
         gm2_pair_units       2 \
         gm2_pair_w           10.0 \
         gm2_pair_l           5.0 \
@@ -23,20 +23,20 @@ namespace eval preamp {
         gm2_parallel         13 \
         gm2_series           2 \
         gm2_load_w           0.42 \
-        gm2_load_l           20.0 \
-        gm2_degeneration_ohm 10741875 \
-        gm2_sink             7 \
+        gm2_load_l           16.0 \
+        gm2_degeneration_ohm 10714159 \
+        gm2_sink             15 \
         gm3_pair_units       2 \
         gm3_pair_w           10.0 \
         gm3_pair_l           5.0 \
         gm3_divider_w        0.42 \
         gm3_divider_l        10.0 \
-        gm3_parallel         122 \
+        gm3_parallel         126 \
         gm3_series           4 \
         gm3_load_w           0.42 \
-        gm3_load_l           20.0 \
-        gm3_degeneration_ohm 99249494 \
-        gm3_sink             13 \
+        gm3_load_l           16.0 \
+        gm3_degeneration_ohm 92797010 \
+        gm3_sink             27 \
         gm3_fast_node        3 \
         gm3_fast_ratio       4 \
         switch_w             0.42 \
@@ -44,16 +44,17 @@ namespace eval preamp {
         hold_switch_l        16.0 \
         vref_w               20.0 \
         vref_l               20.0 \
-        vref_sink            21 \
-        ptat_branch_a        2.041e-08 \
-        ptat_resistor_ohm    2691814 \
-        ctat_resistor_ohm    28300134 \
-        ctat_share           0.915 \
+        vref_sink            44 \
+        ptat_branch_a        2.066e-08 \
+        ptat_resistor_ohm    2659663 \
+        ctat_resistor_ohm    27978896 \
+        ctat_share           0.818 \
         ptat_units           18 \
-        ctat_units           5 \
-        ctat_copies          3 \
+        ctat_units           4 \
+        ctat_copies          1 \
         sum_units            32 \
-        reference_a          2.408e-07 \
+        amplifier_sink       4 \
+        reference_a          1.136e-07 \
         counter_hold_cycles  4096 \
         counter_count_cycles 22528 \
     ]

@@ -15,16 +15,16 @@ proc param {name} {
 }
 
 # Bias units
-# The core's pfets are wide and short, because each core nfet's drain sits
-# one pfet VSG below vdd and its source one VBE above vss, which leaves only
-# about 0.13 V at ss, 0 C and 1.5 V with this unit. Every pfet ratio is taken
-# in parallel counts of one unit, because the kit's pfet cards break
-# series-parallel equivalence.
-set bias_pfet {-w 10 -l 1}
+# Every bias pfet is one long unit, and every pfet ratio is taken in parallel
+# counts of it, because the kit's pfet cards break series-parallel
+# equivalence. The core's amplifiers let the pfets drive the emitters
+# directly, which leaves them about 0.8 V even at ss, 0 C and 1.5 V.
+set bias_pfet {-w 2 -l 20}
 set tail_pfet {-w 2 -l 20}
-set follower {-w 4 -l 4}
+set amplifier_pair {-w 10 -l 10}
 set bias_nfet {-w 2 -l 10}
 set logic {-w 0.42 -l 1}
+set compensation_unit {-w 20 -l 20}
 
 # Draw one primitive and keep its subcircuit
 set cells {}
@@ -44,36 +44,64 @@ proc place {name nets cell} {
 }
 
 # PTAT core
+# An amplifier holds the string's top at the single emitter, so the string
+# carries dVBE over its resistance.
 set pnp [cell pnp -device pnp_05v5_W3p40L3p40]
-set core_mirror [cell mirror -device pfet_01v8 -input [list [param ptat_units] 1] -output [list [param ptat_units] 1] {*}$bias_pfet]
-set core_nfet [cell array -device nfet_01v8 -parallel 4 -series 1 {*}$follower]
+set core_pfet [cell array -device pfet_01v8 -parallel [param ptat_units] -series 1 {*}$bias_pfet]
 set ptat_string [cell resistor -r [param ptat_resistor_ohm] -w 0.35]
-place core_mirror {pgate ngate vdd vdd} $core_mirror
-place core_diode {ngate ngate emitter1 vss} $core_nfet
-place core_copy {pgate ngate string_top vss} $core_nfet
+place core_single {emitter1 pgate vdd vdd} $core_pfet
+place core_string {string_top pgate vdd vdd} $core_pfet
 place ptat_string {string_top emitter8 vss} $ptat_string
 place pnp {emitter1 emitter8 vss vss} $pnp
 
 # CTAT generator
-set ctat_diode [cell array -device pfet_01v8 -parallel [param ctat_units] -series 1 {*}$bias_pfet]
+# A second amplifier holds the CTAT string's top at the single emitter.
+set ctat_source [cell array -device pfet_01v8 -parallel [param ctat_units] -series 1 {*}$bias_pfet]
 set ctat_string [cell resistor -r [param ctat_resistor_ohm] -w 0.35]
-place ctat_diode {cgate cgate vdd vdd} $ctat_diode
-place ctat_follower {cgate ngate ctat_top vss} $core_nfet
+place ctat_source {ctat_top cgate vdd vdd} $ctat_source
 place ctat_string {ctat_top vss vss} $ctat_string
 
+# Core amplifiers
+# Each is an nfet pair over a pfet mirror with its tail on the summing diode.
+# The output rises with the first input, which raises the pfet gates and
+# lowers the current when a string's top climbs above the emitter.
+set pair [cell pair -device nfet_01v8 -units 2 {*}$amplifier_pair]
+set load [cell mirror -device pfet_01v8 -input {1 1} -output {1 1} {*}$tail_pfet]
+set amplifier_tail [cell array -device nfet_01v8 -parallel [param amplifier_sink] -series 1 {*}$bias_nfet]
+foreach {name top drive} {ptat string_top pgate ctat ctat_top cgate} {
+    place ${name}_pair [list ${name}_mirror $drive $top emitter1 ${name}_tail vss] $pair
+    place ${name}_load [list ${name}_mirror $drive vdd vdd] $load
+    place ${name}_tail [list ${name}_tail sum vss vss] $amplifier_tail
+}
+
+# Core compensation
+# Without it the CTAT loop holds a limit cycle near 830 Hz at tt, 27 C, and
+# at ff and sf at 0 C. A MIM capacitor from each amplifier's output to its
+# string's top splits the poles of the gates and of the top. Its bottom plate
+# sits on the string's top, the node of lower impedance.
+set compensation [cell capmim -counts 1 {*}$compensation_unit]
+place ptat_compensation {pgate string_top} $compensation
+place ctat_compensation {cgate ctat_top} $compensation
+
 # Start-up and power-down
-set pull_up [cell array -device pfet_01v8 -parallel 1 -series 4 -w 0.42 -l 20]
+# The start node stays high while the single emitter sits at vss, and pulls
+# the PTAT gates down until the core carries current.
+# The pull-up chain is long enough to keep its current under about 10 nA at
+# ff, 70 C and 1.8 V, and its units are 16 um long because the kit's ss card
+# of the W 0.42 um L 20 um pfet has a negative pclm.
+set pull_up [cell array -device pfet_01v8 -parallel 1 -series 20 -w 0.42 -l 16]
 set logic_pfet [cell array -device pfet_01v8 -parallel 1 -series 1 {*}$logic]
 set logic_nfet [cell array -device nfet_01v8 -parallel 1 -series 1 {*}$logic]
 set kick [cell array -device nfet_01v8 -parallel 1 -series 1 {*}$bias_nfet]
 place inverter_p {en_b en vdd vdd} $logic_pfet
 place inverter_n {en_b en vss vss} $logic_nfet
 place start_enable {start_supply en_b vdd vdd} $logic_pfet
-place start_pull {start ngate start_supply vdd} $pull_up
-place start_sense {start ngate vss vss} $kick
+place start_pull {start emitter1 start_supply vdd} $pull_up
+place start_sense {start emitter1 vss vss} $kick
 place start_kick {pgate start vss vss} $kick
 place off_pgate {pgate en vdd vdd} $logic_pfet
-place off_ngate {ngate en_b vss vss} $logic_nfet
+place off_cgate {cgate en vdd vdd} $logic_pfet
+place off_sum {sum en_b vss vss} $logic_nfet
 place off_start {start en_b vss vss} $logic_nfet
 
 # Summing diode, one PTAT unit and the CTAT copies

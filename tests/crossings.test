@@ -1,0 +1,325 @@
+# Crossing study of the first stage
+
+# Load the harness and the study's procedures
+set tests [file dirname [file normalize [info script]]]
+source [file join $tests harness.tcl]
+source [file join $harness::root benches preamp crossings.tcl]
+set cases [file join $harness::root tests cases crossings]
+set names $crossings::bandpass_figures
+
+# Fail unless a value reads as expected to four decimals
+proc near {what got expected} {
+    harness::equal $what [format %.4f $got] [format %.4f $expected]
+}
+
+# Read the window, temperatures, supplies and corners from the locked limits
+harness::case limits_give_window_and_corners {
+    set limits [crossings::limits [file join $harness::root signoff preamp.limits.toml]]
+    puts "  f_lp from [dict get $limits low] to [dict get $limits high] Hz"
+    harness::equal "window" [list [dict get $limits low] [dict get $limits high]] {5 10}
+    harness::equal "temperatures" [dict get $limits temperatures] {0 70}
+    harness::equal "supplies" [dict get $limits supplies] {1.5 1.8}
+    harness::equal "corners" [lmap corner [dict get $limits corners] {dict get $corner name}] {tt ss_hh ff_ll}
+    harness::equal "passives" [lmap corner [dict get $limits corners] {dict get $corner passives}] {nom high low}
+}
+
+# Give the margin to the nearer limit, negative outside the window
+harness::case margin_to_nearer_limit {
+    near "margin at 7.5 Hz" [crossings::margin 7.5 5 10] 25.0
+    near "margin at 5.5 Hz" [crossings::margin 5.5 5 10] 10.0
+    near "margin at 12 Hz" [crossings::margin 12 5 10] -20.0
+    near "margin at 4 Hz" [crossings::margin 4 5 10] -20.0
+}
+
+# Keep the resistor just above the rule and drop it just below, at each limit
+harness::case rule_just_past_each_way {
+    harness::equal "rule" $crossings::rule 5.0
+    foreach {frequency margin choice} {
+        5.2505 5.01 resistor
+        5.2495 4.99 {switched capacitor}
+        9.499 5.01 resistor
+        9.501 4.99 {switched capacitor}
+    } {
+        set decision [crossings::decide [list centre 7.07 edge $frequency] 5 10 $crossings::rule]
+        puts [format "  f_lp %.4f Hz: least %.2f %% at %s, %s" $frequency \
+            [dict get $decision margin] [dict get $decision case] [dict get $decision choice]]
+        harness::equal "case at $frequency Hz" [dict get $decision case] edge
+        near "least margin at $frequency Hz" [dict get $decision margin] $margin
+        harness::equal "choice at $frequency Hz" [dict get $decision choice] $choice
+    }
+}
+
+# Pick the least of unequal margins whichever comes first
+harness::case least_of_unequal_margins_in_both_orders {
+    foreach order {{wide 5.4 narrow 9.4} {narrow 9.4 wide 5.4}} {
+        lassign [crossings::least $order 5 10] name margin
+        puts [format "  order %s: least %.2f %% at %s" [join [dict keys $order] ", "] $margin $name]
+        harness::equal "least case" $name narrow
+        near "least margin" $margin 6.0
+    }
+    foreach order {{wide 9.3 narrow 5.2} {narrow 5.2 wide 9.3}} {
+        set decision [crossings::decide $order 5 10 $crossings::rule]
+        harness::equal "least case" [dict get $decision case] narrow
+        near "least margin" [dict get $decision margin] 4.0
+        harness::equal "choice" [dict get $decision choice] "switched capacitor"
+    }
+}
+
+# Refuse to judge no run, or a run without a finite f_lp
+harness::case no_figure_never_judged {
+    harness::raises {crossings::decide {} 5 10 5} "no run to judge"
+    foreach value {{} nan inf 7.08Note: 0x10} {
+        harness::raises {crossings::decide [list good 7.0 broken $value] 5 10 5} "broken has no f_lp figure"
+    }
+    harness::raises {crossings::choose {} 5} "least margin reads '', not a number"
+}
+
+# Read every figure of a complete run
+harness::case complete_log_read {
+    set figures [crossings::read_run [file join $cases complete] $names]
+    puts "  f_lp [dict get $figures f_lp_hz] Hz, gain [dict get $figures gain_db] dB"
+    near "f_lp" [dict get $figures f_lp_hz] 7.08137
+    near "gain" [dict get $figures gain_db] 31.402765
+    near "idd" [dict get $figures idd_na] 139.120442
+    near "noise" [dict get $figures noise_uv] 11.806127
+}
+
+# Fail a log that lacks a figure, a garbled one, and one whose measure failed
+# None of them may give a value, zero included, nor reach a choice.
+foreach {name pattern} {
+    lacks_figure "the log prints no f_lp_hz"
+    garbled "f_lp_hz reads '7.08Note:', not a number"
+    failed_measure "ngspice reported: Error: measure  f_lp_hz *"
+} {
+    harness::case log_${name}_fails [list apply {{folder names pattern} {
+        set message [harness::raises {crossings::read_run $folder $names} $pattern]
+        puts "  refused: $message"
+        harness::raises {
+            crossings::decide [list case [dict get [crossings::read_run $folder $names] f_lp_hz]] 5 10 5
+        } $pattern
+    }} [file join $cases $name] $names $pattern]
+}
+
+# Fail a crashed run and a run that never wrote its log
+harness::case crashed_run_fails {
+    set message [harness::raises {crossings::read_run [file join $cases crashed] $names} \
+        "ngspice did not finish: killed by SIGSEGV"]
+    puts "  refused: $message"
+}
+
+harness::case missing_run_fails {
+    set message [harness::raises {crossings::read_run [file join $cases missing] $names} \
+        "missing has no run.log, so ngspice did not run to its end"]
+    puts "  refused: $message"
+}
+
+# Fail a log with an error line or a non-zero exit status
+harness::case error_line_and_exit_status_fail {
+    set text [harness::slurp [file join $cases complete run.log]]
+    harness::raises {crossings::read_log "$text\nTimestep too small; time = 0.05" "" 0 $names} \
+        "ngspice reported: Timestep too small*"
+    harness::raises {crossings::read_log $text "" "exit code 1" $names} "ngspice did not finish: exit code 1"
+}
+
+# Read the card's coefficients at each passive level from the kit
+# tc1 = -1.47e-3 - 5e-7 times the sheet value of 2000, 2300 or 1700 ohm.
+harness::case card_coefficients_from_kit {
+    foreach {process level tc1 sheet} {tt nom -2.47e-3 2000 ss high -2.62e-3 2300 ff low -2.32e-3 1700} {
+        set card [crossings::card [crossings::models $process $level]]
+        puts "  $level: tc1 [dict get $card tc1], tc2 [dict get $card tc2], tnom [dict get $card tnom], sheet [dict get $card sheet]"
+        harness::equal "tc1 at $level" [format %.3e [dict get $card tc1]] [format %.3e $tc1]
+        harness::equal "sheet at $level" [format %g [dict get $card sheet]] $sheet
+        harness::equal "tc2 at $level" [format %g [dict get $card tc2]] 2.7e-06
+        harness::equal "tnom at $level" [format %g [dict get $card tnom]] 25
+    }
+}
+
+# Scale by the card against 27 C as the resistor test does
+harness::case card_factor_against_27 {
+    set card [crossings::card [crossings::models tt nom]]
+    harness::equal "factor at 0 C" [format %.6f [expr {[crossings::card_factor $card 0] / [crossings::card_factor $card 27]}]] 1.068705
+    harness::equal "factor at 70 C" [format %.6f [expr {[crossings::card_factor $card 70] / [crossings::card_factor $card 27]}]] 0.898748
+}
+
+# Swap the passive files of a process section, and leave nominal ones alone
+harness::case models_swap_passives {
+    set tails [lmap line [crossings::models ss low] {
+        expr {[regexp {^\.include\s+(\S+)} $line -> path] ? [file tail $path] : [continue]}
+    }]
+    foreach wanted {parameters_fet_ss.spice parameters_res_low.spice parameters_cap_low.spice res_low__cap_low.spice} {
+        if {$wanted ni $tails} {
+            error "ss with low passives does not load $wanted"
+        }
+    }
+    foreach unwanted {parameters_res_nom.spice res_typical__cap_typical.spice} {
+        if {$unwanted in $tails} {
+            error "ss with low passives still loads $unwanted"
+        }
+    }
+    set text [join [crossings::models sf nom] \n]
+    if {[string first parameters_res_nom.spice $text] < 0 || [string first parameters_fet_sf.spice $text] < 0} {
+        error "sf with nominal passives lost its own files"
+    }
+    harness::raises {crossings::models tf nom} "process tf is not one of tt ss ff sf fs"
+}
+
+# Find each string of the top cell and replace it by a plain resistor
+harness::case strings_found_and_stood_in {
+    set netlist [harness::slurp [file join $cases stage.spice]]
+    set strings [crossings::strings $netlist preamp]
+    harness::equal "strings" [lmap string $strings {dict get $string instance}] {xbias_string xdegeneration_string}
+    set output [crossings::stand_in $netlist preamp $strings {xbias_string 1.05e6 xdegeneration_string 2.9e6}]
+    foreach wanted {"rbias_string top bottom 1.050000e+06" "rdegeneration_string source_a source_b 2.900000e+06"
+            "xload out vdd vss array_nfet_2x1_w2_l1"} {
+        if {[string first $wanted $output] < 0} {
+            error "no line '$wanted' in the stand-in netlist"
+        }
+    }
+    harness::raises {crossings::strings $netlist missing} "the netlist has no subcircuit missing"
+}
+
+# Remove the sensor, set fast and add the test current
+harness::case stability_bench_without_sensor {
+    set body [crossings::bench_body [harness::slurp [file join $cases bench.sp]]]
+    foreach line $body {
+        if {[regexp {^\.(lib|include|option|end)\M|^\.param vdd} $line]} {
+            error "the bench body keeps '$line'"
+        }
+    }
+    foreach fast {low high} value {0 {{vdd}}} {
+        set lines [crossings::stability_body $body $fast]
+        foreach gone {vs csensor} {
+            if {[lsearch -regexp $lines "^$gone\\s"] >= 0} {
+                error "fast $fast: $gone is still in the deck"
+            }
+        }
+        foreach wanted [list "vfast fast 0 $value" ".nodeset v(in)=0.4" "xdut vdd vss in out en hold fast preamp"] {
+            if {$wanted ni $lines} {
+                error "fast $fast: no line '$wanted'"
+            }
+        }
+        if {[lsearch -regexp $lines {^itest 0 in }] < 0} {
+            error "fast $fast: no test current into in"
+        }
+    }
+    set body [crossings::bench_body [harness::slurp [file join $cases bench_without_sensor.sp]]]
+    harness::raises {crossings::stability_body $body low} "the bench connects no sensor to in"
+}
+
+# Run jobs through a stand-in ngspice, two at a time
+# A good run passes, and a crashed run or one that prints nothing fails and
+# leaves the study without a choice.
+harness::case runs_two_at_a_time_and_fail_on_crash {
+    set scratch [harness::scratch crossings_runs]
+    set bin [file join $scratch bin]
+    file mkdir $bin
+    file copy [file join $cases ngspice] $bin
+    file attributes [file join $bin ngspice] -permissions 0755
+    file copy [file join $cases complete run.log] [file join $bin complete.log]
+    set netlist [harness::slurp [file join $cases stage.spice]]
+    set crossings::study [dict create folder $scratch netlist $netlist options gmin=1e-15 \
+        strings [crossings::strings $netlist preamp] \
+        bandpass [crossings::bench_body [harness::slurp [file join $cases bench.sp]]]]
+    set crossings::jobs [dict create]
+    set crossings::queue {}
+    foreach name {good_one crash good_two silent good_three} {
+        crossings::add $name [dict create kind bandpass group locked corner tt process tt passives nom \
+            temp 0 vdd 1.5 resistor flat figures $names]
+    }
+    set path $::env(PATH)
+    set ::env(PATH) $bin:$path
+    try {
+        crossings::fill
+        while {[llength $crossings::queue] > 0 || $crossings::running > 0} {
+            vwait crossings::tick
+        }
+    } finally {
+        set ::env(PATH) $path
+    }
+    set states [dict map {name job} $crossings::jobs {dict get $job state}]
+    harness::equal "states" $states {good_one done crash failed good_two done silent failed good_three done}
+    harness::equal "crash" [dict get $crossings::jobs crash failure] "ngspice did not finish: killed by SIGSEGV"
+    harness::equal "silent run" [dict get $crossings::jobs silent failure] "the log prints no idd_na"
+    set running 0
+    set most 0
+    foreach line [split [string trim [harness::slurp [file join $bin calls.txt]]] \n] {
+        incr running [expr {[string match start* $line] ? 1 : -1}]
+        set most [expr {max($most, $running)}]
+    }
+    puts "  at most $most runs at a time"
+    harness::equal "most runs at a time" $most 2
+    set results [crossings::results [crossings::limits [file join $harness::root signoff preamp.limits.toml]]]
+    if {[dict exists $results decision]} {
+        error "a choice was made with two failed runs"
+    }
+    harness::equal "failures" [lmap failure [dict get $results failures] {lindex $failure 0}] {crash silent}
+    if {![string match "*2 of the runs failed, so the study makes no choice*" [crossings::choice_text $results]]} {
+        error "the page does not say that no choice is made"
+    }
+}
+
+# Judge the loop from its AC and transient figures
+# An undershoot of 15.34 % is a damping of 0.512, which a two-pole loop has at
+# a phase margin of 52.8 degrees.
+harness::case stability_judged {
+    set stable {loop_phase_deg -127.02 undershoot_pct 15.34 residual_v 6.2e-8 excursion_mv 11.21}
+    set judged [crossings::stability $stable]
+    puts [format "  margin %.1f, from ringing %.1f, residual %.4f %%, %s" [dict get $judged margin] \
+        [dict get $judged ringing] [dict get $judged residual] [dict get $judged verdict]]
+    near "phase margin" [dict get $judged margin] 52.98
+    harness::equal "margin from ringing" [format %.1f [dict get $judged ringing]] 52.8
+    harness::equal "verdict" [dict get $judged verdict] stable
+    set growing {loop_phase_deg -195.0 undershoot_pct 130.0 residual_v 0.05 excursion_mv 11.0}
+    harness::equal "growing verdict" [dict get [crossings::stability $growing] verdict] unstable
+    set mixed {loop_phase_deg -150.0 undershoot_pct 40.0 residual_v 0.005 excursion_mv 11.0}
+    harness::equal "mixed verdict" [dict get [crossings::stability $mixed] verdict] "methods disagree"
+    harness::raises {crossings::stability {loop_phase_deg -120 undershoot_pct 0 residual_v 0 excursion_mv 0}} \
+        "out did not move after the kick"
+}
+
+# Judge the bias core's kicks just inside and just past the decay limit, on each gate
+harness::case bias_kicks_judged {
+    harness::equal "decay limit" $crossings::bias_decay 0.05
+    set settled {pgate_drift_mv 0.0998 pgate_kick_mv 2.0 pgate_left_mv 0.0998 cgate_kick_mv 4.0 cgate_left_mv 0.1996}
+    set judged [crossings::bias_verdict $settled]
+    puts [format "  drift %.4f, left %.4f and %.4f of the kick, %s" [dict get $judged drift] \
+        [dict get $judged pgate] [dict get $judged cgate] [dict get $judged verdict]]
+    harness::equal "all inside" [dict get $judged verdict] settles
+    foreach {gate ratio} {pgate 0.0502 cgate 0.0502} {
+        set figures [dict replace $settled ${gate}_left_mv [expr {[dict get $settled ${gate}_kick_mv] * $ratio}]]
+        harness::equal "$gate just past" [dict get [crossings::bias_verdict $figures] verdict] rings
+    }
+    set moving [dict replace $settled pgate_drift_mv 0.1004]
+    harness::equal "drift just past" [dict get [crossings::bias_verdict $moving] verdict] "not at rest"
+    set cycle {pgate_drift_mv 0.01 pgate_kick_mv 2.59 pgate_left_mv 0.10 cgate_kick_mv 18.9 cgate_left_mv 19.0}
+    harness::equal "limit cycle" [dict get [crossings::bias_verdict $cycle] verdict] rings
+    harness::raises {crossings::bias_verdict {pgate_drift_mv 0 pgate_kick_mv 0 pgate_left_mv 0 cgate_kick_mv 4 cgate_left_mv 0}} \
+        "pgate did not move after its kick"
+    harness::raises {crossings::bias_verdict {pgate_drift_mv 0 pgate_kick_mv 2 pgate_left_mv nan cgate_kick_mv 4 cgate_left_mv 0}} \
+        "*pgate left*"
+    harness::raises {crossings::bias_verdict {pgate_drift_mv x pgate_kick_mv 2 pgate_left_mv 0 cgate_kick_mv 4 cgate_left_mv 0}} \
+        "*pgate drift*"
+}
+
+# Keep the bench's sensor and stage and add both kicks
+harness::case bias_bench_keeps_sensor {
+    set body [crossings::bench_body [harness::slurp [file join $cases bench.sp]]]
+    set lines [crossings::bias_body $body]
+    foreach wanted {csensor vs xdut ikick_pgate ikick_cgate} {
+        if {[lsearch -regexp $lines "^$wanted\\s"] < 0} {
+            error "no $wanted line in the bias deck"
+        }
+    }
+    if {[llength [lsearch -all -regexp $lines {^\s*\.control}]] != 1} {
+        error "the bias deck does not hold exactly one control block"
+    }
+    harness::equal "en source" [lsearch -inline -regexp $lines {^ven\s}] "ven en 0 dc {vdd} pwl(0 0 1m 0 1.001m {vdd})"
+    harness::raises {crossings::bias_body [lsearch -all -inline -not -regexp $body {^ven\s}]} \
+        "the bench drives en from 0 sources, not one"
+    harness::raises {crossings::bias_body [lrange $body 0 [lsearch -regexp $body {^\s*\.control}]-1]} \
+        "the bench has no control block"
+    harness::raises {crossings::bias_body [lsearch -all -inline -not -regexp $body {^xdut}]} \
+        "the bench places no stage"
+}
+
+exit [harness::finish]
