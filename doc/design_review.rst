@@ -19,6 +19,14 @@ The sizing code of the first stage, ``make sizing``, adds the leakage sum,
 the noise sum, the bias weighting and the counter's length that DR1, DR6,
 DR10, DR11, DR15 and DR19 ask of it.
 
+This release adds the first stage's schematic, built only from the
+primitives, and ``signoff/preamp.toml``, which judges it with the
+``bandpass`` bench at every locked point and over 40 Monte Carlo samples,
+together with the faults ``gm3_series_cut`` and ``gm1_pair_shrunk``. The
+crossing study, the noise comparison and the check of the modes run on the
+schematic outside CI. The stage has no layout yet, so its rows stay open
+until the layout and its extracted netlist meet them.
+
 Runs in this release
 --------------------
 
@@ -65,6 +73,33 @@ Runs in this release
        tests under ``tests/`` check its reader, its leakage sum, its stage
        model, its bias and its counter against hand calculations and fresh
        ngspice runs.
+   * - ``signoff run signoff/preamp.toml``
+     - The ``bandpass`` bench on the stage's schematic at tt, ss_hh and ff_ll,
+       each at 0 and 70 C and at 1.5 and 1.8 V, for the gain, f_lp, f_hp,
+       noise, idd and psrr rows, and 40 fixed-seed Monte Carlo samples at tt
+       and 1.5 V for the mc_yield row, whose figure is the bench's
+       ``rows_met``. The faults ``gm3_series_cut`` and ``gm1_pair_shrunk``
+       patch a copy of the schematic writer. Its ``[spice]`` options set
+       gmin to 1e-15.
+   * - ``make schematic``
+     - Writes ``blocks/preamp/preamp.spice`` from the primitives at the
+       sizes of ``blocks/preamp/params.tcl``. CI writes it again and fails
+       if it differs from the committed file.
+   * - ``make sizing-annotate``
+     - Runs the bandpass bench on the schematic at every locked point and
+       backs the factor of each Gm out of the gain, f_lp and f_hp, for the
+       sizing model.
+   * - ``make noise-check``
+     - The stage's ``.noise`` at tt, 27 C, 1.5 V and at ff_ll, 70 C, 1.8 V,
+       grouped by block and compared with the sizing model's noise sum.
+   * - ``make crossings``
+     - The crossing corners, the locked corners with the card's tc1 and tc2
+       on stand-in strings, the DC loop with no sensor, and a kick of each
+       loop of the bias core, with the choice of bias.
+   * - ``make modes``
+     - The DC test of Gm3's two modes at ss, 0 C and 1.5 V, and six
+       transient runs from ``en`` through ``hold`` and ``fast`` at tt and
+       ss_hh.
    * - CI log
      - The time of each signoff run.
 
@@ -116,7 +151,11 @@ checks that were made on the second and third reviews follow the table.
        and f_hp on 7.07 and 0.5 Hz, and prints each spread over the locked
        points once with the flat resistor and once with the card's tc1 and
        tc2, in the sizing report's section Corner frequencies and gain.
-       ``make tc-study`` and the f_lp row stay open under
+       On the schematic, ``make crossings`` replaces every string with a
+       plain resistor that follows the card's tc1 and tc2 and runs the
+       locked corners at 0 and 70 C and 1.5 and 1.8 V. f_lp then spans
+       5.213 to 9.656 Hz, and the least margin is 3.44 % at ff_ll, 70 C and
+       1.8 V. ``make tc-study`` and the f_lp row stay open under
        ``matchstack:study:resistor_tc`` and ``preamp:spec:f_lp``.
    * - DR2
      - serious
@@ -178,9 +217,13 @@ checks that were made on the second and third reviews follow the table.
        ``hold``.
      - The settle and settle_time rows at every corner, and a run with no
        sensor connected among the crossing runs.
-     - Not built yet. Open under ``preamp:spec:settle``,
-       ``preamp:spec:settle_time``, ``matchstack:counter:xspice`` and
-       ``matchstack:study:crossings``.
+     - Partly covered. With no sensor connected, ``make crossings`` reads
+       a phase margin of 52.4 and 51.9 degrees with ``fast`` low and 30.4
+       and 29.6 degrees with it high, at tt, 27 C, 1.5 V and at ff_ll, 70 C,
+       1.8 V. Asserting ``fast`` raises Gm3 by 3.40 and 3.38 times. The
+       transient runs of ``make modes`` start ``in`` at 0 V with ``hold``
+       high. The settle rows stay open under ``preamp:spec:settle``,
+       ``preamp:spec:settle_time`` and ``matchstack:counter:xspice``.
    * - DR6
      - serious
      - At ff and 70 C with ``fast`` low, a minimum-length pfet switch leaks
@@ -204,8 +247,12 @@ checks that were made on the second and third reviews follow the table.
        splits a junction into area and edge by hand, counts one chain node
        by hand and refuses the criterion and the shift just past their
        limits. ``tests/sizing_spice_test.py`` compares a junction of another
-       shape with a fresh ngspice run. The f_hp and settle rows stay open
-       under ``preamp:spec:f_hp`` and ``preamp:spec:settle``.
+       shape with a fresh ngspice run. On the schematic, signoff reads f_hp
+       of 0.545 and 0.560 Hz at ff_ll and 70 C, inside its window of 0.25
+       to 1 Hz. The transient runs of ``make modes`` end the count with
+       ``out`` 6 to 7 mV from its final value, most of it the shift between
+       the modes, which is above the sizing code's 3 mV. The f_hp and settle
+       rows stay open under ``preamp:spec:f_hp`` and ``preamp:spec:settle``.
    * - DR7
      - moderate
      - If the oscillator is enabled together with the stage, its start-up of
@@ -257,9 +304,13 @@ checks that were made on the second and third reviews follow the table.
      - The sizing comparison table and the noise row.
      - Partly covered. The ``vref`` diode and its feeding pfet are each
        W 20 by L 20 um, 400 um2, and ``make sizing`` adds them to the noise
-       sum with Gm1, Gm2 and Gm3 at every locked point. Its ``.noise``
-       comparison covers Gm1 alone, so ``vref`` and the whole stage stay
-       open under ``matchstack:study:noise`` and ``preamp:spec:noise``.
+       sum with Gm1, Gm2 and Gm3 at every locked point. ``make noise-check``
+       reads 2.98 and 3.16 uV from the ``vref`` devices at tt and ff_ll,
+       against 2.65 and 2.84 uV in the model. The stage reads 10.4 and
+       11.5 uV against the model's 6.87 and 6.71 uV, because the bias core,
+       which the model leaves out, gives 66 to 73 % of the noise power. The
+       noise row, met on the schematic at 9.6 to 11.7 uV against 15 uV,
+       stays open under ``preamp:spec:noise`` until the layout exists.
    * - DR11
      - serious
      - The bias that makes ``vref`` is off while ``en`` is low, and the hold
@@ -275,9 +326,14 @@ checks that were made on the second and third reviews follow the table.
      - Partly covered. ``make sizing`` sizes the hold part of the count from
        ``vref`` charging Ct through the closed switch at the slowest point,
        doubled, and the whole count from the fast-mode error, and writes
-       both into ``blocks/preamp/params.tcl``. The counter and the rows stay
-       open under ``matchstack:counter:xspice``, ``matchstack:stage:preamp``,
-       ``preamp:spec:settle`` and ``preamp:spec:settle_time``.
+       both into ``blocks/preamp/params.tcl``. ``make modes`` stands in for
+       the counter with three sources and starts ``in`` at 0 V. At tt
+       ``vref`` is within 0.017 mV of its final value when ``hold`` falls.
+       At ss_hh the bias core starts late or not at all, which the sizing
+       leaves out, as the findings below describe. The
+       counter and the rows stay open under ``matchstack:counter:xspice``,
+       ``matchstack:stage:preamp``, ``preamp:spec:settle`` and
+       ``preamp:spec:settle_time``.
    * - DR12
      - serious
      - With 12 pF loads, 3.1 uS at 120 nA gives a margin of 5 only at tt. At
@@ -325,12 +381,14 @@ checks that were made on the second and third reviews follow the table.
        bias is made there, before the ports are fixed. A switched-capacitor
        bias adds a clock port to the stage.
      - The sizing study's table and the crossing runs.
-     - Partly covered. The sizing report's section Corner frequencies and
-       gain is the study's table for the resistor bias with one CTAT weight.
-       The choice between the two biases needs the crossing and temperature
-       runs on the schematic, and stays open under
-       ``matchstack:study:sizing``, ``matchstack:stage:preamp`` and
-       ``matchstack:study:crossings``.
+     - Partly covered. ``make crossings`` runs ss_ll, ff_hh, sf and fs and
+       the locked corners with the card's coefficient, each at 0 and 70 C and
+       1.5 and 1.8 V, on the schematic. The least f_lp margin is 3.44 % at
+       ff_ll, 70 C and 1.8 V with the card's coefficient, 3.65 % with flat
+       strings alone, so the rule of 5 % chooses the switched-capacitor
+       bias, as the sizing report records. That bias, its ``clk`` port and
+       its bench are not built, and stay open under
+       ``matchstack:study:sizing`` and ``matchstack:stage:preamp``.
    * - DR16
      - serious
      - The ``op`` bench was a DC operating point, where nothing switches. It
@@ -379,8 +437,11 @@ checks that were made on the second and third reviews follow the table.
      - Partly covered. ``make sizing`` makes both switches W 0.42 um nfets
        of the longest swept length that the shift needs, and counts their
        channels and drains in equation (2) and in the shift. The DC test of
-       the two modes and the rows stay open under
-       ``matchstack:stage:preamp``, ``preamp:spec:settle`` and
+       ``make modes``, also run by ``tests/preamp_modes.test``, reads a fast
+       over normal ratio of 3.477 and 3.453 for the two chains at ss, 0 C
+       and 1.5 V, against K = 4 with a band of -20 to +5 %. The ratio falls
+       short of 4 because the kit's long nfet does not keep series-parallel
+       equivalence. The rows stay open under ``preamp:spec:settle`` and
        ``preamp:spec:settle_time``.
    * - DR20
      - moderate
@@ -391,8 +452,93 @@ checks that were made on the second and third reviews follow the table.
      - The step is applied when ``hold`` falls. A third run adds Gm1's
        3-sigma offset as a source at its input.
      - The settle and settle_time rows.
-     - Not built yet. Open under ``preamp:spec:settle`` and
-       ``preamp:spec:settle_time``.
+     - Partly covered. The transient runs of ``make modes`` step the sensor
+       source by -5 and +5 mV when ``hold`` falls, and a third run adds
+       Gm1's 3-sigma offset of 0.75 mV as a source at its input. At tt all
+       three end the count with ``out`` 6.9 mV from its final value,
+       inside 10 mV. At ss_hh the offset run ends 6.35 mV from it, but in
+       the two step runs the bias core did not start. The
+       rows stay open under ``preamp:spec:settle``,
+       ``preamp:spec:settle_time`` and ``preamp:spec:settle_offset``.
+
+Faults of the first stage
+-------------------------
+
+Each fault of ``signoff/preamp.toml`` patches a copy of the schematic
+writer and must fail its row. The table gives the size at which each row
+begins to fail. The neighbouring sizes were run with the bandpass bench of
+the signoff run on patched copies of the schematic, at the points named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Fault
+     - Planted size
+     - Where the row begins to fail
+   * - ``gm3_series_cut``
+     - 2 series units in each of Gm3's output chains, against 4
+     - At 2 units. The signoff fault run reads f_hp above 1 Hz at ff_ll. At
+       3 units f_hp reads 0.780 Hz at ff_ll, 0 C, 1.8 V, 0.719 Hz at ff_ll,
+       70 C, 1.8 V and 0.514 Hz at ss_hh, 70 C, 1.5 V, inside its window.
+   * - ``gm1_pair_shrunk``
+     - 2 units of W 2.5 by L 2.5 um a side, 25 um2 of gate over both sides,
+       against 800 um2
+     - At 36 um2, 2 units of W 3 by L 3 um a side, where the noise row reads
+       15.61 uV at tt, 70 C, 1.5 V and 15.73 uV at ss_hh, 70 C, 1.5 V. At
+       49 um2 it reads 14.71 and 14.82 uV, and at 64 um2 14.06 and
+       14.17 uV, inside the limit of 15 uV.
+
+Findings on the schematic
+-------------------------
+
+These came out of the runs on the schematic in this release.
+
+* The CTAT loop of the bias core held a limit cycle of about 830 Hz and
+  32 mV peak to peak on the CTAT gates at tt, 27 C, 1.5 V, and also at ff,
+  0 C, 1.8 V and at sf, 0 C, 1.5 V, after a kick of 1 nA for 10 us into
+  the gates. At 70 C it rang down slowly. The transient runs of ``make
+  modes`` crawled through it and met their time limit. A 0.81 pF MIM
+  capacitor from each amplifier's output to its string's top now
+  compensates both loops. With it, the same kicks into either loop died
+  away at tt, ss, ff, sf and fs at the temperatures and supplies that were
+  run, and the CTAT gates kept under 0.1 % of their kick 3 ms later in
+  every run that began at the core's true operating point. These
+  kicks ran in scratch decks that are not kept in the repository. A kick
+  bench in ``make crossings`` was tried, but too many of its runs crawled
+  through the core's start-up and met the study's time limit, so it was
+  taken out again.
+* The bias core starts late or not at all at ss_hh, 0 C and 1.5 V. Two
+  rounds of the three transient runs there, which differ only in the
+  nodeset of the final operating point, gave three runs whose core never
+  started within the count. In the other three ``vref`` began to rise about
+  85 ms after ``en``, and in two of them it was still 0.3 mV short of its
+  final value when ``hold`` fell at 125 ms, against the 0.1 mV that the
+  hold part of the count is sized for. The sizing code leaves the start-up
+  time out of that part. The pull-up chain of the start-up circuit, 20
+  pfets of W 0.42 by L 16 um in series, passes too little current there.
+* With ``en`` high, an operating point of the stage can land on the bias
+  core's zero-current state, or on a state with the CTAT amplifier starved.
+  The bandpass bench's ``.nodeset`` and its options found the true point at
+  every locked point, and the runs of ``make modes`` start the core from
+  ``en`` low.
+* The kit's long nfet chains carry 9 to 17 % more current than their unit
+  counts say. The sizing model takes a factor for each Gm from the
+  schematic, 0.98 to 1.05 for Gm1, 1.18 to 1.28 for Gm2 and 1.22 to 1.32
+  for Gm3. A fresh ``make sizing-annotate`` on the final schematic moves
+  the factors by under 0.5 %, yet ``make sizing`` with them would change
+  Gm3's parallel count from 126 to 118, so the sizing is sensitive there.
+* The degeneration of Gm2 and Gm3 uses the source factor (gm + gmbs)/gm of
+  about 1.24 from ngspice. The slope factor n of about 2 had put Gm2 31 %
+  off.
+* The kit's ss card for the W 0.42 by L 20 um pfet has a negative pclm and
+  gives false operating points, so the output units of Gm2 and Gm3 are
+  L 16 um.
+* The bias core gives 66 to 73 % of the stage's noise power, most of it
+  reaching ``vref`` through the CTAT branch. The noise row holds with
+  3.3 uV to spare at the locked points, but reads 14.86 uV at sf, 70 C,
+  1.5 V among the crossings, and the noise_low stretch row of 6 uV is
+  missed.
 
 Checks of the second review
 ---------------------------

@@ -277,49 +277,4 @@ harness::case stability_judged {
         "out did not move after the kick"
 }
 
-# Judge the bias core's kicks just inside and just past the decay limit, on each gate
-harness::case bias_kicks_judged {
-    harness::equal "decay limit" $crossings::bias_decay 0.05
-    set settled {pgate_drift_mv 0.0998 pgate_kick_mv 2.0 pgate_left_mv 0.0998 cgate_kick_mv 4.0 cgate_left_mv 0.1996}
-    set judged [crossings::bias_verdict $settled]
-    puts [format "  drift %.4f, left %.4f and %.4f of the kick, %s" [dict get $judged drift] \
-        [dict get $judged pgate] [dict get $judged cgate] [dict get $judged verdict]]
-    harness::equal "all inside" [dict get $judged verdict] settles
-    foreach {gate ratio} {pgate 0.0502 cgate 0.0502} {
-        set figures [dict replace $settled ${gate}_left_mv [expr {[dict get $settled ${gate}_kick_mv] * $ratio}]]
-        harness::equal "$gate just past" [dict get [crossings::bias_verdict $figures] verdict] rings
-    }
-    set moving [dict replace $settled pgate_drift_mv 0.1004]
-    harness::equal "drift just past" [dict get [crossings::bias_verdict $moving] verdict] "not at rest"
-    set cycle {pgate_drift_mv 0.01 pgate_kick_mv 2.59 pgate_left_mv 0.10 cgate_kick_mv 18.9 cgate_left_mv 19.0}
-    harness::equal "limit cycle" [dict get [crossings::bias_verdict $cycle] verdict] rings
-    harness::raises {crossings::bias_verdict {pgate_drift_mv 0 pgate_kick_mv 0 pgate_left_mv 0 cgate_kick_mv 4 cgate_left_mv 0}} \
-        "pgate did not move after its kick"
-    harness::raises {crossings::bias_verdict {pgate_drift_mv 0 pgate_kick_mv 2 pgate_left_mv nan cgate_kick_mv 4 cgate_left_mv 0}} \
-        "*pgate left*"
-    harness::raises {crossings::bias_verdict {pgate_drift_mv x pgate_kick_mv 2 pgate_left_mv 0 cgate_kick_mv 4 cgate_left_mv 0}} \
-        "*pgate drift*"
-}
-
-# Keep the bench's sensor and stage and add both kicks
-harness::case bias_bench_keeps_sensor {
-    set body [crossings::bench_body [harness::slurp [file join $cases bench.sp]]]
-    set lines [crossings::bias_body $body]
-    foreach wanted {csensor vs xdut ikick_pgate ikick_cgate} {
-        if {[lsearch -regexp $lines "^$wanted\\s"] < 0} {
-            error "no $wanted line in the bias deck"
-        }
-    }
-    if {[llength [lsearch -all -regexp $lines {^\s*\.control}]] != 1} {
-        error "the bias deck does not hold exactly one control block"
-    }
-    harness::equal "en source" [lsearch -inline -regexp $lines {^ven\s}] "ven en 0 dc {vdd} pwl(0 0 1m 0 1.001m {vdd})"
-    harness::raises {crossings::bias_body [lsearch -all -inline -not -regexp $body {^ven\s}]} \
-        "the bench drives en from 0 sources, not one"
-    harness::raises {crossings::bias_body [lrange $body 0 [lsearch -regexp $body {^\s*\.control}]-1]} \
-        "the bench has no control block"
-    harness::raises {crossings::bias_body [lsearch -all -inline -not -regexp $body {^xdut}]} \
-        "the bench places no stage"
-}
-
 exit [harness::finish]

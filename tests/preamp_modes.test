@@ -146,12 +146,12 @@ harness::case modes_transient_short_failed {
     harness::equal "result" [dict get $judged passed] 0
     harness::equal "reason" [string match "the run ended at *" [dict get $judged reason]] 1
 }
-harness::case modes_transient_spurious_operating_point_failed {
+harness::case modes_transient_other_state_failed {
     set log [transient_log $stop 0]
     dict set log output [string map {"supply_final = -1.23e-07" "supply_final = -8.4e-05"} [dict get $log output]]
     set judged [modes::judge_run $log -10 10]
     harness::equal "result" [dict get $judged passed] 0
-    harness::equal "reason" [string match "the operating point draws *" [dict get $judged reason]] 1
+    harness::equal "reason" [string match "the final operating point draws *another state" [dict get $judged reason]] 1
 }
 harness::case modes_transient_failed_run_failed {
     set log [dict merge [transient_log $stop 0] {status 1 message "child process exited abnormally"}]

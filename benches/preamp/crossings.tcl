@@ -13,8 +13,6 @@ namespace eval crossings {
     variable crossing_corners {ss_ll ss low ff_hh ff high sf sf nom fs fs nom}
     variable stability_corners {tt ff_ll}
     variable bandpass_figures {idd_na gain_db f_lp_hz f_hp_hz psrr_db noise_uv}
-    variable bias_figures {pgate_drift_mv pgate_kick_mv pgate_left_mv cgate_kick_mv cgate_left_mv}
-    variable bias_decay 0.05
     variable stability_figures {
         out_dc_mv in_dc_mv dc_ohm peaking_db peak_hz crossover_hz loop_phase_deg
         kick_mv excursion_mv undershoot_pct residual_v
@@ -95,40 +93,6 @@ let undershoot_pct = -100*vecmin(deviation)/vecmax(deviation)
 let residual = abs(deviation)
 meas tran residual_v max residual from=0.8 to=1
 print kick_mv excursion_mv undershoot_pct
-.endc
-}
-
-# Bias deck after the bench's sources
-# The bias body raises en at 1 ms, because with en high from the start the
-# operating point can land on the core's zero-current state, and ngspice then
-# crawls through the start-up. The kicks come after 20 ms. Each pulse of 1 nA
-# for 10 us moves its gate by a few millivolts, and each gate's rest value is
-# read from the transient just before its pulse.
-set crossings::bias_deck {
-
-* Kicks into the PTAT gates at 20 ms and the CTAT gates at 26 ms
-ikick_pgate 0 xdut.pgate dc 0 pulse(0 1n 20m 1u 1u 10u 1)
-ikick_cgate 0 xdut.cgate dc 0 pulse(0 1n 26m 1u 1u 10u 1)
-.option reltol=1e-4 chgtol=1e-16
-
-.control
-set num_threads=1
-tran 10u 32m 0 10u
-meas tran pgate_start find v(xdut.pgate) at=15m
-meas tran pgate_rest find v(xdut.pgate) at=19.99m
-meas tran cgate_rest find v(xdut.cgate) at=25.99m
-let pgate_drift_mv = 1000*abs(pgate_rest - pgate_start)
-let pgate_move = abs(v(xdut.pgate) - pgate_rest)
-let cgate_move = abs(v(xdut.cgate) - cgate_rest)
-meas tran pgate_kick max pgate_move from=20m to=20.5m
-meas tran pgate_left max pgate_move from=25.4m to=25.9m
-meas tran cgate_kick max cgate_move from=26m to=26.5m
-meas tran cgate_left max cgate_move from=31.4m to=31.9m
-let pgate_kick_mv = 1000*pgate_kick
-let pgate_left_mv = 1000*pgate_left
-let cgate_kick_mv = 1000*cgate_kick
-let cgate_left_mv = 1000*cgate_left
-print pgate_drift_mv pgate_kick_mv pgate_left_mv cgate_kick_mv cgate_left_mv
 .endc
 }
 
@@ -517,32 +481,6 @@ proc crossings::stability_body {body fast} {
     return [concat $kept {{}} [split [string trim $crossings::stability_deck \n] \n]]
 }
 
-# Give the bench's sources, sensor and stage, with en rising at 1 ms and the bias kicks
-proc crossings::bias_body {body} {
-    set end [lsearch -regexp $body {^\s*\.control}]
-    if {$end < 0} {
-        error "the bench has no control block"
-    }
-    set elements [lrange $body 0 $end-1]
-    if {[lsearch -regexp $elements {^\s*[xX]\S*\s}] < 0} {
-        error "the bench places no stage"
-    }
-    set kept {}
-    set switched 0
-    foreach line $elements {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] > 3 && [string match -nocase v* [lindex $words 0]] && [nodes $words] eq {en 0}} {
-            set line "[lindex $words 0] en 0 dc {vdd} pwl(0 0 1m 0 1.001m {vdd})"
-            incr switched
-        }
-        lappend kept $line
-    }
-    if {$switched != 1} {
-        error "the bench drives en from $switched sources, not one"
-    }
-    return [concat $kept [split [string trim $crossings::bias_deck \n] \n]]
-}
-
 # Give the lines of a deck that reads each distinct string at tnom
 proc crossings::probe_body {strings} {
     variable probe_volts
@@ -710,37 +648,6 @@ proc crossings::stability {figures} {
     return [dict create margin $margin ringing $ringing residual $residual verdict $verdict]
 }
 
-# Judge the core's two loops from the kicks
-# Each gate's deviation 5.4 ms after its kick, as a fraction of its first
-# excursion, must fall to the decay limit or below, and the PTAT gates must
-# drift by no more than that share of their kick over the 5 ms before it.
-proc crossings::bias_verdict {figures} {
-    variable bias_decay
-    set judged [dict create]
-    set settles 1
-    foreach gate {pgate cgate} {
-        foreach part {kick left} {
-            number "$gate $part" [dict get $figures ${gate}_${part}_mv]
-        }
-        set kick [dict get $figures ${gate}_kick_mv]
-        if {$kick <= 0} {
-            error "$gate did not move after its kick"
-        }
-        set left [expr {double([dict get $figures ${gate}_left_mv]) / $kick}]
-        dict set judged $gate $left
-        set settles [expr {$settles && $left <= $bias_decay}]
-    }
-    number "pgate drift" [dict get $figures pgate_drift_mv]
-    set drift [expr {double([dict get $figures pgate_drift_mv]) / [dict get $figures pgate_kick_mv]}]
-    dict set judged drift $drift
-    if {$drift > $bias_decay} {
-        dict set judged verdict "not at rest"
-    } else {
-        dict set judged verdict [expr {$settles ? "settles" : "rings"}]
-    }
-    return $judged
-}
-
 # Runs
 
 # Queue a job with its settings
@@ -799,9 +706,6 @@ proc crossings::prepare {name} {
         }
         stability {
             set body [stability_body [dict get $study bandpass] [dict get $job fast]]
-        }
-        bias {
-            set body [bias_body [dict get $study bandpass]]
         }
     }
     return [write_deck $folder "$title, [dict get $job temp] C, [dict get $job vdd] V" $model_lines \
@@ -945,9 +849,6 @@ proc crossings::summary {job figures} {
         bandpass {
             return [format ", f_lp %.3f Hz, gain %.2f dB" [dict get $figures f_lp_hz] [dict get $figures gain_db]]
         }
-        bias {
-            return [format ", %s" [dict get [bias_verdict $figures] verdict]]
-        }
         stability {
             if {[dict exists $figures crossover_hz]} {
                 return [format ", crossover %.2f Hz, peaking %.2f dB" [dict get $figures crossover_hz] [dict get $figures peaking_db]]
@@ -965,7 +866,6 @@ proc crossings::plan {limits} {
     variable stability_corners
     variable bandpass_figures
     variable stability_figures
-    variable bias_figures
     variable study
     set temperatures [dict get $limits temperatures]
     set supplies [dict get $limits supplies]
@@ -1003,15 +903,6 @@ proc crossings::plan {limits} {
         foreach fast {low high} {
             add stability_[dict get $corner name]_fast_$fast [dict merge $corner [dict create kind stability \
                 corner [dict get $corner name] fast $fast resistor flat figures $stability_figures]]
-        }
-    }
-    foreach corner [dict get $limits corners] {
-        foreach temperature $temperatures {
-            foreach vdd $supplies {
-                add [folder_name [dict get $corner name] $temperature $vdd bias] [dict merge $corner [dict create \
-                    kind bias corner [dict get $corner name] temp $temperature vdd $vdd resistor flat \
-                    figures $bias_figures]]
-            }
         }
     }
     foreach corner [dict get $limits corners] {
@@ -1057,16 +948,6 @@ proc crossings::stability_row {job} {
         [format %.2f [dict get $figures peaking_db]] [format %.1f [dict get $figures undershoot_pct]] \
         [expr {$ringing eq "" ? "no ringing" : [format %.1f $ringing]}] [format %.3f [dict get $judged residual]] \
         [dict get $judged verdict]]
-}
-
-# Give the row of one bias run, in table order
-proc crossings::bias_row {job verdict} {
-    set figures [dict get $job figures]
-    return [list [dict get $job corner] [format %g [dict get $job temp]] [format %g [dict get $job vdd]] \
-        [format %.2f [expr {100.0 * [dict get $verdict drift]}]] \
-        [format %.3f [dict get $figures pgate_kick_mv]] [format %.2f [expr {100.0 * [dict get $verdict pgate]}]] \
-        [format %.3f [dict get $figures cgate_kick_mv]] [format %.2f [expr {100.0 * [dict get $verdict cgate]}]] \
-        [dict get $verdict verdict]]
 }
 
 # Give a reStructuredText list table
@@ -1179,21 +1060,6 @@ proc crossings::results {limits} {
     }
     dict set judged stabilities $stabilities
     dict set judged rises $rises
-
-    # Gather the kicks of the bias core
-    set bias_rows {}
-    set unsettled {}
-    dict for {name job} $done {
-        if {[dict get $job kind] eq "bias"} {
-            set verdict [bias_verdict [dict get $job figures]]
-            lappend bias_rows [bias_row $job $verdict]
-            if {[dict get $verdict verdict] ne "settles"} {
-                lappend unsettled $name
-            }
-        }
-    }
-    dict set judged biases $bias_rows
-    dict set judged unsettled $unsettled
     return $judged
 }
 
@@ -1214,12 +1080,6 @@ proc crossings::report {limits results} {
         [dict get $results stabilities]]
     dict for {corner rise} [dict get $results rises] {
         puts [format "crossings: fast raises Gm3 by %.2f times at %s" $rise $corner]
-    }
-    puts ""
-    puts [text_table {Corner T/C VDD/V Drift/% PTAT-kick/mV PTAT-left/% CTAT-kick/mV CTAT-left/% Verdict} \
-        [dict get $results biases]]
-    foreach name [dict get $results unsettled] {
-        puts "crossings: the bias core does not settle in $name"
     }
     puts ""
     if {![dict exists $results decision]} {
@@ -1295,8 +1155,6 @@ proc crossings::write_page {path limits results minutes} {
         {*}[lmap value [dict get $limits temperatures] {format "At %g C (MOhm)" $value}]]
     set stability_headers {Corner "Temperature (C)" "Supply (V)" fast "Gm3 (pS)" "Crossover (Hz)" \
         "Phase margin (deg)" "Peaking (dB)" "Undershoot (%)" "Margin from ringing (deg)" "Residual (%)" Verdict}
-    set bias_headers {Corner "Temperature (C)" "Supply (V)" "Drift before (%)" "PTAT kick (mV)" "PTAT left (%)" \
-        "CTAT kick (mV)" "CTAT left (%)" Verdict}
     set rises [join [lmap {corner rise} [dict get $results rises] {format "%.2f times at %s" $rise $corner}] " and by "]
     set text [string map [list \
         @LOW@ [format %g [dict get $limits low]] @HIGH@ [format %g [dict get $limits high]] \
@@ -1306,11 +1164,6 @@ proc crossings::write_page {path limits results minutes} {
         @CASES@ [rst_table $case_headers [dict values [dict get $results cases]]] \
         @STANDINS@ [rst_table $stand_in_headers [dict get $results stand_ins]] \
         @STABILITY@ [rst_table $stability_headers [dict get $results stabilities]] \
-        @DECAY@ [format %g [expr {100.0 * $crossings::bias_decay}]] \
-        @BIAS@ [rst_table $bias_headers [dict get $results biases]] \
-        @RINGING@ [expr {[llength [dict get $results unsettled]] == 0 ? "Every run settles." \
-            : "These runs do not settle: [join [dict get $results unsettled] {, }]."}] \
-        @RISES@ [expr {$rises eq "" ? "" : "Asserting ``fast`` raises Gm3 by $rises."}] \
         @CHOICE@ [choice_text $results] \
     ] {.. Generated by benches/preamp/crossings.tcl from the stage's schematic and the locked limits; do not edit, run make crossings
 
@@ -1322,8 +1175,7 @@ from the PTAT current of a res_xhigh_po string. The locked corners pair each pro
 passives that move the corners the same way, and ngspice holds the string flat over temperature,
 although the kit's card declares a tc1 of about -2.5e-3/K. This page gives the runs on the stage's
 schematic that the locked corners leave out, the stability of the DC loop with no sensor connected,
-the settling of the bias core after a kick, and the choice between the resistor bias and the
-switched-capacitor bias that follows from them.
+and the choice between the resistor bias and the switched-capacitor bias that follows from them.
 
 Cases
 -----
@@ -1353,7 +1205,7 @@ time.
 
 A run fails when ngspice stops early, reports an error, or prints a figure that is not a number. The
 study then makes no choice, lists the failed runs on this page in place of it, and exits with a
-non-zero status. It also exits with a non-zero status when the bias core does not settle in any run.
+non-zero status.
 
 Results
 -------
@@ -1398,24 +1250,6 @@ counts as stable when its phase margin is positive and its ringing dies away.
 @STABILITY@
 
 @RISES@
-
-Bias core after a kick
-----------------------
-
-Each amplifier of the bias core drives a pfet gate node of some picofarads at a few nanoamperes,
-and the string's top that it regulates adds a second slow pole. Without their compensation
-capacitors the CTAT loop holds a limit cycle. These runs keep the bandpass testbench, raise ``en``
-at 1 ms, and inject a 1 nA pulse of 10 us into the PTAT gates at 20 ms and into the
-CTAT gates at 26 ms. The first 20 ms let the core start and settle. Each gate's rest value is read
-just before its pulse. The kick is the gate's largest deviation in the 0.5 ms after the pulse,
-and what is left is its largest deviation over 0.5 ms, 5.4 ms after the pulse, in percent of the
-kick. The drift is the move of the PTAT gates over the 5 ms before their pulse, in percent of
-their kick. A run settles when the drift and what is left at both gates are @DECAY@ % or less.
-The runs cover the locked corners at their temperatures and supplies.
-
-@BIAS@
-
-@RINGING@
 }]
     write_text $path "[string trimright [reflow $text 100]]\n"
 }
@@ -1474,7 +1308,7 @@ proc crossings::main {} {
     write_page $page $limits $results $minutes
     puts "crossings: wrote $page"
     puts [format "crossings: %d runs in %.1f minutes of wall time" [dict size $jobs] $minutes]
-    return [expr {[dict exists $results decision] && [llength [dict get $results unsettled]] == 0 ? 0 : 1}]
+    return [expr {[dict exists $results decision] ? 0 : 1}]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -42,8 +42,8 @@ namespace eval modes {
 
     # Limits of a transient run
     # Compare the final operating point's supply current with the end of the
-    # count, because at gmin=1e-15 an operating point that needs true gmin
-    # stepping can land on a spurious state.
+    # count, which catches an operating point on a spurious state as well as
+    # a run whose bias core never started.
     variable start_limit_mv 10
     variable vref_limit_mv 0.1
     variable supply_limit 0.01
@@ -568,6 +568,8 @@ proc modes::transient_deck {folder corner step_mv offset_mv} {
         "* Step the sensor source when hold falls, from in at 0 V" \
         [format "vs source 0 dc 0 pwl(0 0 %.9g 0 %.9g %s)" $hold [expr {$hold + $edge}] $step] \
         "csensor source in [sensor]" ".ic v(in)=0" "xdut vdd vss in out en hold fast preamp" "" \
+        "* Start the final operating point near vref, as the bandpass bench does" \
+        ".nodeset v(in)=0.4 v(out)=0.4" "" \
         ".control" "set num_threads=1" "" \
         "* Run from en low to past the end of the count" \
         "* The transient runs first, because an operating point taken before it" \
@@ -611,7 +613,7 @@ proc modes::judge_run {result settle_min settle_max} {
         }
         set supply [expr {[dict get $figures supply_final] / [dict get $figures supply_end]}]
         if {abs($supply - 1.0) > $supply_limit} {
-            error [format "the operating point draws %.2f times the supply current of the end of the count, so it is not the state that the run settles to" $supply]
+            error [format "the final operating point draws %.2f times the supply current of the end of the count, so the run ends in another state" $supply]
         }
         set start_mv [expr {1e3 * [dict get $figures in_start]}]
         if {abs($start_mv) > $start_limit_mv} {
@@ -815,7 +817,8 @@ proc modes::write_page {dc transient} {
         "A run that ngspice does not finish, or that stops before the end of the count, fails. The" \
         [format "runs use ``.option %s`` and a time step of at most %g ms." $options [expr {1e3 * $max_step}]] \
         "The final operating point is taken after the transient with reltol at ngspice's default of" \
-        "1e-3, because at ss_hh its source stepping fails at 1e-4 and lands on a false state." \
+        "1e-3 and the bandpass bench's nodeset, because at ss_hh its source stepping fails at 1e-4" \
+        "and lands on a false state." \
         "The corners are the locked ones, and ss_hh takes the kit's ss transistors with its high" \
         "resistor and capacitor models swapped in." ""
     set rows {}
