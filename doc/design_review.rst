@@ -327,10 +327,9 @@ checks that were made on the second and third reviews follow the table.
        ``vref`` charging Ct through the closed switch at the slowest point,
        doubled, and the whole count from the fast-mode error, and writes
        both into ``blocks/preamp/params.tcl``. ``make modes`` stands in for
-       the counter with three sources and starts ``in`` at 0 V. At tt
-       ``vref`` is within 0.017 mV of its final value when ``hold`` falls.
-       At ss_hh the bias core starts late or not at all, which the sizing
-       leaves out, as the findings below describe. The
+       the counter with three sources and starts ``in`` at 0 V. When
+       ``hold`` falls, ``vref`` is within 0.023 mV of its final value at tt
+       and within 0.080 mV at ss_hh, against 0.1 mV. The
        counter and the rows stay open under ``matchstack:counter:xspice``,
        ``matchstack:stage:preamp``, ``preamp:spec:settle`` and
        ``preamp:spec:settle_time``.
@@ -454,10 +453,9 @@ checks that were made on the second and third reviews follow the table.
      - The settle and settle_time rows.
      - Partly covered. The transient runs of ``make modes`` step the sensor
        source by -5 and +5 mV when ``hold`` falls, and a third run adds
-       Gm1's 3-sigma offset of 0.75 mV as a source at its input. At tt all
-       three end the count with ``out`` 6.9 mV from its final value,
-       inside 10 mV. At ss_hh the offset run ends 6.35 mV from it, but in
-       the two step runs the bias core did not start. The
+       Gm1's 3-sigma offset of 0.75 mV as a source at its input. All six
+       runs at tt and ss_hh end the count with ``out`` 6.26 to 6.96 mV
+       from its final value, inside 10 mV. The
        rows stay open under ``preamp:spec:settle``,
        ``preamp:spec:settle_time`` and ``preamp:spec:settle_offset``.
 
@@ -508,15 +506,15 @@ These came out of the runs on the schematic in this release.
   bench in ``make crossings`` was tried, but too many of its runs crawled
   through the core's start-up and met the study's time limit, so it was
   taken out again.
-* The bias core starts late or not at all at ss_hh, 0 C and 1.5 V. Two
-  rounds of the three transient runs there, which differ only in the
-  nodeset of the final operating point, gave three runs whose core never
-  started within the count. In the other three ``vref`` began to rise about
-  85 ms after ``en``, and in two of them it was still 0.3 mV short of its
-  final value when ``hold`` fell at 125 ms, against the 0.1 mV that the
-  hold part of the count is sized for. The sizing code leaves the start-up
-  time out of that part. The pull-up chain of the start-up circuit, 20
-  pfets of W 0.42 by L 16 um in series, passes too little current there.
+* With time steps of up to 1 ms, ngspice started the bias core at ss_hh,
+  0 C and 1.5 V about 85 ms after ``en`` in some runs and not within the
+  count in others, which looked like a weak start-up. With steps of 0.1 ms
+  the core starts 8.3 ms after ``en``, carries its full current by 25 ms,
+  and ``vref`` settles about 75 ms after ``en``, inside the hold part of
+  125 ms. ``make modes`` now holds the step to 0.1 ms until 5 ms after
+  ``hold`` falls. The sizing code's hold part leaves the start-up time out,
+  and at ss_hh ``vref`` ends it 0.080 mV from its final value, close to
+  the 0.1 mV that it is sized for.
 * With ``en`` high, an operating point of the stage can land on the bias
   core's zero-current state, or on a state with the CTAT amplifier starved.
   The bandpass bench's ``.nodeset`` and its options found the true point at

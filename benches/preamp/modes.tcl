@@ -37,6 +37,14 @@ namespace eval modes {
     variable edge 1e-6
     variable max_step 1e-3
     variable after_count 1e-3
+
+    # Pace the hold part of the count
+    # A source with a corner every 0.1 ms holds the step there until 5 ms
+    # after hold falls. With 1 ms steps at ss_hh, ngspice started the bias
+    # core about 85 ms after en or not at all, where 0.1 ms steps start it
+    # within 10 ms and settle vref within 80 ms.
+    variable pace_step 1e-4
+    variable pace_after_hold 5e-3
     variable options "gmin=1e-15 rshunt=1e15 gminsteps=0 reltol=1e-4 chgtol=1e-16"
     variable corners {tt ss_hh}
 
@@ -537,12 +545,29 @@ proc modes::timing {} {
     return [dict create enable $enable_at hold $hold end $end stop [expr {$end + $after_count}]]
 }
 
+# Give the lines of a source whose corners pace the steps up to a time
+proc modes::pace_lines {until} {
+    variable pace_step
+    set count [expr {int(ceil($until / $pace_step))}]
+    set points {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend points [format "%.6g 0" [expr {$index * $pace_step}]]
+    }
+    set lines [list "vpace pace 0 pwl("]
+    for {set index 0} {$index < [llength $points]} {incr index 10} {
+        lappend lines "+ [join [lrange $points $index [expr {$index + 9}]]]"
+    }
+    lappend lines "+ )" "rpace pace 0 1g"
+    return $lines
+}
+
 # Write the transient deck of one run
 proc modes::transient_deck {folder corner step_mv offset_mv} {
     variable netlist
     variable options
     variable edge
     variable max_step
+    variable pace_after_hold
     set vdd [dict get $corner vdd]
     set time [timing]
     set stage $netlist
@@ -570,6 +595,8 @@ proc modes::transient_deck {folder corner step_mv offset_mv} {
         "csensor source in [sensor]" ".ic v(in)=0" "xdut vdd vss in out en hold fast preamp" "" \
         "* Start the final operating point near vref, as the bandpass bench does" \
         ".nodeset v(in)=0.4 v(out)=0.4" "" \
+        "* Pace the steps through the start-up and the hold part" \
+        {*}[pace_lines [expr {$hold + $pace_after_hold}]] "" \
         ".control" "set num_threads=1" "" \
         "* Run from en low to past the end of the count" \
         "* The transient runs first, because an operating point taken before it" \
@@ -721,6 +748,8 @@ proc modes::write_page {dc transient} {
     variable vref_limit_mv
     variable supply_limit
     variable max_step
+    variable pace_step
+    variable pace_after_hold
     variable clock
     variable options
     set params [params]
@@ -816,6 +845,9 @@ proc modes::write_page {dc transient} {
         [format "- The final operating point draws the supply current of the end of the count within %g %%." [expr {100 * $supply_limit}]] "" \
         "A run that ngspice does not finish, or that stops before the end of the count, fails. The" \
         [format "runs use ``.option %s`` and a time step of at most %g ms." $options [expr {1e3 * $max_step}]] \
+        [format "A source with a corner every %g ms holds the step to that until %g ms after ``hold`` falls," \
+            [expr {1e3 * $pace_step}] [expr {1e3 * $pace_after_hold}]] \
+        "because with 1 ms steps ngspice started the bias core at ss_hh late or not at all." \
         "The final operating point is taken after the transient with reltol at ngspice's default of" \
         "1e-3 and the bandpass bench's nodeset, because at ss_hh its source stepping fails at 1e-4" \
         "and lands on a false state." \
