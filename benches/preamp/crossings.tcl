@@ -102,10 +102,13 @@ if {![info exists ::env(PDK_ROOT)]} {
 
 # File helpers
 
-# Read and write whole files
-source [file join [file dirname [file normalize [info script]]] files.tcl]
-interp alias {} crossings::read_text {} benchfiles::read
-interp alias {} crossings::write_text {} benchfiles::write
+# Read and write whole files, and give the kit's model cards
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+interp alias {} crossings::read_text {} common::read
+interp alias {} crossings::write_text {} common::write
+interp alias {} crossings::models {} common::models
+interp alias {} crossings::tables {} common::tables
+interp alias {} crossings::key {} common::key
 
 # Accept only a plain decimal number that is finite
 proc crossings::finite {value} {
@@ -114,40 +117,6 @@ proc crossings::finite {value} {
 }
 
 # Limits and options
-
-# Split a TOML text into its tables, each a header and a body
-proc crossings::tables {text} {
-    set tables {}
-    set header ""
-    set body ""
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\[\[?[^\]]+\]\]?)\s*(#.*)?$} $line -> next]} {
-            lappend tables $header $body
-            set header $next
-            set body ""
-        } else {
-            append body $line \n
-        }
-    }
-    lappend tables $header $body
-    return $tables
-}
-
-# Read one key of a table body, without its quotes
-# An empty default makes the key required.
-proc crossings::key {body name {default ""}} {
-    if {![regexp -line "^\\s*$name\\s*=\\s*(.*)$" $body -> value]} {
-        if {$default ne ""} {
-            return $default
-        }
-        error "no key $name in: [string trim $body]"
-    }
-    if {[regexp {^"([^"]*)"} [string trim $value] -> text]} {
-        return $text
-    }
-    regsub {\s*#.*$} $value {} value
-    return [string trim $value]
-}
 
 # Pass a finite number through, or fail with what it stands for
 proc crossings::number {what value} {
@@ -215,65 +184,6 @@ proc crossings::spice_options {path} {
 }
 
 # Models
-
-# Give a section of a model library as cards, with whole paths
-# The sections that it calls are written out in place.
-proc crossings::section {path name} {
-    set lines {}
-    set inside 0
-    foreach line [split [read_text $path] \n] {
-        set words [lmap word [regexp -all -inline {\S+} $line] {string trim $word "\"'"}]
-        if {!$inside} {
-            set inside [expr {[lindex $words 0] eq ".lib" && [lindex $words 1] eq $name && [llength $words] == 2}]
-            continue
-        }
-        switch -- [lindex $words 0] {
-            .endl {
-                return $lines
-            }
-            .lib {
-                lappend lines {*}[section [file join [file dirname $path] [lindex $words 1]] [lindex $words 2]]
-            }
-            .include {
-                lappend lines ".include [file join [file dirname $path] [lindex $words 1]]"
-            }
-            default {
-                if {[string index $line 0] eq "."} {
-                    lappend lines $line
-                }
-            }
-        }
-    }
-    error "$path has no section $name"
-}
-
-# Give the model cards of a process with its passives at a level
-# The kit pairs its passive corners with typical transistors only, so the
-# passive files of a process section are swapped for those of the level.
-proc crossings::models {process passives} {
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {$process ni {tt ss ff sf fs}} {
-        error "process $process is not one of tt ss ff sf fs"
-    }
-    if {$passives ni {nom low high}} {
-        error "passives $passives are not one of nom low high"
-    }
-    set text [join [section $library $process] \n]
-    if {$passives ne "nom"} {
-        if {[string first res_nom $text] < 0} {
-            error "section $process of the kit names no passive corner to replace"
-        }
-        set text [string map [list res_nom res_$passives cap_nom cap_$passives \
-            res_typical__cap_typical res_${passives}__cap_$passives] $text]
-    }
-    set lines [split $text \n]
-    foreach line $lines {
-        if {[regexp {^\.include\s+(\S+)} $line -> path] && ![file readable $path]} {
-            error "model file $path is missing"
-        }
-    }
-    return $lines
-}
 
 # Read the res_xhigh_po body's tc1, tc2 and tnom, and the sheet value, from the cards
 # The corner factor is the section's own.

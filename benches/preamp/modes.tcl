@@ -12,8 +12,6 @@ namespace eval modes {
     variable sizing_page [file join $root doc sizing.rst]
     variable page [file join $root doc modes.rst]
     variable runs [file join $root build modes]
-    variable library [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
-        sky130A libs.tech combined sky130.lib.spice]
 
     # Operating point of the DC check
     variable dc_point {name ss process ss res typ cap typ temp 0 vdd 1.5}
@@ -62,9 +60,9 @@ namespace eval modes {
 }
 
 # Read and write whole files
-source [file join [file dirname [file normalize [info script]]] files.tcl]
-interp alias {} modes::slurp {} benchfiles::read
-interp alias {} modes::spill {} benchfiles::write
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+interp alias {} modes::slurp {} common::read
+interp alias {} modes::spill {} common::write
 
 # Read the stage's sizes
 proc modes::params {} {
@@ -74,58 +72,29 @@ proc modes::params {} {
     return $::preamp::params
 }
 
-# Read the TOML blocks of one kind as dictionaries of plain values
-proc modes::toml_blocks {text kind} {
-    set blocks {}
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "\[\[$kind\]\]"} {
-            if {$inside} {
-                lappend blocks $block
-            }
-            set block {}
-            set inside 1
-        } elseif {[string index $line 0] eq "\["} {
-            if {$inside} {
-                lappend blocks $block
-            }
-            set inside 0
-        } elseif {$inside && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            dict set block $key [string trim $value \"]
-        }
-    }
-    if {$inside} {
-        lappend blocks $block
-    }
-    return $blocks
-}
-
 # Read the corners, the settle row and its steps from the locked limits
 proc modes::limits {} {
     variable limits_file
-    set text [slurp $limits_file]
     set corners {}
-    foreach block [toml_blocks $text corner] {
-        set corner [dict merge {res typ cap typ} $block]
-        dict set corners [dict get $corner name] $corner
-    }
-    foreach block [toml_blocks $text spec] {
-        if {[dict get $block name] ne "settle"} {
-            continue
-        }
-        foreach key {min max at} {
-            if {![dict exists $block $key]} {
-                error "the settle row has no $key"
+    set settle {}
+    foreach {header body} [common::tables [slurp $limits_file]] {
+        if {$header eq {[[corner]]}} {
+            set name [common::key $body name]
+            dict set corners $name [dict create name $name process [common::key $body process] \
+                res [common::key $body res typ] cap [common::key $body cap typ] \
+                temp [common::key $body temp] vdd [common::key $body vdd]]
+        } elseif {$header eq {[[spec]]} && [common::key $body name -] eq "settle" && $settle eq ""} {
+            if {![regexp {vin_step_mv\s*=\s*\[([^\]]*)\]} [common::key $body at] -> steps]} {
+                error "the settle row names no sensor steps"
             }
+            set settle [dict create settle_min [common::key $body min] settle_max [common::key $body max] \
+                steps [string map {, " "} $steps]]
         }
-        if {![regexp {vin_step_mv\s*=\s*\[([^\]]*)\]} [dict get $block at] -> steps]} {
-            error "the settle row names no sensor steps"
-        }
-        return [dict create corners $corners settle_min [dict get $block min] \
-            settle_max [dict get $block max] steps [string map {, " "} $steps]]
     }
-    error "the limits hold no settle row"
+    if {$settle eq ""} {
+        error "the limits hold no settle row"
+    }
+    return [dict merge [dict create corners $corners] $settle]
 }
 
 # Read the sensor capacitance from the bandpass bench
@@ -159,55 +128,16 @@ proc modes::gm1_offset_mv {} {
 }
 
 # Give the model lines of one corner
-# Write the kit's section out with whole paths, and swap in the passive
-# corner when it is not typical, because the kit pairs its passive corners
-# with typical transistors only.
+# The limits call typical passives typ, and the kit's files call them nom.
 proc modes::model_lines {corner} {
-    variable library
-    set lines [section_lines $library [dict get $corner process]]
-    set res [dict get $corner res]
-    set cap [dict get $corner cap]
-    if {$res ne "typ"} {
-        set text [join $lines \n]
-        if {[string first res_nom $text] < 0} {
-            error "section [dict get $corner process] of the kit names no passive corner to replace"
-        }
-        set text [string map [list res_nom res_$res cap_nom cap_$cap \
-            res_typical__cap_typical res_${res}__cap_$cap] $text]
-        set lines [split $text \n]
+    set levels [lmap part {res cap} {
+        set level [dict get $corner $part]
+        expr {$level eq "typ" ? "nom" : $level}
+    }]
+    if {[lindex $levels 0] ne [lindex $levels 1]} {
+        error "corner [dict get $corner name] moves res and cap apart, which the runs do not cover"
     }
-    return $lines
-}
-
-# Give the dot lines of one section of a model library, with its calls written out
-proc modes::section_lines {path name} {
-    set folder [file dirname $path]
-    set lines {}
-    set inside 0
-    foreach line [split [slurp $path] \n] {
-        set words [lmap word [regexp -all -inline {\S+} $line] {string trim $word {"'}}]
-        if {!$inside} {
-            set inside [expr {[lindex $words 0] eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $name}]
-            continue
-        }
-        switch -- [string tolower [lindex $words 0]] {
-            .endl {
-                return $lines
-            }
-            .lib {
-                lappend lines {*}[section_lines [file join $folder [lindex $words 1]] [lindex $words 2]]
-            }
-            .include {
-                lappend lines ".include [file join $folder [lindex $words 1]]"
-            }
-            default {
-                if {[string index [lindex $words 0] 0] eq "."} {
-                    lappend lines [string trim $line]
-                }
-            }
-        }
-    }
-    error "$path has no section $name"
+    return [common::models [dict get $corner process] [lindex $levels 0]]
 }
 
 # Give the current vectors of an instance's devices whose drain is its first port
