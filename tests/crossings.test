@@ -277,4 +277,24 @@ harness::case stability_judged {
         "out did not move after the kick"
 }
 
+# Judge the loop just inside and just past each of its limits
+# The residual is 1000 residual_v over excursion_mv in percent, so 0.0011 V
+# against 11 mV is 10 %, and its limit of 1 % sits at 0.00011 V.
+harness::case stability_each_limit {
+    set base {loop_phase_deg -127.0 undershoot_pct 15.0 residual_v 6e-8 excursion_mv 11.0}
+    foreach {what changes verdict} {
+        "margin +0.1 deg" {loop_phase_deg -179.9} stable
+        "margin -0.1 deg" {loop_phase_deg -180.1} "methods disagree"
+        "residual 0.99 %" {residual_v 1.089e-4} stable
+        "residual 1.01 %" {residual_v 1.111e-4} "methods disagree"
+        "undershoot 99.9 %" {undershoot_pct 99.9} stable
+        "undershoot 100.1 %" {undershoot_pct 100.1} "methods disagree"
+        "both past" {loop_phase_deg -180.1 residual_v 1.111e-4} unstable
+    } {
+        set judged [crossings::stability [dict merge $base $changes]]
+        puts "  $what: [dict get $judged verdict]"
+        harness::equal $what [dict get $judged verdict] $verdict
+    }
+}
+
 exit [harness::finish]

@@ -160,4 +160,59 @@ harness::case modes_transient_failed_run_failed {
     harness::equal "result after a stop" [dict get [modes::judge_run $log -10 10] passed] 0
 }
 
+# Give a transient log with some figures replaced or removed
+proc transient_with {changes {removed {}}} {
+    global stop
+    set log [transient_log $stop 0]
+    set lines {}
+    foreach line [split [dict get $log output] \n] {
+        set name [lindex $line 0]
+        if {$name in $removed} {
+            continue
+        }
+        if {[dict exists $changes $name]} {
+            set line "$name = [dict get $changes $name]"
+        }
+        lappend lines $line
+    }
+    return [dict replace $log output [join $lines \n]]
+}
+
+# Judge each limit of a run just inside and just past it
+harness::case modes_transient_each_limit {
+    foreach {what changes passed} {
+        "out at +9.9 mV" {out_end 0.4099} 1
+        "out at +10.1 mV" {out_end 0.4101} 0
+        "out at -9.9 mV" {out_end 0.3901} 1
+        "vref at +0.099 mV" {vref_hold 0.390099} 1
+        "vref at +0.101 mV" {vref_hold 0.390101} 0
+        "vref at -0.099 mV" {vref_hold 0.389901} 1
+        "vref at -0.101 mV" {vref_hold 0.389899} 0
+        "in at +9.9 mV" {in_start 0.0099} 1
+        "in at +10.1 mV" {in_start 0.0101} 0
+        "in at -10.1 mV" {in_start -0.0101} 0
+        "supply 0.9 % high" {supply_final -1.24107e-07} 1
+        "supply 1.1 % high" {supply_final -1.24353e-07} 0
+        "supply 0.9 % low" {supply_final -1.21893e-07} 1
+        "supply 1.1 % low" {supply_final -1.21647e-07} 0
+    } {
+        set judged [modes::judge_run [transient_with $changes] -10 10]
+        puts "  $what: [expr {[dict get $judged passed] ? {pass} : [dict get $judged reason]}]"
+        harness::equal $what [dict get $judged passed] $passed
+    }
+}
+
+# Fail a run whose log holds a garbled or missing figure
+harness::case modes_transient_garbled_log_failed {
+    foreach {what log} [list \
+        "garbled vref_hold" [transient_with {vref_hold 3.9e-01x}] \
+        "vref_hold nan" [transient_with {vref_hold nan}] \
+        "missing out_end" [transient_with {} out_end] \
+        "missing supply_final" [transient_with {} supply_final]] {
+        set judged [modes::judge_run $log -10 10]
+        puts "  $what: [dict get $judged reason]"
+        harness::equal $what [dict get $judged passed] 0
+    }
+}
+
 exit [harness::finish]
