@@ -94,8 +94,8 @@ Runs in this release
        grouped by block and compared with the sizing model's noise sum.
    * - ``make crossings``
      - The crossing corners, the locked corners with the card's tc1 and tc2
-       on stand-in strings, the DC loop with no sensor, and a kick of each
-       loop of the bias core, with the choice of bias.
+       on stand-in strings, and the DC loop with no sensor, with the choice
+       of bias.
    * - ``make modes``
      - The DC test of Gm3's two modes at ss, 0 C and 1.5 V, and six
        transient runs from ``en`` through ``hold`` and ``fast`` at tt and
