@@ -8,7 +8,7 @@ CONFIGURATIONS := primitives preamp
 LIBRARY := $(wildcard lib/matchstack/*.tcl)
 PYTHON ?= python3
 
-.PHONY: all cells views signoff check-rings sizing sizing-sweep sizing-annotate schematic noise-check modes crossings test clean $(addprefix signoff-,$(CONFIGURATIONS))
+.PHONY: all cells views signoff check-rings sizing sizing-sweep sizing-annotate schematic noise-check modes crossings mc-corners test clean $(addprefix signoff-,$(CONFIGURATIONS))
 
 all: signoff
 
@@ -70,6 +70,10 @@ modes: blocks/preamp/preamp.spice
 # Run the crossing and temperature corners on the schematic and choose the bias
 crossings: blocks/preamp/preamp.spice
 	tclsh benches/preamp/crossings.tcl
+
+# Run 40 mismatch samples at every locked point and write the yield page
+mc-corners: blocks/preamp/preamp.spice
+	tclsh benches/preamp/mc_corners.tcl
 
 # Run the project's own tests
 test:
