@@ -31,21 +31,20 @@ harness::case margin_to_nearer_limit {
     near "margin at 4 Hz" [crossings::margin 4 5 10] -20.0
 }
 
-# Keep the resistor just above the rule and drop it just below, at each limit
-harness::case rule_just_past_each_way {
-    harness::equal "rule" $crossings::rule 5.0
-    foreach {frequency margin choice} {
-        5.2505 5.01 resistor
-        5.2495 4.99 {switched capacitor}
-        9.499 5.01 resistor
-        9.501 4.99 {switched capacitor}
+# Report the least margin just inside and just past each limit
+harness::case least_margin_just_past_each_limit {
+    foreach {frequency margin} {
+        5.0005 0.01
+        4.9995 -0.01
+        9.999 0.01
+        10.001 -0.01
     } {
-        set decision [crossings::decide [list centre 7.07 edge $frequency] 5 10 $crossings::rule]
-        puts [format "  f_lp %.4f Hz: least %.2f %% at %s, %s" $frequency \
-            [dict get $decision margin] [dict get $decision case] [dict get $decision choice]]
+        set decision [crossings::decide [list centre 7.07 edge $frequency] 5 10]
+        puts [format "  f_lp %.4f Hz: least %.2f %% at %s" $frequency \
+            [dict get $decision margin] [dict get $decision case]]
         harness::equal "case at $frequency Hz" [dict get $decision case] edge
         near "least margin at $frequency Hz" [dict get $decision margin] $margin
-        harness::equal "choice at $frequency Hz" [dict get $decision choice] $choice
+        harness::equal "keys at $frequency Hz" [lsort [dict keys $decision]] {case margin}
     }
 }
 
@@ -58,20 +57,18 @@ harness::case least_of_unequal_margins_in_both_orders {
         near "least margin" $margin 6.0
     }
     foreach order {{wide 9.3 narrow 5.2} {narrow 5.2 wide 9.3}} {
-        set decision [crossings::decide $order 5 10 $crossings::rule]
+        set decision [crossings::decide $order 5 10]
         harness::equal "least case" [dict get $decision case] narrow
         near "least margin" [dict get $decision margin] 4.0
-        harness::equal "choice" [dict get $decision choice] "switched capacitor"
     }
 }
 
 # Refuse to judge no run, or a run without a finite f_lp
 harness::case no_figure_never_judged {
-    harness::raises {crossings::decide {} 5 10 5} "no run to judge"
+    harness::raises {crossings::decide {} 5 10} "no run to judge"
     foreach value {{} nan inf 7.08Note: 0x10} {
-        harness::raises {crossings::decide [list good 7.0 broken $value] 5 10 5} "broken has no f_lp figure"
+        harness::raises {crossings::decide [list good 7.0 broken $value] 5 10} "broken has no f_lp figure"
     }
-    harness::raises {crossings::choose {} 5} "least margin reads '', not a number"
 }
 
 # Read every figure of a complete run
@@ -85,7 +82,7 @@ harness::case complete_log_read {
 }
 
 # Fail a log that lacks a figure, a garbled one, and one whose measure failed
-# None of them may give a value, zero included, nor reach a choice.
+# None of them may give a value, zero included, nor a least margin.
 foreach {name pattern} {
     lacks_figure "the log prints no f_lp_hz"
     garbled "f_lp_hz reads '7.08Note:', not a number"
@@ -95,7 +92,7 @@ foreach {name pattern} {
         set message [harness::raises {crossings::read_run $folder $names} $pattern]
         puts "  refused: $message"
         harness::raises {
-            crossings::decide [list case [dict get [crossings::read_run $folder $names] f_lp_hz]] 5 10 5
+            crossings::decide [list case [dict get [crossings::read_run $folder $names] f_lp_hz]] 5 10
         } $pattern
     }} [file join $cases $name] $names $pattern]
 }
@@ -208,7 +205,7 @@ harness::case stability_bench_without_sensor {
 
 # Run jobs through a stand-in ngspice, two at a time
 # A good run passes, and a crashed run or one that prints nothing fails and
-# leaves the study without a choice.
+# leaves the study without a least margin.
 harness::case runs_two_at_a_time_and_fail_on_crash {
     set scratch [harness::scratch crossings_runs]
     set bin [file join $scratch bin]
@@ -250,11 +247,11 @@ harness::case runs_two_at_a_time_and_fail_on_crash {
     harness::equal "most runs at a time" $most 2
     set results [crossings::results [crossings::limits [file join $harness::root signoff preamp.limits.toml]]]
     if {[dict exists $results decision]} {
-        error "a choice was made with two failed runs"
+        error "a least margin was given with two failed runs"
     }
     harness::equal "failures" [lmap failure [dict get $results failures] {lindex $failure 0}] {crash silent}
-    if {![string match "*2 of the runs failed, so the study makes no choice*" [crossings::choice_text $results]]} {
-        error "the page does not say that no choice is made"
+    if {![string match "2 of the runs failed, so the study gives no least margin*" [crossings::choice_text $results]]} {
+        error "the page does not say that no least margin is given"
     }
 }
 
