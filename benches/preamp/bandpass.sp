@@ -20,24 +20,41 @@ csensor source in 550p
 
 xdut vdd vss in out en hold fast preamp
 
-* Start the operating point near vref
+* Start every node at the typical operating point
 * With ngspice's gmin stepping, the solver settled at some corners on a false
 * point with in at vdd, Gm2's pair sources above vdd and milliamperes flowing
 * back into the supply. The options line turns the stepping off and puts
-* 1e15 ohm on every node, which adds under 1 fA anywhere, and this nodeset
-* starts the loop at its own level. Together they found the true point at
-* all 42 process, passive, temperature and supply cases that were tried.
-.nodeset v(in)=0.4 v(out)=0.4
+* 1e15 ohm on every node, which adds under 1 fA anywhere. A nodeset on in and
+* out alone still let mismatch samples at ss_hh and ff_ll settle on false
+* points, so every node of the stage starts at its solved value at tt, 27 C
+* and 1.5 V, with the nodes that hang from vdd written relative to it.
+.nodeset v(in)=0.394 v(out)=0.411 v(xdut.cgate)={vdd-0.958} v(xdut.ctat_mirror)={vdd-0.808}
++ v(xdut.ctat_tail)=0.259 v(xdut.ctat_top)=0.577 v(xdut.emitter1)=0.578 v(xdut.emitter8)=0.523
++ v(xdut.en_b)=0.000 v(xdut.gm1_bias)={vdd-1.005} v(xdut.gm1_drain_a)=0.570
++ v(xdut.gm1_drain_b)=0.570 v(xdut.gm1_load)={vdd-1.093} v(xdut.gm1_tail)={vdd-0.245}
++ v(xdut.gm2_bias)={vdd-0.927} v(xdut.gm2_drain_a)=0.369 v(xdut.gm2_drain_b)=0.380
++ v(xdut.gm2_source_a)={vdd-0.263} v(xdut.gm2_source_b)={vdd-0.267} v(xdut.gm2_top_a)={vdd-0.704}
++ v(xdut.gm3_bias)={vdd-0.961} v(xdut.gm3_drain_a)=0.305 v(xdut.gm3_drain_b)=0.307
++ v(xdut.gm3_source_a)={vdd-0.236} v(xdut.gm3_source_b)={vdd-0.248} v(xdut.gm3_tap_a)=0.039
++ v(xdut.gm3_tap_b)=0.038 v(xdut.gm3_top_a)={vdd-0.593} v(xdut.pgate)={vdd-0.869}
++ v(xdut.ptat_mirror)={vdd-0.808} v(xdut.ptat_tail)=0.260 v(xdut.start)=0.000
++ v(xdut.start_supply)={vdd} v(xdut.string_top)=0.578 v(xdut.sum)=0.316 v(xdut.vref)=0.393
++ v(xdut.vref_bias)={vdd-0.898}
 
 .control
 set num_threads=1
 
 * Operating point and supply current
+* Write every node of the point to a file before the AC runs, so that the
+* post script can refuse a false point.
 op
+print all > operating_point.txt
 let idd_na = -1e9*i(vdd)
 let out_dc_mv = 1000*v(out)
 let vref_dc_mv = 1000*v(xdut.vref)
-print idd_na out_dc_mv vref_dc_mv
+let residual_mv = out_dc_mv - vref_dc_mv
+let supply = v(vdd)
+print idd_na out_dc_mv vref_dc_mv residual_mv
 
 * Gain and both corners from the source
 ac dec 100 0.01 1000
@@ -72,5 +89,16 @@ alter @vs[acmag] = 1
 noise v(out) vs dec 100 0.5 7 1
 let noise_uv = 1e6*inoise_total
 print noise_uv
+
+* Operating point with Gm3 in its fast mode
+* The shift of out between the two modes is what the count leaves on out
+* when fast falls.
+alter vfast dc = op1.supply
+op
+print all > fast_point.txt
+let out_fast_mv = 1000*v(out)
+let idd_fast_na = -1e9*i(vdd)
+let shift_mv = out_fast_mv - op1.out_dc_mv
+print out_fast_mv idd_fast_na shift_mv
 .endc
 .end
