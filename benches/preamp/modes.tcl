@@ -4,7 +4,8 @@
 # tests/preamp_modes.test for the DC check, which then runs nothing else.
 
 namespace eval modes {
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable script [file normalize [info script]]
+    variable root [file dirname [file dirname [file dirname $script]]]
     variable netlist [file join $root blocks preamp preamp.spice]
     variable params_file [file join $root blocks preamp params.tcl]
     variable bandpass [file join $root benches preamp bandpass.sp]
@@ -13,7 +14,9 @@ namespace eval modes {
     variable page [file join $root doc modes.rst]
     variable runs [file join $root build modes]
 
-    # Operating point of the DC check
+    # Extra point of the DC check
+    # The band below was measured at ss and 0 C with typical passives, so
+    # the check runs there as well as at every locked point.
     variable dc_point {name ss process ss res typ cap typ temp 0 vdd 1.5}
 
     # Fast over normal current of each chain, as a fraction of K
@@ -44,7 +47,6 @@ namespace eval modes {
     variable pace_step 1e-4
     variable pace_after_hold 5e-3
     variable options "gmin=1e-15 rshunt=1e15 gminsteps=0 reltol=1e-4 chgtol=1e-16"
-    variable corners {tt ss_hh}
 
     # Limits of a transient run
     # Compare the final operating point's supply current with the end of the
@@ -72,29 +74,116 @@ proc modes::params {} {
     return $::preamp::params
 }
 
-# Read the corners, the settle row and its steps from the locked limits
-proc modes::limits {} {
+# Read one corner of the limits, the given one in the file's order
+# The limits call typical passives typ, and leave them out when they are.
+proc modes::read_corner {body index} {
+    set name [common::key $body name -]
+    if {$name eq "-"} {
+        error "corner $index of the limits has no name"
+    }
+    set corner [dict create name $name]
+    foreach key {process temp vdd} {
+        set value [common::key $body $key -]
+        if {$value eq "-"} {
+            error "corner $name has no $key"
+        }
+        if {$key ne "process" && ![is_number $value]} {
+            error "corner $name gives $key as '$value', not a number"
+        }
+        dict set corner $key $value
+    }
+    foreach part {res cap} {
+        dict set corner $part [common::key $body $part typ]
+    }
+    return $corner
+}
+
+# Read the supplies that one row of the limits names in its at table
+proc modes::row_supplies {body} {
+    set at [common::key $body at -]
+    if {![regexp {\mvdd\s*=\s*(\[[^\]]*\]|[^,\}\s]+)} $at -> values]} {
+        return {}
+    }
+    set supplies {}
+    foreach value [split [string trim $values {[]}] ,] {
+        set value [string trim $value]
+        if {![is_number $value]} {
+            error "row [common::key $body name -] names a supply of '$value', not a number"
+        }
+        lappend supplies $value
+    }
+    return $supplies
+}
+
+# Read the corners, the supplies, the settle row and its steps from the locked limits
+# The supplies are every vdd that a row's at table names. Each corner's own
+# vdd must be one of them, so that the points include the corner itself.
+proc modes::limits {{path ""}} {
     variable limits_file
+    if {$path eq ""} {
+        set path $limits_file
+    }
     set corners {}
+    set supplies {}
     set settle {}
-    foreach {header body} [common::tables [slurp $limits_file]] {
+    foreach {header body} [common::tables [slurp $path]] {
         if {$header eq {[[corner]]}} {
-            set name [common::key $body name]
-            dict set corners $name [dict create name $name process [common::key $body process] \
-                res [common::key $body res typ] cap [common::key $body cap typ] \
-                temp [common::key $body temp] vdd [common::key $body vdd]]
-        } elseif {$header eq {[[spec]]} && [common::key $body name -] eq "settle" && $settle eq ""} {
-            if {![regexp {vin_step_mv\s*=\s*\[([^\]]*)\]} [common::key $body at] -> steps]} {
-                error "the settle row names no sensor steps"
+            set corner [read_corner $body [expr {[dict size $corners] + 1}]]
+            set name [dict get $corner name]
+            if {[dict exists $corners $name]} {
+                error "the limits hold corner $name twice"
             }
-            set settle [dict create settle_min [common::key $body min] settle_max [common::key $body max] \
-                steps [string map {, " "} $steps]]
+            dict set corners $name $corner
+        } elseif {$header eq {[[spec]]}} {
+            lappend supplies {*}[row_supplies $body]
+            if {[common::key $body name -] eq "settle" && $settle eq ""} {
+                if {![regexp {vin_step_mv\s*=\s*\[([^\]]*)\]} [common::key $body at] -> steps]} {
+                    error "the settle row names no sensor steps"
+                }
+                set settle [dict create settle_min [common::key $body min] settle_max [common::key $body max] \
+                    steps [string map {, " "} $steps]]
+            }
         }
     }
     if {$settle eq ""} {
         error "the limits hold no settle row"
     }
-    return [dict merge [dict create corners $corners] $settle]
+    if {[dict size $corners] == 0} {
+        error "the limits hold no corner"
+    }
+    if {[llength $supplies] == 0} {
+        error "no row of the limits names a supply"
+    }
+    set supplies [lmap vdd [lsort -real -unique $supplies] {format %g $vdd}]
+    if {[llength $supplies] < 2} {
+        error "the rows of the limits name only the supply $supplies V, where the runs need a low and a high one"
+    }
+    dict for {name corner} $corners {
+        set vdd [dict get $corner vdd]
+        if {[lsearch -exact -real $supplies $vdd] < 0} {
+            error "corner $name runs at $vdd V, a supply that no row of the limits names"
+        }
+    }
+    return [dict merge [dict create corners $corners supplies $supplies] $settle]
+}
+
+# Give every point of the runs, each locked corner at each supply
+proc modes::points {limits} {
+    set points {}
+    dict for {name corner} [dict get $limits corners] {
+        foreach vdd [dict get $limits supplies] {
+            lappend points [dict replace $corner vdd $vdd]
+        }
+    }
+    return $points
+}
+
+# Name a point in a folder and on the page
+proc modes::point_tag {point} {
+    return [format "%s_%sv" [dict get $point name] [string map {. p} [format %g [dict get $point vdd]]]]
+}
+proc modes::point_label {point} {
+    return [format "%s, %s C, %g V" [dict get $point name] [dict get $point temp] [dict get $point vdd]]
 }
 
 # Read the sensor capacitance from the bandpass bench
@@ -180,17 +269,16 @@ proc modes::spiceinit {folder} {
     spill [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 }
 
-# Write the DC deck of both modes
-proc modes::dc_deck {folder netlist} {
-    variable dc_point
+# Write the DC deck of both modes at one point
+proc modes::dc_deck {folder netlist point} {
     variable options
-    set vdd [dict get $dc_point vdd]
+    set vdd [dict get $point vdd]
     foreach chain {a b} {
         set sum($chain) [join [drain_vectors $netlist xgm3_top_$chain] " + "]
     }
     set lines [list "Normal and fast mode of Gm3 at DC" "" "* Load the models and the stage"]
-    lappend lines {*}[model_lines $dc_point] ".include $netlist" ".option $options" \
-        ".temp [dict get $dc_point temp]" "" \
+    lappend lines {*}[model_lines $point] ".include $netlist" ".option $options" \
+        ".temp [dict get $point temp]" "" \
         "* Enable the stage with the hold switch open" \
         "vdd vdd 0 $vdd" "vss vss 0 0" "ven en 0 $vdd" "vhold hold 0 0" "vfast fast 0 0" \
         "vs source 0 0" "csensor source in [sensor]" "xdut vdd vss in out en hold fast preamp" "" \
@@ -408,24 +496,18 @@ proc modes::snapshot {folder} {
     }
 }
 
-# Run the DC check of both modes in one folder
-# The answer holds the four currents, the two ratios and the run time.
-proc modes::dc_check {folder {netlist ""}} {
-    variable dc_point
-    if {$netlist eq ""} {
-        set netlist $modes::netlist
-    }
+# Write the DC deck of one point in a fresh folder, beside a copy of the stage
+proc modes::dc_prepare {folder netlist point} {
     file delete -force $folder
     file mkdir $folder
     set copy [file join $folder stage.spice]
     file copy $netlist $copy
-    set netlist $copy
-    set ratio [dict get [params] gm3_fast_ratio]
-    puts [format "  DC check at %s, %s C, %s V, K = %s" [dict get $dc_point name] \
-        [dict get $dc_point temp] [dict get $dc_point vdd] $ratio]
-    flush stdout
-    set deck [dc_deck $folder $netlist]
-    set result [dict get [run_all [list dc $folder $deck]] dc]
+    return [dc_deck $folder $copy $point]
+}
+
+# Judge the DC run of one point
+# The answer holds the four currents, the two ratios and the run time.
+proc modes::dc_judge {result ratio} {
     check_run $result
     set currents [read_figures [dict get $result output] {normal_a normal_b fast_a fast_b}]
     foreach chain {a b} {
@@ -435,6 +517,65 @@ proc modes::dc_check {folder {netlist ""}} {
     }
     set ratios [judge_ratios $currents $ratio]
     return [dict create currents $currents ratios $ratios ratio $ratio seconds [dict get $result seconds]]
+}
+
+# Run the DC check of both modes at one point in one folder
+# The point is the extra one at ss unless one is given.
+proc modes::dc_check {folder {netlist ""} {point ""}} {
+    variable dc_point
+    if {$netlist eq ""} {
+        set netlist $modes::netlist
+    }
+    if {$point eq ""} {
+        set point $dc_point
+    }
+    set ratio [dict get [params] gm3_fast_ratio]
+    puts [format "  DC check at %s, K = %s" [point_label $point] $ratio]
+    flush stdout
+    set deck [dc_prepare $folder $netlist $point]
+    return [dc_judge [dict get [run_all [list dc $folder $deck]] dc] $ratio]
+}
+
+# Run the DC check at the extra point and at every locked point
+# Each answer holds its point and either the judged run or the reason of its
+# failure, with the currents when the log still gives them.
+proc modes::dc_checks {limits} {
+    variable dc_point
+    variable netlist
+    variable runs
+    set ratio [dict get [params] gm3_fast_ratio]
+    set list {}
+    set plan {}
+    foreach point [linsert [points $limits] 0 $dc_point] {
+        set run dc_[point_tag $point]
+        if {[dict exists $plan $run]} {
+            error "two points of the DC check share the name $run"
+        }
+        set folder [file join $runs $run]
+        lappend list $run $folder [dc_prepare $folder $netlist $point]
+        dict set plan $run $point
+    }
+    set results [run_all $list]
+    set checks {}
+    set extra 1
+    dict for {run point} $plan {
+        set result [dict get $results $run]
+        puts [format "  DC check at %s, K = %s" [point_label $point] $ratio]
+        try {
+            set check [dict merge [dc_judge $result $ratio] [dict create point $point extra $extra passed 1]]
+            puts "pass $run"
+        } on error message {
+            puts "FAIL $run: $message"
+            set check [dict create point $point extra $extra passed 0 reason $message ratio $ratio \
+                seconds [dict get $result seconds]]
+            catch {
+                dict set check currents [read_figures [dict get $result output] {normal_a normal_b fast_a fast_b}]
+            }
+        }
+        dict set checks $run $check
+        set extra 0
+    }
+    return $checks
 }
 
 # Copy the stage with a source in series with Gm1's in gate
@@ -491,14 +632,14 @@ proc modes::pace_lines {until} {
     return $lines
 }
 
-# Write the transient deck of one run
-proc modes::transient_deck {folder corner step_mv offset_mv} {
+# Write the transient deck of one run at one point
+proc modes::transient_deck {folder point step_mv offset_mv} {
     variable netlist
     variable options
     variable edge
     variable max_step
     variable pace_after_hold
-    set vdd [dict get $corner vdd]
+    set vdd [dict get $point vdd]
     set time [timing]
     set stage $netlist
     if {$offset_mv != 0} {
@@ -509,10 +650,10 @@ proc modes::transient_deck {folder corner step_mv offset_mv} {
     set hold [dict get $time hold]
     set end [dict get $time end]
     set step [format %.6g [expr {$step_mv * 1e-3}]]
-    set lines [list "Modes of the first stage at [dict get $corner name], step $step_mv mV, offset $offset_mv mV" "" \
+    set lines [list "Modes of the first stage at [point_label $point], step $step_mv mV, offset $offset_mv mV" "" \
         "* Load the models and the stage"]
-    lappend lines {*}[model_lines $corner] ".include $stage" ".option $options" \
-        ".temp [dict get $corner temp]" "" \
+    lappend lines {*}[model_lines $point] ".include $stage" ".option $options" \
+        ".temp [dict get $point temp]" "" \
         "* Drive the supply and the counter's outputs" \
         "* The dc values set the final operating point, and the transient starts" \
         "* from the waveforms' values at 0 s." \
@@ -593,11 +734,9 @@ proc modes::judge_run {result settle_min settle_max} {
     return $judged
 }
 
-# Run the six transients
-proc modes::transients {} {
+# Run the transients, both steps and the offset case at every point
+proc modes::transients {limits} {
     variable runs
-    variable corners
-    set limits [limits]
     set offset [gm1_offset_mv]
     set steps [dict get $limits steps]
     set cases {}
@@ -608,18 +747,14 @@ proc modes::transients {} {
     lappend cases "step_plus_${largest}mv_offset" $largest $offset
     set list {}
     set plan {}
-    foreach name $corners {
-        if {![dict exists $limits corners $name]} {
-            error "the limits have no corner $name"
-        }
-        set corner [dict get $limits corners $name]
+    foreach point [points $limits] {
         foreach {label step offset_mv} $cases {
-            set run ${name}_$label
+            set run [point_tag $point]_$label
             set folder [file join $runs $run]
             file delete -force $folder
             file mkdir $folder
-            lappend list $run $folder [transient_deck $folder $corner $step $offset_mv]
-            dict set plan $run [dict create corner $name step $step offset $offset_mv]
+            lappend list $run $folder [transient_deck $folder $point $step $offset_mv]
+            dict set plan $run [dict create point $point step $step offset $offset_mv]
         }
     }
     set results [run_all $list]
@@ -634,7 +769,7 @@ proc modes::transients {} {
             puts "FAIL $run: [dict get $verdict reason]"
         }
     }
-    return [dict create runs $judged offset $offset limits $limits]
+    return [dict create runs $judged offset $offset]
 }
 
 # Format a number for the page, or a dash when there is none
@@ -668,8 +803,37 @@ proc modes::table {header rows} {
     return [concat $lines [list ""]]
 }
 
+# Give a passive level as the page names it
+proc modes::passive_words {corner} {
+    set levels [lsort -unique [list [dict get $corner res] [dict get $corner cap]]]
+    return [join [lmap level $levels {expr {$level eq "typ" ? "typical" : $level}}] " and "]
+}
+
+# Give a duration in minutes and seconds
+proc modes::duration {seconds} {
+    set seconds [expr {round($seconds)}]
+    return [format "%d min %02d s" [expr {$seconds / 60}] [expr {$seconds % 60}]]
+}
+
+# Give the tree's commit, marked when a file that the runs read has changed
+# Other work goes on in the same tree, so only the inputs of this run count.
+proc modes::commit {} {
+    variable root
+    variable script
+    variable limits_file
+    variable bandpass
+    set inputs [list $script [file join $root benches preamp common.tcl] $bandpass $limits_file \
+        [file join $root blocks preamp preamp.spice] [file join $root blocks preamp params.tcl] \
+        [file join $root doc sizing.rst]]
+    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+    if {[string trim [exec git -C $root status --porcelain --untracked-files=no -- {*}$inputs]] ne ""} {
+        append commit " with changes to its inputs"
+    }
+    return $commit
+}
+
 # Write the page
-proc modes::write_page {dc transient} {
+proc modes::write_page {limits dc transient run} {
     variable page
     variable dc_point
     variable ratio_low
@@ -682,9 +846,9 @@ proc modes::write_page {dc transient} {
     variable pace_after_hold
     variable clock
     variable options
+    variable parallel
     set params [params]
     set time [timing]
-    set limits [dict get $transient limits]
     set ratio [dict get $params gm3_fast_ratio]
     set series [dict get $params gm3_series]
     set hold_ms [expr {1e3 * ([dict get $time hold] - [dict get $time enable])}]
@@ -692,6 +856,12 @@ proc modes::write_page {dc transient} {
     set settle [expr {max(-[dict get $limits settle_min], [dict get $limits settle_max])}]
     set steps [join [lmap step [dict get $limits steps] {format %+g $step}] " and "]
     set largest [format %+g [lindex [lsort -real [dict get $limits steps]] end]]
+    set supplies [join [dict get $limits supplies] " and "]
+    set count [expr {[dict size $dc] + [dict size [dict get $transient runs]]}]
+    set passed 0
+    foreach entry [concat [dict values $dc] [dict values [dict get $transient runs]]] {
+        incr passed [dict get $entry passed]
+    }
 
     # Design and controls
     set lines {}
@@ -712,18 +882,38 @@ proc modes::write_page {dc transient} {
         "You run both checks, and write this page again, with ``make modes``. It copies the netlist," \
         "the sizes and the sizing page into ``build/modes/design/`` first, so that all runs see one" \
         "design. Each ngspice run keeps its deck, its log and its waveforms in its own folder under" \
-        "``build/modes/``. The runs use one thread and gmin of 1e-15, and no more than two run at" \
-        "a time." ""
+        "``build/modes/``. The runs use one thread and gmin of 1e-15, and no more than $parallel run at" \
+        "a time." "" \
+        "The run that wrote this page is the following." "" \
+        {*}[table {Item Value} [list \
+            [list Command ``[dict get $run command]``] [list Commit [dict get $run commit]] \
+            [list Started [dict get $run started]] [list "Wall time" [duration [dict get $run seconds]]] \
+            [list "Checks passed" "$passed of $count"]]]
+
+    # Points
+    lappend lines \
+        "Points" \
+        "------" "" \
+        "Both checks run at every corner of the locked limits, each at its own temperature and" \
+        "passives and at every supply that the limits name. A corner with high or low passives takes" \
+        "the kit's transistors of its process with the resistor and capacitor models of that level" \
+        "swapped in, because the kit pairs its passive corners with typical transistors only." ""
+    set rows {}
+    dict for {name corner} [dict get $limits corners] {
+        lappend rows [list $name [dict get $corner process] [passive_words $corner] [dict get $corner temp] $supplies]
+    }
+    lappend lines {*}[table {Corner Process {Resistor and capacitor} {Temperature (C)} {Supply (V)}} $rows]
 
     # Output current in both modes
     lappend lines \
         "Output current in both modes" \
         "----------------------------" "" \
-        [format "The DC check takes two operating points at %s, %s C and %s V with ``en`` high and" \
-            [dict get $dc_point name] [dict get $dc_point temp] [dict get $dc_point vdd]] \
-        "``hold`` low, first with ``fast`` low and then with it high. It reads the drain current of" \
-        "each chain's top unit, which is the chain's output current. ``make test`` runs the same" \
-        "check in the project test ``preamp_modes.test``." "" \
+        "The DC check takes two operating points with ``en`` high and ``hold`` low, first with" \
+        "``fast`` low and then with it high. It reads the drain current of each chain's top unit," \
+        [format "which is the chain's output current. It runs at every point and also at %s, %s C and %s V" \
+            [dict get $dc_point process] [dict get $dc_point temp] [dict get $dc_point vdd]] \
+        "with typical passives, where the band below was measured. ``make test`` runs the check at" \
+        "that point in the project test ``preamp_modes.test``." "" \
         [format "A chain passes when its fast over normal current lies within %+.0f %% and %+.0f %% of K." \
             [expr {100 * $ratio_low}] [expr {100 * $ratio_high}]] \
         "The band is wide on the low side because the kit's nfet does not keep series-parallel" \
@@ -731,22 +921,32 @@ proc modes::write_page {dc transient} {
         "units in series reads 9 % (S = 2) to 17 % (S = 8) below S, and 14 % below for S = 4. A fast" \
         "switch that does not conduct leaves the ratio near 1." ""
     set rows {}
-    foreach chain {a b} {
-        if {![dict exists $dc currents]} {
-            lappend rows [list [string toupper $chain] - - - - fail]
-            continue
+    set failures {}
+    dict for {name check} $dc {
+        set label [point_label [dict get $check point]]
+        if {[dict get $check extra]} {
+            append label ", typical passives"
         }
-        set normal [dict get $dc currents normal_$chain]
-        set fast [dict get $dc currents fast_$chain]
-        set deviation [expr {100 * ($fast / $normal / $ratio - 1)}]
-        set passed [expr {$deviation >= 100 * $ratio_low && $deviation <= 100 * $ratio_high}]
-        lappend rows [list [string toupper $chain] [format %.3f [expr {1e12 * $normal}]] \
-            [format %.3f [expr {1e12 * $fast}]] [format %.3f [expr {$fast / $normal}]] \
-            [format "%+.1f %%" $deviation] [expr {$passed ? "pass" : "fail"}]]
+        foreach chain {a b} {
+            if {![dict exists $check currents]} {
+                lappend rows [list $label [string toupper $chain] - - - - fail]
+                continue
+            }
+            set normal [dict get $check currents normal_$chain]
+            set fast [dict get $check currents fast_$chain]
+            set deviation [expr {100 * ($fast / $normal / $ratio - 1)}]
+            set within [expr {$deviation >= 100 * $ratio_low && $deviation <= 100 * $ratio_high}]
+            lappend rows [list $label [string toupper $chain] [format %.3f [expr {1e12 * $normal}]] \
+                [format %.3f [expr {1e12 * $fast}]] [format %.3f [expr {$fast / $normal}]] \
+                [format "%+.1f %%" $deviation] [expr {$within ? "pass" : "fail"}]]
+        }
+        if {![dict get $check passed]} {
+            lappend failures "- ``$name``: [dict get $check reason]."
+        }
     }
-    lappend lines {*}[table {Chain {Normal (pA)} {Fast (pA)} Ratio {From K} Result} $rows]
-    if {[dict exists $dc reason]} {
-        lappend lines "The DC check failed. [string toupper [dict get $dc reason] 0 0]." ""
+    lappend lines {*}[table {Point Chain {Normal (pA)} {Fast (pA)} Ratio {From K} Result} $rows]
+    if {[llength $failures] > 0} {
+        lappend lines "These DC checks failed." "" {*}$failures ""
     }
 
     # Settling from en
@@ -762,7 +962,7 @@ proc modes::write_page {dc transient} {
         [list "``fast`` falls at the end of the count" [dict get $params counter_count_cycles] [format %.3f $end_ms]]]]
     lappend lines \
         "The sensor is the bandpass bench's [picofarads [sensor]] pF capacitor in series with the source ``vs``." \
-        "Two runs at each corner step the source by $steps mV. The third adds Gm1's 3-sigma offset" \
+        "Two runs at each point step the source by $steps mV. The third adds Gm1's 3-sigma offset" \
         [format "of %s mV, taken from the sizing page, as a source in series with the pair's gate on ``in``" [dict get $transient offset]] \
         "in a copy of the netlist. Its sign adds to the error of the $largest mV step at ``out``. The" \
         "final value of each node comes from an operating point in the same deck with ``en`` high and" \
@@ -780,25 +980,31 @@ proc modes::write_page {dc transient} {
         "because with 1 ms steps ngspice started the bias core at ss_hh late or not at all." \
         "The final operating point is taken after the transient with reltol at ngspice's default of" \
         "1e-3 and the bandpass bench's nodeset, because at ss_hh its source stepping fails at 1e-4" \
-        "and lands on a false state." \
-        "The corners are the locked ones, and ss_hh takes the kit's ss transistors with its high" \
-        "resistor and capacitor models swapped in." ""
+        "and lands on a false state." ""
     set rows {}
     set failures {}
-    dict for {run entry} [dict get $transient runs] {
-        set corner [dict get $limits corners [dict get $entry corner]]
+    set errors {}
+    dict for {name entry} [dict get $transient runs] {
         set step [format "%+g mV" [dict get $entry step]]
         if {[dict get $entry offset] != 0} {
             append step " with offset"
         }
-        lappend rows [list [format "%s, %s C, %s V" [dict get $entry corner] [dict get $corner temp] [dict get $corner vdd]] \
+        lappend rows [list [point_label [dict get $entry point]] \
             $step [figure %+.3f [dict get $entry vref_mv]] [figure %+.2f [dict get $entry out_mv]] \
-            [expr {[dict get $entry passed] ? "pass" : "fail"}]]
+            [format %.0f [dict get $entry seconds]] [expr {[dict get $entry passed] ? "pass" : "fail"}]]
         if {![dict get $entry passed]} {
-            lappend failures "- ``$run``: [dict get $entry reason]."
+            lappend failures "- ``$name``: [dict get $entry reason]."
+        }
+        if {[dict get $entry out_mv] ne ""} {
+            lappend errors [dict get $entry out_mv]
         }
     }
-    lappend lines {*}[table {Corner Step {vref error (mV)} {out error (mV)} Result} $rows]
+    lappend lines {*}[table {Point Step {vref error (mV)} {out error (mV)} {ngspice (s)} Result} $rows]
+    if {[llength $errors] > 0} {
+        set errors [lsort -real $errors]
+        lappend lines [format "Over the %d runs that give it, ``out`` ends the count %+.2f to %+.2f mV from its final value." \
+            [llength $errors] [lindex $errors 0] [lindex $errors end]] ""
+    }
     if {[llength $failures] > 0} {
         lappend lines "These runs failed." "" {*}$failures ""
     }
@@ -808,45 +1014,33 @@ proc modes::write_page {dc transient} {
 # Run both checks and write the page
 proc modes::main {} {
     variable runs
+    variable page
+    set run [dict create command [join [list tclsh benches/preamp/modes.tcl {*}$::argv]] commit [commit] \
+        started [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]]
+    puts "modes: [dict get $run command] at [dict get $run commit]"
     file mkdir $runs
     snapshot [file join $runs design]
     set started [clock milliseconds]
-    puts "modes: DC check of both modes"
+    set limits [limits]
+    set points [points $limits]
+    puts "modes: [llength $points] points, [join [lmap point $points {point_label $point}] {; }]"
+    puts "modes: DC check of both modes, two at a time"
     flush stdout
-    set failed 0
-    try {
-        set dc [dc_check [file join $runs dc_ss]]
-        puts "pass DC check"
-    } on error message {
-        puts "FAIL DC check: $message"
-        set dc [dict create reason $message]
-        set failed 1
-        set log [file join $runs dc_ss ngspice.log]
-        if {[file exists $log]} {
-            catch {
-                set currents [read_figures [slurp $log] {normal_a normal_b fast_a fast_b}]
-                dict set dc currents $currents
-            }
-        }
-    }
+    set dc [dc_checks $limits]
     puts "modes: transient runs, two at a time"
     flush stdout
-    set transient [transients]
-    set count 1
-    set passed [expr {!$failed}]
-    dict for {run entry} [dict get $transient runs] {
+    set transient [transients $limits]
+    set count 0
+    set passed 0
+    foreach entry [concat [dict values $dc] [dict values [dict get $transient runs]]] {
         incr count
-        if {[dict get $entry passed]} {
-            incr passed
-        } else {
-            set failed 1
-        }
+        incr passed [dict get $entry passed]
     }
-    write_page $dc $transient
-    puts [format "modes: wrote %s after %.0f s" [file tail $modes::page] \
-        [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    write_page $limits $dc $transient [dict replace $run seconds $seconds]
+    puts [format "modes: wrote %s after %s" [file tail $page] [duration $seconds]]
     puts "modes: $passed of $count checks passed"
-    return $failed
+    return [expr {$passed < $count}]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
