@@ -524,7 +524,7 @@ proc mc_corners::write_page {path plan run points values} {
     set target [dict get $plan target]
     set names {gain Gain f_lp f_lp f_hp f_hp noise Noise idd Idd settle "Mode shift"}
 
-    # Gather the tables
+    # Gather the counts, the points under the target and the void samples
     set counts {}
     set short {}
     set voids {}
@@ -541,6 +541,8 @@ proc mc_corners::write_page {path plan run points values} {
             lappend voids [list [describe $point] $number $reason]
         }
     }
+
+    # List the limits and each row's statistics
     set limit_rows {}
     dict for {name figure} $rows {
         lappend limit_rows [list $name ``$figure`` [limits_text [dict get $plan limits $name]]]
@@ -559,6 +561,8 @@ proc mc_corners::write_page {path plan run points values} {
         lappend sections [title "$heading, [limits_text [dict get $plan limits $name]]" ~] "" \
             [table [list Point "Mean ($unit)" "Sigma ($unit)" "Worst sample" "Worst ($unit)"] $table] ""
     }
+
+    # Add the residual, which no row limits
     set table {}
     dict for {point judged} $points {
         set statistics [dict get $judged statistics residual]
@@ -568,6 +572,8 @@ proc mc_corners::write_page {path plan run points values} {
     lappend sections [title Residual ~] "" \
         "The residual is ``out`` minus ``vref`` at the operating point in normal mode. No row limits it." "" \
         [table {Point "Mean (mV)" "Sigma (mV)"} $table]
+
+    # Word the points under the target and the void samples
     if {[llength $short] == 0} {
         set short_text "Every point has at least $target of its $samples samples inside the three windows\
             together and at least $target inside the settle row's limits."
