@@ -119,6 +119,38 @@ harness::case modes_judge_missing_current_refused {
     harness::raises {modes::judge_ratios $currents $fast_ratio} "current normal_a is missing"
 }
 
+# Compare the supply current of both modes just inside and past the limit, both ways
+harness::case modes_supplies_each_limit {
+    foreach {what fast passed} {
+        "fast 0.9 % high" -1.009e-07 1
+        "fast 1.1 % high" -1.011e-07 0
+        "fast 0.9 % low" -0.991e-07 1
+        "fast 1.1 % low" -0.989e-07 0
+    } {
+        set figures [dict create supply_normal -1e-07 supply_fast $fast]
+        set status [catch {modes::judge_supplies $figures} message]
+        puts "  $what: [expr {$status ? $message : {pass}}]"
+        harness::equal $what [expr {!$status}] $passed
+    }
+}
+
+# Refuse a normal mode that draws nothing
+harness::case modes_supplies_zero_refused {
+    harness::raises {modes::judge_supplies {supply_normal 0 supply_fast -1e-07}} "the normal mode draws no supply current"
+}
+
+# Refuse the log of the fast mode on a second state, at ss_hh and 1.5 V
+harness::case modes_dc_other_state_refused {
+    set result [dict create output [case_log dc_other_state] status 0 stopped 0 seconds 1 message ""]
+    harness::raises {modes::dc_judge $result 4} "the fast mode draws 0.517 times the supply current of the normal mode*"
+}
+
+# Refuse a DC log without the supply currents
+harness::case modes_dc_without_supplies_refused {
+    set result [dict create output [case_log dc_good] status 0 stopped 0 seconds 1 message ""]
+    harness::raises {modes::dc_judge $result 4} "ngspice printed no supply_normal"
+}
+
 # Give a transient log that ends at a time, with out off its final value in mV
 proc transient_log {end_s out_mv} {
     set lines [list "out_final = 4.0e-01" "vref_final = 3.9e-01" "supply_final = -1.23e-07" \
@@ -213,6 +245,95 @@ harness::case modes_transient_garbled_log_failed {
         puts "  $what: [dict get $judged reason]"
         harness::equal $what [dict get $judged passed] 0
     }
+}
+
+# Read the corners and supplies of a case file of limits
+# Each case notes its file, so that the last case can find a file that no
+# case reads.
+set limits_read {}
+proc case_limits {name} {
+    lappend ::limits_read $name.toml
+    return [modes::limits [file join $::cases $name.toml]]
+}
+
+# Give each point of some limits as its name, temperature, supply and passives
+proc point_rows {limits} {
+    return [lmap point [modes::points $limits] {
+        list [dict get $point name] [dict get $point process] [dict get $point temp] [dict get $point vdd] \
+            [dict get $point res] [dict get $point cap]
+    }]
+}
+
+# Give the six points in the corners' order, each at the lower supply first
+# The file lists its corners out of the locked order, and its rows name the
+# supplies in both orders and once as a single value.
+harness::case modes_limits_good_six_points_in_order {
+    set limits [case_limits limits_good]
+    harness::equal "supplies" [dict get $limits supplies] {1.5 1.8}
+    harness::equal "points" [point_rows $limits] [list \
+        {ff_ll ff 70 1.5 low low} {ff_ll ff 70 1.8 low low} \
+        {tt tt 27 1.5 typ typ} {tt tt 27 1.8 typ typ} \
+        {ss_hh ss 0 1.5 high high} {ss_hh ss 0 1.8 high high}]
+    harness::equal "folders" [lmap point [modes::points $limits] {modes::point_tag $point}] \
+        {ff_ll_1p5v ff_ll_1p8v tt_1p5v tt_1p8v ss_hh_1p5v ss_hh_1p8v}
+    harness::equal "label" [modes::point_label [lindex [modes::points $limits] 5]] "ss_hh, 0 C, 1.8 V"
+    harness::equal "steps" [list {*}[dict get $limits steps]] {-5 5}
+    puts "  [llength [modes::points $limits]] points"
+}
+
+# Read the three locked corners at both supplies
+harness::case modes_limits_locked_six_points {
+    harness::equal "points" [point_rows [modes::limits]] [list \
+        {tt tt 27 1.5 typ typ} {tt tt 27 1.8 typ typ} \
+        {ss_hh ss 0 1.5 high high} {ss_hh ss 0 1.8 high high} \
+        {ff_ll ff 70 1.5 low low} {ff_ll ff 70 1.8 low low}]
+}
+
+# Refuse limits without a corner, or with a corner that lacks a key or comes twice
+foreach {name message} {
+    limits_without_corner "the limits hold no corner"
+    limits_corner_without_name "corner 2 of the limits has no name"
+    limits_corner_without_temp "corner tt has no temp"
+    limits_corner_without_vdd "corner tt has no vdd"
+    limits_corner_twice "the limits hold corner tt twice"
+} {
+    harness::case modes_${name}_refused [list harness::raises [list case_limits $name] $message]
+}
+
+# Refuse a garbled temperature or supply
+harness::case modes_limits_garbled_temp_refused {
+    harness::raises {case_limits limits_garbled_temp} "corner tt gives temp as 'warm', not a number"
+}
+harness::case modes_limits_garbled_supply_refused {
+    harness::raises {case_limits limits_garbled_supply} "row idd names a supply of '1.8x', not a number"
+}
+
+# Refuse limits whose rows name no supply or only one
+harness::case modes_limits_without_supplies_refused {
+    harness::raises {case_limits limits_without_supplies} "no row of the limits names a supply"
+}
+harness::case modes_limits_one_supply_refused {
+    harness::raises {case_limits limits_one_supply} \
+        "the rows of the limits name only the supply 1.5 V, where the runs need a low and a high one"
+}
+
+# Refuse a corner at a supply between those that the rows name
+harness::case modes_limits_corner_off_supplies_refused {
+    harness::raises {case_limits limits_corner_off_supplies} \
+        "corner ff_ll runs at 1.65 V, a supply that no row of the limits names"
+}
+
+# Refuse a missing file of limits
+harness::case modes_limits_missing_file_refused {
+    harness::raises {modes::limits [file join $cases limits_absent.toml]} "*limits_absent.toml cannot be read"
+}
+
+# Read every case file of limits in some case
+harness::case modes_limits_every_case_read {
+    set files [lsort [lmap path [glob -directory $cases limits_*.toml] {file tail $path}]]
+    set unread [lmap file $files {expr {$file in $limits_read ? [continue] : $file}}]
+    harness::equal "case files that no case reads" $unread {}
+    puts "  [llength $files] case files read"
 }
 
 exit [harness::finish]

@@ -51,7 +51,8 @@ namespace eval modes {
     # Limits of a transient run
     # Compare the final operating point's supply current with the end of the
     # count, which catches an operating point on a spurious state as well as
-    # a run whose bias core never started.
+    # a run whose bias core never started. The DC check compares its two
+    # modes' supply currents with the same limit.
     variable start_limit_mv 10
     variable vref_limit_mv 0.1
     variable supply_limit 0.01
@@ -282,11 +283,19 @@ proc modes::dc_deck {folder netlist point} {
         "* Enable the stage with the hold switch open" \
         "vdd vdd 0 $vdd" "vss vss 0 0" "ven en 0 $vdd" "vhold hold 0 0" "vfast fast 0 0" \
         "vs source 0 0" "csensor source in [sensor]" "xdut vdd vss in out en hold fast preamp" "" \
+        "* Start near vref, as the bandpass bench does" \
+        ".nodeset v(in)=0.4 v(out)=0.4" "" \
         ".control" "set num_threads=1" "" \
+        "* Take ngspice's default reltol" \
+        "* At ss_hh and 1.5 V, reltol 1e-4 without the nodeset put the fast mode" \
+        "* on a second state with in at 0.36 V, Gm3 off and half the supply current." \
+        "option reltol=1e-3" "" \
         "* Read the top unit of each chain in the normal mode" "op" \
-        "let normal_a = $sum(a)" "let normal_b = $sum(b)" "print normal_a normal_b" "" \
+        "let normal_a = $sum(a)" "let normal_b = $sum(b)" "let supply_normal = i(vdd)" \
+        "print normal_a normal_b supply_normal" "" \
         "* Read them again in the fast mode" "alter vfast dc=$vdd" "op" \
-        "let fast_a = $sum(a)" "let fast_b = $sum(b)" "print fast_a fast_b" \
+        "let fast_a = $sum(a)" "let fast_b = $sum(b)" "let supply_fast = i(vdd)" \
+        "print fast_a fast_b supply_fast" \
         ".endc" ".end"
     set deck [file join $folder dc.sp]
     spill $deck [join $lines \n]\n
@@ -368,6 +377,23 @@ proc modes::judge_ratios {currents fast_ratio} {
         error $worst
     }
     return $ratios
+}
+
+# Refuse a fast mode on another state than the normal one
+# Gm3's chains carry picoamperes of the stage's supply current, so both modes
+# draw the same current within the supply limit unless one state is false.
+proc modes::judge_supplies {figures} {
+    variable supply_limit
+    set normal [dict get $figures supply_normal]
+    set fast [dict get $figures supply_fast]
+    if {$normal == 0} {
+        error "the normal mode draws no supply current"
+    }
+    set ratio [expr {$fast / $normal}]
+    if {abs($ratio - 1.0) > $supply_limit} {
+        error [format "the fast mode draws %.3f times the supply current of the normal mode, so one of them is on another state" $ratio]
+    }
+    return $ratio
 }
 
 # Start one ngspice run in its folder
@@ -509,6 +535,7 @@ proc modes::dc_prepare {folder netlist point} {
 # The answer holds the four currents, the two ratios and the run time.
 proc modes::dc_judge {result ratio} {
     check_run $result
+    judge_supplies [read_figures [dict get $result output] {supply_normal supply_fast}]
     set currents [read_figures [dict get $result output] {normal_a normal_b fast_a fast_b}]
     foreach chain {a b} {
         puts [format "  chain %s: %.3f pA normal, %.3f pA fast, ratio %.4f" [string toupper $chain] \
@@ -919,7 +946,12 @@ proc modes::write_page {limits dc transient run} {
         "The band is wide on the low side because the kit's nfet does not keep series-parallel" \
         "equivalence. At ss and 0 C, the current of one W 0.42 L 10 um unit over that of S such" \
         "units in series reads 9 % (S = 2) to 17 % (S = 8) below S, and 14 % below for S = 4. A fast" \
-        "switch that does not conduct leaves the ratio near 1." ""
+        "switch that does not conduct leaves the ratio near 1." "" \
+        [format "The check also fails when the fast mode draws a supply current more than %g %% away from" [expr {100 * $supply_limit}]] \
+        "the normal mode's, because Gm3's chains carry picoamperes and such a change marks a false" \
+        "operating point. Both operating points take ngspice's default reltol of 1e-3 and the bandpass" \
+        "bench's nodeset. Without them, the fast mode at ss_hh and 1.5 V landed on a second state with" \
+        "``in`` at 0.36 V, Gm3 off and half the supply current." ""
     set rows {}
     set failures {}
     dict for {name check} $dc {
