@@ -1,0 +1,43 @@
+# Three corners out of the locked order, with the supplies named in both orders and once as a single value
+[[corner]]
+name = "ff_ll"
+process = "ff"
+res = "low"
+cap = "low"
+vdd = 1.8
+temp = 70
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.5
+temp = 27
+
+[[corner]]
+name = "ss_hh"
+process = "ss"
+res = "high"
+cap = "high"
+vdd = 1.5
+temp = 0
+
+[[spec]]
+name = "gain"
+min = 30
+at = {temp = [0, 70], vdd = [1.8, 1.5]}
+
+[[spec]]
+name = "idd"
+max = 250
+at = {temp = [0, 70], vdd = [1.5, 1.8]}
+
+[[spec]]
+name = "mc_yield"
+min = 0.9
+at = {vdd = 1.5}
+
+[[spec]]
+name = "settle"
+min = -10
+max = 10
+at = {vin_step_mv = [-5, 5]}

@@ -1,0 +1,34 @@
+# No row names a supply
+[[corner]]
+name = "ff_ll"
+process = "ff"
+res = "low"
+cap = "low"
+vdd = 1.8
+temp = 70
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.5
+temp = 27
+
+[[spec]]
+name = "gain"
+min = 30
+at = {temp = [0, 70]}
+
+[[spec]]
+name = "idd"
+max = 250
+at = {temp = [0, 70]}
+
+[[spec]]
+name = "mc_yield"
+min = 0.9
+
+[[spec]]
+name = "settle"
+min = -10
+max = 10
+at = {vin_step_mv = [-5, 5]}
