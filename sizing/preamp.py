@@ -13,7 +13,7 @@ from scipy import optimize
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from sizing import bias, devices, leakage, ota, rules, spice, stage, tables
+from sizing import bias, devices, leakage, offset, ota, rules, spice, stage, tables
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HERE = os.path.join(ROOT, "sizing")
@@ -42,6 +42,10 @@ DIVIDER_UNIT = (0.42, 10.0)
 # L 20 um pfet has a negative pclm, which gives a negative output conductance
 # and lets the solver find operating points above vdd.
 OUTPUT_PFET = (0.42, 16.0)
+TAIL_UNIT = (2.0, 20.0)
+OPERATING_TEMPERATURES = (0, 27, 70)
+CURRENT_AGREEMENT = 0.1
+OPERATING_KEYS = ("operating_current_na", "residual_mv", "residual_sigma_mv")
 GM2_TAIL_TARGET = 3.5e-9
 GM3_TAIL_TARGET = 6e-9
 NOISE_BUDGET = {"gm1": 8e-6, "gm2": 1e-6, "gm3": 3e-6, "vref": 4e-6}
@@ -184,6 +188,21 @@ def read_annotation(path, points):
     return factors
 
 
+def read_operating(path, points):
+    """Read the schematic's supply current and residual at every point, or fail on a missing one."""
+    records = tables.read(path, tables.ANNOTATION)["point"]
+    figures = {}
+    for record in records:
+        if record["idd_na"] <= 0:
+            raise SizingError(f"{path}: idd_na {record['idd_na']:g} at {record['corner']}, {record['temp_c']:g} C is not positive")
+        key = (record["corner"], record["temp_c"], record["vdd_v"])
+        figures[key] = {"idd_na": record["idd_na"], "residual_mv": record["residual_mv"]}
+    for point in points:
+        if (point["corner"], point["temp"], point["vdd"]) not in figures:
+            raise SizingError(f"{path}: no residual at {point['corner']}, {point['temp']} C, {point['vdd']} V; run make sizing-annotate")
+    return figures
+
+
 SOURCE_CURRENTS = (0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9, 20e-9)
 SOURCE_LEVELS = {"gate": 0.4, "drain": 0.3, "supply": 1.5}
 
@@ -239,6 +258,8 @@ class Context:
         self.points = corner_points(self.rows, self.corners)
         self.annotation = annotation
         self.factors = read_annotation(annotation, self.points) if annotation else None
+        self.schematic = read_operating(annotation, self.points) if annotation else None
+        self.mismatch = offset.coefficients()
         self.source = source_factors()
 
     def source_factor(self, process, temperature, current):
@@ -371,18 +392,7 @@ def evaluate(context, design, point, real=False, with_noise=True):
         noise = stage.noise_sum(values, {"gm1": gm1_noise, "gm2": divider_noise("gm2", tail2),
                                          "gm3": divider_noise("gm3", tail3), "vref": vref_noise})
 
-    # Supply current by branch
-    # Each tail and the vref feed has its own pfet diode on a sink of the
-    # summing diode, which carries the reference over the PTAT diode's units.
-    branches = {
-        "bias": (2 * currents["ptat"] + currents["ctat"] + unit / PTAT_UNITS * (1 + 2 * AMPLIFIER_SINK / SUM_UNITS)
-                 + design["bias_startup"]),
-        "vref": 2 * reference,
-        "gm1": 3 * tail1,
-        "gm2": 3 * tail2 + 2 * values["gm2_output"],
-        "gm3": 3 * tail3 + 2 * values["gm3_output"],
-    }
-    branches["total"] = sum(branches.values())
+    branches = supply_branches(design, currents)
     # Leave the tails room to stay saturated under the pairs, with the inputs at vref
     vref = nfet.gate_voltage(*VREF_DEVICE, reference)
     gates = [pfet.gate_voltage(*PAIR_UNIT, tail1 / 2 / units1),
@@ -392,6 +402,72 @@ def evaluate(context, design, point, real=False, with_noise=True):
             "branches": branches, "vref": vref, "unit": unit, "currents": currents, "gm1_noise": gm1_noise,
             "reference": reference, "tails": {"gm1": tail1, "gm2": tail2, "gm3": tail3},
             "vref_capacitance": values["ct"] + VREF_GATES * pfet.oxide_capacitance * 1e-12}
+
+
+def supply_branches(design, currents):
+    """Give the supply current of each branch from the bias currents and the ratios.
+
+    Each tail and the vref feed has its own pfet diode on a sink of the
+    summing diode, which carries the reference over the PTAT diode's units.
+    """
+    unit = currents["unit"]
+    tails = {name: unit * float(design[name]["ratio"]) for name in ("gm1", "gm2", "gm3")}
+    branches = {
+        "bias": (2 * currents["ptat"] + currents["ctat"] + unit / PTAT_UNITS * (1 + 2 * AMPLIFIER_SINK / SUM_UNITS)
+                 + design["bias_startup"]),
+        "vref": 2 * unit * float(design["vref"]["ratio"]),
+        "gm1": 3 * tails["gm1"],
+        "gm2": 3 * tails["gm2"] + 2 * (tails["gm2"] / design["gm2"]["division"]),
+        "gm3": 3 * tails["gm3"] + 2 * (tails["gm3"] / design["gm3"]["division"]),
+    }
+    branches["total"] = sum(branches.values())
+    return branches
+
+
+def residual_sigma(context, design, result):
+    """Estimate the spread of out minus vref at one evaluated point."""
+    point = result["point"]
+    pfet = context.device("pfet", point["process"], point["temp"])
+    nfet = context.device("nfet", point["process"], point["temp"])
+    tail = result["tails"]["gm3"]
+    part = design["gm3"]
+    resistor = part["resistor"] * context.passives.resistor_factor(point["process"], point["level"], point["temp"], result["real"])
+    operating = {"tail": tail, "gm_pair": pfet.gm(*DIVIDER_PAIR, tail), "resistor": resistor,
+                 "source": context.source_factor(point["process"], point["temp"], tail),
+                 "tail_gm_over_id": pfet.gm(*TAIL_UNIT, tail) / tail,
+                 "nfet_slope_voltage": nfet.slope * nfet.ut, "pfet_slope_voltage": pfet.slope * pfet.ut}
+    shapes = {"pair": (*DIVIDER_PAIR_UNIT, DIVIDER_PAIR_UNITS), "tail": TAIL_UNIT, "divider": DIVIDER_UNIT,
+              "load": OUTPUT_PFET, "parallel": part["parallel"], "series": part["series"]}
+    return offset.gm3_offset(context.mismatch, shapes, operating)
+
+
+def operating_point(context, design, results):
+    """Give the model's supply current, the schematic's residual and the estimated spread at each corner.
+
+    The current takes the flat resistor at 0, 27 and 70 C, where the model
+    does not depend on vdd. The spread takes the largest over the corner's
+    points with the flat and the card's resistor.
+    """
+    figures = {"current": {}, "residual": {}, "sigma": {}, "items": {}}
+    for corner in context.corners:
+        name, process, level = corner["name"], corner["process"], corner.get("res", "nom")
+        figures["current"][name] = {}
+        for temperature in OPERATING_TEMPERATURES:
+            currents = design["bias"].currents(process, level, temperature)
+            figures["current"][name][temperature] = supply_branches(design, currents)["total"]
+        chosen = [result for result in results if result["point"]["corner"] == name]
+        if not chosen:
+            raise SizingError(f"no evaluated point at corner {name}")
+        spreads = [(residual_sigma(context, design, result), result) for result in chosen]
+        (items, sigma), worst = max(spreads, key=lambda entry: entry[0][1])
+        figures["sigma"][name] = sigma
+        figures["items"][name] = (items, worst)
+        if context.schematic is not None:
+            figures["residual"][name] = {}
+            for (corner_name, temperature, supply), entry in sorted(context.schematic.items()):
+                if corner_name == name:
+                    figures["residual"][name].setdefault(temperature, {})[supply] = entry["residual_mv"]
+    return figures
 
 
 def divider_leakage(context, process, supply, vref, part, output, fast_and_hold):
@@ -730,8 +806,27 @@ def fmt(value, digits=3):
     return f"{value:.{digits}g}"
 
 
-def write_params(path, trial, count):
-    """Write the sizes that the stage's netlist and layout read."""
+def number(value):
+    """Write a figure with four significant digits, as Tcl reads it."""
+    return f"{float(f'{value:.4g}'):g}"
+
+
+def operating_entries(figures):
+    """Write the operating-point figures as Tcl dicts, by corner, temperature and supply."""
+    current = " ".join(f"{corner} {{{' '.join(f'{temperature} {number(value * 1e9)}' for temperature, value in by_temperature.items())}}}"
+                       for corner, by_temperature in figures["current"].items())
+    residual = []
+    for corner, by_temperature in figures["residual"].items():
+        inner = " ".join(f"{temperature:g} {{{' '.join(f'{supply:g} {number(value)}' for supply, value in sorted(by_supply.items()))}}}"
+                         for temperature, by_supply in sorted(by_temperature.items()))
+        residual.append(f"{corner} {{{inner}}}")
+    sigma = " ".join(f"{corner} {number(value * 1e3)}" for corner, value in figures["sigma"].items())
+    return [("operating_current_na", f"{{{current}}}"), ("residual_mv", f"{{{' '.join(residual)}}}"),
+            ("residual_sigma_mv", f"{{{sigma}}}")]
+
+
+def write_params(path, trial, count, operating=None):
+    """Write the sizes that the stage's netlist and layout read, then the operating point that the benches check."""
     gm1, gm2, gm3 = trial["gm1"], trial["gm2"], trial["gm3"]
     entries = [
         ("mim_unit_w", MIM_UNIT[0]), ("mim_unit_l", MIM_UNIT[1]),
@@ -765,6 +860,8 @@ def write_params(path, trial, count):
         ("reference_a", fmt(trial["bias"].unit_nominal, 4)),
         ("counter_hold_cycles", count["hold_cycles"]), ("counter_count_cycles", count["count"]),
     ]
+    if operating is not None:
+        entries += operating_entries(operating)
     lines = ["# Generated by sizing/preamp.py from the kit's models and the locked limits; do not edit, run make sizing",
              "# The summing diode takes one unit of the PTAT diode and ctat_copies units of the CTAT diode;",
              "# each tail's sink is a count of the summing diode's units.",
@@ -793,7 +890,61 @@ def point_name(result):
     return f"{point['corner']}, {point['temp']} C, {point['vdd']} V, {resistor}"
 
 
-def write_report(path, context, trial, results, check, count, comparison):
+def operating_section(context, operating):
+    """Write the operating point that the bandpass bench's post script checks."""
+    out = ["Operating point", "---------------", "",
+           "``blocks/preamp/params.tcl`` gives the bandpass bench's post script three figures to refuse a",
+           "false operating point with. The supply current is the model's, from the branches of the section",
+           "Current at each corner's process and passives with the resistor flat, and does not depend on vdd.",
+           "The residual is out minus vref from the schematic's nominal runs of the bandpass bench, at each",
+           "point that ``sizing/schematic.tsv`` holds. ``make sizing-annotate`` measures it with the factors,",
+           "and ``python3 sizing/annotate.py --operating-only`` measures it and the current alone, keeping the",
+           "factors that sized the schematic. The spread is the sizing's estimate of the residual's standard",
+           "deviation from device mismatch, below.", ""]
+    if context.schematic is None:
+        return out + ["This sizing ran without the annotation, so it writes no operating point.", ""]
+    rows, apart = [], []
+    for corner in context.corners:
+        name = corner["name"]
+        temperatures = sorted({*OPERATING_TEMPERATURES, *operating["residual"][name]})
+        for temperature in temperatures:
+            model = operating["current"][name].get(temperature)
+            supplies = operating["residual"][name].get(temperature, {})
+            for supply in sorted(supplies) or [None]:
+                where = f"{name}, {temperature:g} C" + (f", {supply:g} V" if supply is not None else "")
+                measured = context.schematic.get((name, temperature, supply), {}).get("idd_na")
+                if measured is not None and model is not None and abs(model * 1e9 / measured - 1) > CURRENT_AGREEMENT:
+                    apart.append(f"{where}, {fmt(model * 1e9, 4)} nA against {fmt(measured, 4)} nA")
+                rows.append([where, fmt(model * 1e9, 4) if model is not None else "-",
+                             fmt(measured, 4) if measured is not None else "-",
+                             fmt(supplies[supply], 4) if supply is not None else "-",
+                             fmt(operating["sigma"][name] * 1e3)])
+    out += table(["Point", "Current, model (nA)", "Current, schematic (nA)", "Residual (mV)", "Spread (mV)"], rows)
+    if apart:
+        out += [f"The model parts from the schematic's current by more than {CURRENT_AGREEMENT * 100:g} % at "
+                + "; ".join(apart) + ".", ""]
+    else:
+        out += [f"The model keeps within {CURRENT_AGREEMENT * 100:g} % of the schematic's current at every point that both give.", ""]
+    out += ["Gm3 drives in, which carries only the capacitors, so the slow loop holds out at vref plus Gm3's",
+            "input offset. The spread is the Pelgrom sum of Gm3's devices, each threshold spread being the",
+            "kit's matching constant over the root of the gate area, as the kit's continuous models apply it",
+            f"({fmt(context.mismatch['nfet'] * 1e3, 4)} mV um for the nfet, with its width factor, and "
+            f"{fmt(context.mismatch['pfet'] * 1e3, 4)} mV um for the pfet).",
+            "A relative error e between the sides' drain currents needs e I m / gm at the input, and a",
+            "mismatch dI of the tails needs k R dI / 2, with k the pair's source factor. The chains, diodes",
+            "and load take gm/ID = 1 / (n UT), and each corner takes its largest spread, so that the estimate",
+            "errs wide.", ""]
+    item_rows = []
+    names = [item for item, _ in operating["items"][context.corners[0]["name"]][0]]
+    for index, item in enumerate(names):
+        item_rows.append([item] + [fmt(operating["items"][corner["name"]][0][index][1] * 1e3) for corner in context.corners])
+    item_rows.append(["sum"] + [fmt(operating["sigma"][corner["name"]] * 1e3) for corner in context.corners])
+    out += table(["Devices"] + [f"{corner['name']} (mV), at {point_name(operating['items'][corner['name']][1])}"
+                                for corner in context.corners], item_rows)
+    return out
+
+
+def write_report(path, context, trial, results, check, count, comparison, operating):
     """Write doc/sizing.rst from the sized stage."""
     rows = context.rows
     gm1, gm2, gm3 = trial["gm1"], trial["gm2"], trial["gm3"]
@@ -956,6 +1107,8 @@ def write_report(path, context, trial, results, check, count, comparison):
             f"at {idd_worst['point']['corner']}, {idd_worst['point']['temp']} C, "
             f"{'card tc' if idd_worst['real'] else 'flat'}.", ""]
 
+    out += operating_section(context, operating)
+
     out += ["Fast-settling counter", "---------------------", "",
             f"The clock runs at {CLOCK:g} Hz. The hold part lets vref charge Ct through the closed hold switch,",
             f"which takes {fmt(count['hold_time'] * 1e3)} ms at the slowest point. It is doubled and rounded up to",
@@ -971,7 +1124,8 @@ def write_report(path, context, trial, results, check, count, comparison):
             "coefficient is held at its fit at 1 nA. The ACM fit of the pfet misses the swept gm/ID by the",
             "error that the section Device fits gives, because the kit's pfet changes its slope across weak",
             "inversion, and the sizing therefore reads gm/ID from the curves. The model carries no mismatch",
-            "other than the 25 % of leakage and Gm1's offset, and no junction or channel of the pair's tails.", ""]
+            "other than the 25 % of leakage, Gm1's offset and the residual's spread of the section Operating",
+            "point, and no junction or channel of the pair's tails.", ""]
 
     out += ["Device fits", "-----------", "",
             "gm/ID comes from the swept curves directly. The ACM fit of the slope factor n and the sheet",
@@ -1074,12 +1228,16 @@ def main(arguments=None):
     check_agreement(comparison)
 
     # Write the parameters and the report
-    write_params(options.params, trial, count)
-    design_rows = write_report(options.report, context, trial, results, check, count, comparison)
+    operating = operating_point(context, trial, results)
+    write_params(options.params, trial, count, operating if context.schematic is not None else None)
+    design_rows = write_report(options.report, context, trial, results, check, count, comparison, operating)
     for case in comparison:
         print(f"sizing: Gm1 at {case['corner']}, {case['temp']} C: ngspice {case['gm_spice'] * 1e9:.4g} nS against "
               f"{case['gm_model'] * 1e9:.4g} nS, band noise {case['noise_spice'] * 1e6:.4g} uV against {case['noise_model'] * 1e6:.4g} uV")
     worst = max(result["noise"]["total"] for result in results)
+    for corner, by_temperature in operating["current"].items():
+        currents = ", ".join(f"{fmt(value * 1e9, 4)} nA at {temperature} C" for temperature, value in by_temperature.items())
+        print(f"sizing: {corner} draws {currents}; residual spread {fmt(operating['sigma'][corner] * 1e3)} mV")
     print(f"sizing: noise at most {worst * 1e6:.3g} uV, shift at most {shift * 1e3:.3g} mV, count {count['count']} cycles")
     print(f"sizing: wrote {os.path.relpath(options.params, ROOT)} and {os.path.relpath(options.report, ROOT)}")
     misses = budget_misses(results, check)
@@ -1095,6 +1253,6 @@ if __name__ == "__main__":
     try:
         main()
     except (SizingError, ota.CheckError, spice.SpiceError, tables.TableError, devices.FitError,
-            leakage.LeakageError, bias.BiasError, stage.StageError, rules.RuleError) as problem:
+            leakage.LeakageError, offset.OffsetError, bias.BiasError, stage.StageError, rules.RuleError) as problem:
         print(f"sizing: FAIL {problem}", file=sys.stderr)
         sys.exit(1)

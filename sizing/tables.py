@@ -20,7 +20,7 @@ PASSIVES = {
 }
 ANNOTATION = {
     "point": ("corner", "process", "passives", "temp_c", "vdd_v", "gain_db", "f_lp_hz", "f_hp_hz",
-              "gm1_factor", "gm2_factor", "gm3_factor"),
+              "gm1_factor", "gm2_factor", "gm3_factor", "idd_na", "residual_mv"),
 }
 TEXT_FIELDS = {"device", "process", "shape", "passives", "corner"}
 

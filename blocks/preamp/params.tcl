@@ -57,5 +57,8 @@ namespace eval preamp {
         reference_a          1.136e-07 \
         counter_hold_cycles  4096 \
         counter_count_cycles 22528 \
+        operating_current_na {tt {0 151.1 27 147 70 140.4} ss_hh {0 131.7 27 128.2 70 122.4} ff_ll {0 177.3 27 172.6 70 164.7}} \
+        residual_mv          {tt {0 {1.5 16.97 1.8 29.33} 27 {1.5 18.2 1.8 28.72} 70 {1.5 18.78 1.8 27.28}} ss_hh {0 {1.5 20.67 1.8 36.11} 70 {1.5 22.28 1.8 32.78}} ff_ll {0 {1.5 13.79 1.8 23.63} 70 {1.5 15.61 1.8 22.44}}} \
+        residual_sigma_mv    {tt 32 ss_hh 31.99 ff_ll 32} \
     ]
 }
