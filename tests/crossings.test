@@ -294,4 +294,23 @@ harness::case stability_each_limit {
     }
 }
 
+# Fill every field of the page, with and without the rise of Gm3
+harness::case page_fields_filled {
+    set folder [harness::scratch crossings_page]
+    set limits {low 5.0 high 10.0 temperatures {0 70} supplies {1.5 1.8}}
+    set results {cases {} failures {{tt_0c_1p5v_flat {ngspice exited with status 1}}} stand_ins {} stabilities {} rises {}}
+    set path [file join $folder failed.rst]
+    crossings::write_page $path $limits $results 5
+    set page [harness::slurp $path]
+    harness::equal "fields left in the failed page" [regexp -all -inline {@[A-Z]+@} $page] {}
+    harness::equal "failed run listed" [string match "*1 of the runs failed*tt_0c_1p5v_flat*" $page] 1
+    dict set results rises {tt 3.4012 ff_ll 3.3789}
+    set path [file join $folder rises.rst]
+    crossings::write_page $path $limits $results 5
+    set page [harness::slurp $path]
+    harness::equal "fields left in the page" [regexp -all -inline {@[A-Z]+@} $page] {}
+    harness::equal "rise of Gm3" [regexp -inline {by 3\.40 times at tt and by 3\.38 times at ff_ll\.} [string map {\n " "} $page]] \
+        {{by 3.40 times at tt and by 3.38 times at ff_ll.}}
+}
+
 exit [harness::finish]
