@@ -240,6 +240,46 @@ harness::case worst_node_named {
         "*2 nodes outside the rails, xdut.pgate at -2 V*"
 }
 
+# Pass each core amplifier's inputs just inside 50 mV apart and refuse them just past, both ways
+# The single emitter sits at 578 mV in the case's point.
+harness::case amplifier_balance_edges {
+    foreach {node value met} {
+        xdut.ctat_top 0.6279 1
+        xdut.ctat_top 0.6281 0
+        xdut.ctat_top 0.5281 1
+        xdut.ctat_top 0.5279 0
+        xdut.string_top 0.6279 1
+        xdut.string_top 0.6281 0
+        xdut.string_top 0.5281 1
+        xdut.string_top 0.5279 0
+    } {
+        set log [run_folder balance_[string range $node 5 end]_$value "" [list $node $value]]
+        if {$met} {
+            harness::equal "rows_met with $node at $value V" [verdict $log] 1
+        } else {
+            set amplifier [expr {$node eq "xdut.ctat_top" ? "ctat" : "ptat"}]
+            refused "$node at $value V" $log "*the normal point has the $amplifier amplifier's inputs *50.1 mV apart*"
+        }
+    }
+}
+
+# Refuse the stalled CTAT amplifier of sample 1 at tt, 0 C and 1.8 V, whose current lies inside its band
+harness::case stalled_amplifier_refused {
+    set point {corner tt temp 0 vdd 1.8}
+    set stalled {vdd 1.8 en 1.8 vdd#branch -1.2177e-07 out 0.4910 xdut.vref 0.4232
+        xdut.ctat_top 1.0446 xdut.emitter1 0.6394 xdut.string_top 0.6568}
+    refused "stalled amplifier" [run_folder stalled "" $stalled] \
+        "*the normal point has the ctat amplifier's inputs +405.2 mV apart*" $point
+}
+
+# Fail on a point that lacks an amplifier's input
+harness::case amplifier_node_missing {
+    set log [run_folder no_ctat_top]
+    set path [file join [file dirname $log] operating_point.txt]
+    write_file $path [regsub -line {^xdut\.ctat_top = .*\n} [harness::slurp $path] ""]
+    refused "no ctat_top" $log "*operating_point.txt gives no node xdut.ctat_top*"
+}
+
 # Interpolate between 0 and 27 C and between 1.5 and 1.8 V
 # At tt, 13.5 C and 1.65 V the sizing's current is 148.5 nA, so its band
 # ends at 185.6 nA, and the residual's centre is 22.5 mV, so out may reach
@@ -348,6 +388,29 @@ harness::case sample_10_edge_residual_passes {
         error "sample 10 no longer reads a residual of 89.2 mV"
     }
     harness::equal "rows_met" [verdict $log {corner ff_ll temp 0 vdd 1.8} [file join $harness::root blocks preamp params.tcl]] 1
+}
+
+# Refuse sample 1 at tt, 0 C and 1.8 V, which solves with the CTAT amplifier stalled
+# The deck is the fixture's with the tt models, nominal passives and seed 1.
+# Its current reads 121.8 nA, inside the current band, and a power-up
+# transient of the same sample settles at 156 nA with the amplifier balanced.
+harness::case sample_1_stalled_amplifier_refused {
+    set log [run_sample sample_1 {
+        {^(\.include .*/continuous/parameters_fet_)ff(\.spice)$} {\1tt\2}
+        {^(\.include .*/continuous/parameters_res_)low(\.spice)$} {\1nom\2}
+        {^(\.include .*/continuous/parameters_cap_)low(\.spice)$} {\1nom\2}
+        {^(\.include .*/corners/)ff(\.spice)$} {\1tt\2}
+        {^(\.include .*/corners/)ff(/specialized_cells\.spice)$} {\1tt\2}
+        {^(\.include .*/rescap/)res_low__cap_low(\.spice)$} {\1res_typical__cap_typical\2}
+        {^(\.include .*/rescap/)res_low__cap_low(__lin\.spice)$} {\1res_typical__cap_typical\2}
+        {^(\.option seed=)33 } {\11 }
+    }]
+    set text [harness::slurp $log]
+    if {![regexp -line {^idd_na = (\S+)} $text -> idd_na] || abs($idd_na - 121.8) > 1} {
+        error "sample 1 no longer solves at 121.8 nA"
+    }
+    refused "sample 1" $log "*the normal point has the ctat amplifier's inputs +405.1 mV apart*" \
+        {corner tt temp 0 vdd 1.8} [file join $harness::root blocks preamp params.tcl]
 }
 
 harness::finish

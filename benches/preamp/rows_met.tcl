@@ -31,6 +31,16 @@ set current_band 0.25
 set residual_sigmas 4
 set rail_margin 0.1
 
+# Inputs of the bias core's amplifiers
+# A regulating amplifier holds its string's top within a few millivolts of
+# the single emitter, 3.6 mV at most over 480 mismatch samples. One sample
+# solved with the CTAT amplifier stalled 405 mV apart and the supply current
+# 22 % low, inside the current band, while a power-up transient of it settles
+# balanced, so the inputs are held within 50 mV.
+set amplifier_inputs {ptat xdut.string_top ctat xdut.ctat_top}
+set amplifier_reference xdut.emitter1
+set amplifier_margin 0.05
+
 proc fail {message} {
     puts "Error: rows_met: $message"
     exit 1
@@ -146,7 +156,7 @@ proc operating_point {path} {
             dict set nodes $name $value
         }
     }
-    foreach name {vdd out xdut.vref} {
+    foreach name [list vdd out xdut.vref $::amplifier_reference {*}[dict values $::amplifier_inputs]] {
         if {![dict exists $nodes $name]} {
             fail "[file tail $path] gives no node $name"
         }
@@ -232,7 +242,7 @@ proc sizing_sigma {params point} {
 # Judge one operating point against the sizing and the rails
 # Give the list of checks that the point fails.
 proc judge_point {label state point expected_na centre_mv sigma_mv with_residual} {
-    global current_band residual_sigmas rail_margin
+    global current_band residual_sigmas rail_margin amplifier_inputs amplifier_reference amplifier_margin
     set false {}
     set nodes [dict get $state nodes]
     set supply [dict get $nodes vdd]
@@ -258,6 +268,19 @@ proc judge_point {label state point expected_na centre_mv sigma_mv with_residual
         if {!$inside} {
             lappend false [format "the %s point has out %.1f mV from vref, outside %.1f +- %.1f mV" \
                 $label $residual_mv $centre_mv $allowed]
+        }
+    }
+
+    # Hold each core amplifier's inputs together
+    set reference [dict get $nodes $amplifier_reference]
+    dict for {amplifier node} $amplifier_inputs {
+        set apart [expr {[dict get $nodes $node] - $reference}]
+        set inside [expr {abs($apart) <= $amplifier_margin}]
+        puts [format "op_check: %s point has the %s amplifier's inputs %+.1f mV apart with %.0f mV allowed, %s" \
+            $label $amplifier [expr {1000 * $apart}] [expr {1000 * $amplifier_margin}] [expr {$inside ? "inside" : "outside"}]]
+        if {!$inside} {
+            lappend false [format "the %s point has the %s amplifier's inputs %+.1f mV apart" \
+                $label $amplifier [expr {1000 * $apart}]]
         }
     }
 

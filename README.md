@@ -37,7 +37,7 @@ A configuration is signed off only when the last line of `signoff run` reads `SI
 | `signoff/primitives.toml` | The primitive library, with the sizes listed in `cells/primitives.tcl` |
 | `signoff/preamp.toml` | The first stage, judged on its schematic until its layout exists |
 
-The bandpass bench of the first stage checks each run's operating point before its figures count. Its post script, `benches/preamp/rows_met.tcl`, compares the supply current of the normal and the fast-mode point with the sizing's figure for the corner and temperature, holds `out` minus `vref` within four times the sizing's offset sigma about its nominal value, and holds every node within 0.1 V of the rails. A run that fails any of these exits with an error that names the check, and signoff voids it, so a false point counts as a failed sample. The bands are set once in the script, and the sizing's figures come from `blocks/preamp/params.tcl`.
+The bandpass bench of the first stage checks each run's operating point before its figures count. Its post script, `benches/preamp/rows_met.tcl`, compares the supply current of the normal and the fast-mode point with the sizing's figure for the corner and temperature, holds `out` minus `vref` within four times the sizing's offset sigma about its nominal value, holds the inputs of each amplifier of the bias core within 50 mV of each other, and holds every node within 0.1 V of the rails. A run that fails any of these exits with an error that names the check, and signoff voids it, so a false point counts as a failed sample. The bands are set once in the script, and the sizing's figures come from `blocks/preamp/params.tcl`.
 
 The files `signoff/*.limits.toml` are the locked specification and are never edited here.
 
