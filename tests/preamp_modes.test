@@ -18,6 +18,25 @@ harness::case modes_dc_ratio_within_band {
     puts [format "  both chains within the band after %.0f s of ngspice" [dict get $result seconds]]
 }
 
+# Take the bandpass bench's whole nodeset, and refuse a bench without one
+harness::case modes_nodeset_from_bench {
+    set lines [modes::nodeset]
+    harness::equal "first line" [string range [lindex $lines 0] 0 8] ".nodeset "
+    harness::equal "continuation lines" [llength [lsearch -all -not -glob [lrange $lines 1 end] +*]] 0
+    set text [join $lines " "]
+    foreach node {v(in) v(out) v(xdut.ctat_top) v(xdut.emitter1) v(xdut.vref_bias)} {
+        harness::equal "$node set" [string match "*$node=*" $text] 1
+    }
+    set bench [file join $scratch bench_without_nodeset.sp]
+    modes::spill $bench "Bench\nvdd vdd 0 1.5\n.control\nop\n.endc\n.end\n"
+    set saved $modes::bandpass
+    set modes::bandpass $bench
+    set status [catch {modes::nodeset} message]
+    set modes::bandpass $saved
+    harness::equal "status" $status 1
+    harness::equal "message" $message "the bandpass bench has no nodeset"
+}
+
 # Refuse a stage that ngspice cannot run
 harness::case modes_dc_garbled_stage_refused {
     harness::raises {modes::dc_check [file join $scratch garbled] [file join $cases preamp_garbled.spice]} \

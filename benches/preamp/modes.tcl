@@ -187,6 +187,25 @@ proc modes::point_label {point} {
     return [format "%s, %s C, %g V" [dict get $point name] [dict get $point temp] [dict get $point vdd]]
 }
 
+# Read the nodeset of the bandpass bench, with its continuation lines
+# The nodeset gives nodes that hang from vdd relative to it, so a deck
+# that takes it defines vdd as a parameter.
+proc modes::nodeset {} {
+    variable bandpass
+    set lines {}
+    foreach line [split [slurp $bandpass] \n] {
+        if {[regexp -nocase {^\.nodeset\s} $line] || ([llength $lines] > 0 && [string match +* $line])} {
+            lappend lines $line
+        } elseif {[llength $lines] > 0} {
+            break
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "the bandpass bench has no nodeset"
+    }
+    return $lines
+}
+
 # Read the sensor capacitance from the bandpass bench
 proc modes::sensor {} {
     variable bandpass
@@ -283,8 +302,8 @@ proc modes::dc_deck {folder netlist point} {
         "* Enable the stage with the hold switch open" \
         "vdd vdd 0 $vdd" "vss vss 0 0" "ven en 0 $vdd" "vhold hold 0 0" "vfast fast 0 0" \
         "vs source 0 0" "csensor source in [sensor]" "xdut vdd vss in out en hold fast preamp" "" \
-        "* Start near vref, as the bandpass bench does" \
-        ".nodeset v(in)=0.4 v(out)=0.4" "" \
+        "* Start every node at the bandpass bench's nodeset" \
+        ".param vdd=$vdd" {*}[nodeset] "" \
         ".control" "set num_threads=1" "" \
         "* Take ngspice's default reltol" \
         "* At ss_hh and 1.5 V, reltol 1e-4 without the nodeset put the fast mode" \
@@ -691,8 +710,10 @@ proc modes::transient_deck {folder point step_mv offset_mv} {
         "* Step the sensor source when hold falls, from in at 0 V" \
         [format "vs source 0 dc 0 pwl(0 0 %.9g 0 %.9g %s)" $hold [expr {$hold + $edge}] $step] \
         "csensor source in [sensor]" ".ic v(in)=0" "xdut vdd vss in out en hold fast preamp" "" \
-        "* Start the final operating point near vref, as the bandpass bench does" \
-        ".nodeset v(in)=0.4 v(out)=0.4" "" \
+        "* Start the final operating point at the bandpass bench's nodeset" \
+        "* With a nodeset on in and out alone, the final point at ss_hh and 1.8 V" \
+        "* landed on a state with the CTAT amplifier stalled and 58 uA of supply current." \
+        ".param vdd=$vdd" {*}[nodeset] "" \
         "* Pace the steps through the start-up and the hold part" \
         {*}[pace_lines [expr {$hold + $pace_after_hold}]] "" \
         ".control" "set num_threads=1" "" \
