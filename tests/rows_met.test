@@ -390,6 +390,28 @@ harness::case sample_10_edge_residual_passes {
     harness::equal "rows_met" [verdict $log {corner ff_ll temp 0 vdd 1.8} [file join $harness::root blocks preamp params.tcl]] 1
 }
 
+# Pass the true sample farthest from the residual's centre in make mc-corners
+# Sample 31 at ss_hh, 0 C and 1.8 V sits 45.8 mV below vref, 81.9 mV under
+# the sizing's 36.1 mV, farthest of the 478 true samples of that run from
+# the centre of its point's band.
+harness::case sample_31_far_residual_passes {
+    set log [run_sample sample_31 {
+        {^(\.include .*/continuous/parameters_fet_)ff(\.spice)$} {\1ss\2}
+        {^(\.include .*/continuous/parameters_res_)low(\.spice)$} {\1high\2}
+        {^(\.include .*/continuous/parameters_cap_)low(\.spice)$} {\1high\2}
+        {^(\.include .*/corners/)ff(\.spice)$} {\1ss\2}
+        {^(\.include .*/corners/)ff(/specialized_cells\.spice)$} {\1ss\2}
+        {^(\.include .*/rescap/)res_low__cap_low(\.spice)$} {\1res_high__cap_high\2}
+        {^(\.include .*/rescap/)res_low__cap_low(__lin\.spice)$} {\1res_high__cap_high\2}
+        {^(\.option seed=)33 } {\131 }
+    }]
+    set text [harness::slurp $log]
+    if {![regexp -line {^residual_mv = (\S+)} $text -> residual] || abs($residual + 45.8) > 1} {
+        error "sample 31 no longer reads a residual of -45.8 mV"
+    }
+    harness::equal "rows_met" [verdict $log {corner ss_hh temp 0 vdd 1.8} [file join $harness::root blocks preamp params.tcl]] 1
+}
+
 # Refuse sample 1 at tt, 0 C and 1.8 V, which solves with the CTAT amplifier stalled
 # The deck is the fixture's with the tt models, nominal passives and seed 1.
 # Its current reads 121.8 nA, inside the current band, and a power-up
