@@ -1,12 +1,11 @@
 Design review
 =============
 
-This page maps each finding of the three design reviews of the architecture,
-DR1 to DR20, to the test or signoff run that covers it. Use it to see whether
+This page maps each finding of the five design reviews of the architecture,
+DR1 to DR30, to the test or signoff run that covers it. Use it to see whether
 a finding is covered in the current release, and which open item of the
-pending list keeps it open if it is not. The pending list cannot take new
-keys, so the rule of each finding from DR11 on stands in the reason of an
-existing open item.
+pending list keeps it open if it is not. Where a finding has no open item of
+its own, its rule stands in the reason of an existing one.
 
 The library already held the primitive array, the ratioed mirror, the
 closed tap ring and the common-centroid pair, with the ring and dummy check
@@ -26,6 +25,13 @@ together with the faults ``gm3_series_cut`` and ``gm1_pair_shrunk``. The
 crossing study, the noise comparison and the check of the modes run on the
 schematic outside CI. The stage has no layout yet, so its rows stay open
 until the layout and its extracted netlist meet them.
+
+This release adds the measurements by which the stage's margin is judged
+before layout. ``make mc-corners`` runs 40 mismatch samples at each of the 12
+locked points and counts the windows and the shift between the modes. The
+bandpass bench refuses a false operating point before its figures count. The
+crossing study reports the least f_lp margin and records that the resistor
+bias stays, so the ports stay ``vdd vss in out en hold fast``.
 
 Runs in this release
 --------------------
@@ -47,6 +53,11 @@ Runs in this release
        ``mirror`` bench, and those of the pair, the MIM array, the resistor
        string and the pnp array for theirs. ``tests/resistor_tc.test`` runs
        the kit's string and a plain resistor at 0, 27 and 70 C.
+       ``tests/rows_met.test`` runs the bandpass bench's post script on
+       operating points written for each band's edges and on the committed
+       deck of mismatch sample 33 at ff_ll, 0 C and 1.8 V, with seeds and
+       models changed for samples 10 and 1. ``tests/mc_corners.test`` runs the
+       Monte Carlo report on values files written for each window's edges.
    * - ``make check-rings``
      - The ring and dummy check reads each built primitive cell and confirms
        that every matched pair and mirror is enclosed by a closed tap ring
@@ -78,7 +89,8 @@ Runs in this release
        each at 0 and 70 C and at 1.5 and 1.8 V, for the gain, f_lp, f_hp,
        noise, idd and psrr rows, and 40 fixed-seed Monte Carlo samples at tt
        and 1.5 V for the mc_yield row, whose figure is the bench's
-       ``rows_met``. The faults ``gm3_series_cut`` and ``gm1_pair_shrunk``
+       ``rows_met``. The bench's post script first refuses a false operating
+       point, which signoff then voids. The faults ``gm3_series_cut`` and ``gm1_pair_shrunk``
        patch a copy of the schematic writer. Its ``[spice]`` options set
        gmin to 1e-15.
    * - ``make schematic``
@@ -94,12 +106,18 @@ Runs in this release
        grouped by block and compared with the sizing model's noise sum.
    * - ``make crossings``
      - The crossing corners, the locked corners with the card's tc1 and tc2
-       on stand-in strings, and the DC loop with no sensor, with the choice
-       of bias.
+       on stand-in strings, and the DC loop with no sensor, with the least
+       f_lp margin and the bias decision.
    * - ``make modes``
-     - The DC test of Gm3's two modes at ss, 0 C and 1.5 V, and six
-       transient runs from ``en`` through ``hold`` and ``fast`` at tt and
-       ss_hh.
+     - The DC test of Gm3's two modes and three transient runs from ``en``
+       through ``hold`` and ``fast`` at six points, tt at 27 C, ss_hh at 0 C
+       and ff_ll at 70 C, each at 1.5 and 1.8 V, with the DC test also at
+       ss, 0 C and 1.5 V.
+   * - ``make mc-corners``
+     - 40 fixed-seed mismatch samples of the bandpass bench through
+       ``signoff sim`` at every locked corner, at 0 and 70 C and at 1.5 and
+       1.8 V, with the shift of ``out`` between the modes from two operating
+       points of each sample.
    * - CI log
      - The time of each signoff run.
 
@@ -111,8 +129,9 @@ primitive library explains, so the stage divides current in nfet arrays.
 Findings
 --------
 
-DR1 to DR10 come from the first review, DR11 to DR16 from the second and
-DR17 to DR20 from the third. When the run for a finding is built and its open
+DR1 to DR10 come from the first review, DR11 to DR16 from the second, DR17
+to DR20 from the third, DR21 to DR26 from the fourth and DR27 to DR30 from
+the fifth. When the run for a finding is built and its open
 items leave the pending list, mark the finding as covered in this table. The
 checks that were made on the second and third reviews follow the table.
 
@@ -154,7 +173,7 @@ checks that were made on the second and third reviews follow the table.
        On the schematic, ``make crossings`` replaces every string with a
        plain resistor that follows the card's tc1 and tc2 and runs the
        locked corners at 0 and 70 C and 1.5 and 1.8 V. f_lp then spans
-       5.213 to 9.656 Hz, and the least margin is 3.44 % at ff_ll, 70 C and
+       5.209 to 9.686 Hz, and the least margin is 3.14 % at ff_ll, 70 C and
        1.8 V. ``make tc-study`` and the f_lp row stay open under
        ``matchstack:study:resistor_tc`` and ``preamp:spec:f_lp``.
    * - DR2
@@ -200,8 +219,11 @@ checks that were made on the second and third reviews follow the table.
        cores.
      - The time of each signoff run in the CI log, and a recorded timing on
        two cores.
-     - Partly covered. The CI log prints the time of each signoff run. The
-       timing on two cores is open under ``matchstack:study:ci_two_cores``.
+     - Partly covered. The CI log prints the time of each signoff run.
+       ``.ci/run`` on a clean clone, pinned to two cores, took 1115 s, with
+       81 s of signoff for the primitives and 483 s for the stage. The
+       oscillator's configuration is not built, so the timing stays open
+       under ``matchstack:study:ci_two_cores``.
    * - DR5
      - serious
      - If ``in`` is near 0 V or near vdd when ``en`` rises, Gm3 must slew it
@@ -250,9 +272,10 @@ checks that were made on the second and third reviews follow the table.
        shape with a fresh ngspice run. On the schematic, signoff reads f_hp
        of 0.545 and 0.560 Hz at ff_ll and 70 C, inside its window of 0.25
        to 1 Hz. The transient runs of ``make modes`` end the count with
-       ``out`` 6 to 7 mV from its final value, most of it the shift between
-       the modes, which is above the sizing code's 3 mV. The f_hp and settle
-       rows stay open under ``preamp:spec:f_hp`` and ``preamp:spec:settle``.
+       ``out`` 6.24 to 7.26 mV from its final value at 1.5 V and 11.47 to
+       14.20 mV at 1.8 V, most of it the shift between the modes, which is
+       above the sizing code's 3 mV. The f_hp and settle rows stay open
+       under ``preamp:spec:f_hp`` and ``preamp:spec:settle``.
    * - DR7
      - moderate
      - If the oscillator is enabled together with the stage, its start-up of
@@ -328,8 +351,8 @@ checks that were made on the second and third reviews follow the table.
        doubled, and the whole count from the fast-mode error, and writes
        both into ``blocks/preamp/params.tcl``. ``make modes`` stands in for
        the counter with three sources and starts ``in`` at 0 V. When
-       ``hold`` falls, ``vref`` is within 0.023 mV of its final value at tt
-       and within 0.080 mV at ss_hh, against 0.1 mV. The
+       ``hold`` falls, ``vref`` is within 0.049 mV of its final value in
+       every run at tt, ss_hh and ff_ll at 1.5 and 1.8 V, against 0.1 mV. The
        counter and the rows stay open under ``matchstack:counter:xspice``,
        ``matchstack:stage:preamp``, ``preamp:spec:settle`` and
        ``preamp:spec:settle_time``.
@@ -380,14 +403,13 @@ checks that were made on the second and third reviews follow the table.
        bias is made there, before the ports are fixed. A switched-capacitor
        bias adds a clock port to the stage.
      - The sizing study's table and the crossing runs.
-     - Partly covered. ``make crossings`` runs ss_ll, ff_hh, sf and fs and
-       the locked corners with the card's coefficient, each at 0 and 70 C and
-       1.5 and 1.8 V, on the schematic. The least f_lp margin is 3.44 % at
-       ff_ll, 70 C and 1.8 V with the card's coefficient, 3.65 % with flat
-       strings alone, so the rule of 5 % chooses the switched-capacitor
-       bias, as the sizing report records. That bias, its ``clk`` port and
-       its bench are not built, and stay open under
-       ``matchstack:study:sizing`` and ``matchstack:stage:preamp``.
+     - Closed by DR24 and DR27. ``make crossings`` runs ss_ll, ff_hh, sf
+       and fs and the locked corners with the card's coefficient, each at 0
+       and 70 C and 1.5 and 1.8 V, on the schematic. The least f_lp margin is
+       3.14 % at ff_ll, 70 C and 1.8 V with the card's coefficient and
+       3.65 % with flat strings alone. The rule of 5 % is withdrawn, the
+       resistor bias stays, and the margin is judged as yield by ``make
+       mc-corners``, which stays open under ``matchstack:study:mc_corners``.
    * - DR16
      - serious
      - The ``op`` bench was a DC operating point, where nothing switches. It
@@ -436,9 +458,10 @@ checks that were made on the second and third reviews follow the table.
      - Partly covered. ``make sizing`` makes both switches W 0.42 um nfets
        of the longest swept length that the shift needs, and counts their
        channels and drains in equation (2) and in the shift. The DC test of
-       ``make modes``, also run by ``tests/preamp_modes.test``, reads a fast
-       over normal ratio of 3.477 and 3.453 for the two chains at ss, 0 C
-       and 1.5 V, against K = 4 with a band of -20 to +5 %. The ratio falls
+       ``make modes``, also run by ``tests/preamp_modes.test`` at ss, 0 C and
+       1.5 V, reads a fast over normal ratio of 3.358 to 3.516 for the two
+       chains at that point and at tt, ss_hh and ff_ll at 1.5 and 1.8 V,
+       against K = 4 with a band of -20 to +5 %. The ratio falls
        short of 4 because the kit's long nfet does not keep series-parallel
        equivalence. The rows stay open under ``preamp:spec:settle`` and
        ``preamp:spec:settle_time``.
@@ -453,11 +476,163 @@ checks that were made on the second and third reviews follow the table.
      - The settle and settle_time rows.
      - Partly covered. The transient runs of ``make modes`` step the sensor
        source by -5 and +5 mV when ``hold`` falls, and a third run adds
-       Gm1's 3-sigma offset of 0.75 mV as a source at its input. All six
-       runs at tt and ss_hh end the count with ``out`` 6.26 to 6.96 mV
-       from its final value, inside 10 mV. The
-       rows stay open under ``preamp:spec:settle``,
+       Gm1's 3-sigma offset of 0.75 mV as a source at its input, at tt,
+       27 C, ss_hh, 0 C and ff_ll, 70 C, each at 1.5 and 1.8 V. The nine
+       runs at 1.5 V end the count with ``out`` 6.24 to 7.26 mV from its
+       final value, inside 10 mV, and the nine at 1.8 V 11.47 to 14.20 mV,
+       outside it. The rows stay open under ``preamp:spec:settle``,
        ``preamp:spec:settle_time`` and ``preamp:spec:settle_offset``.
+   * - DR21
+     - serious
+     - Over 40 mismatch samples f_lp had a sigma of 6.4 % at tt, 27 C and
+       1.5 V, and only 26 of 40 samples held all three windows at ss_hh,
+       70 C and 1.5 V. The DC loop holds ``out`` at ``vref`` plus Gm3's
+       offset, with a sigma of about 30 mV, and Gm2 loses transconductance
+       away from its centre, so f_lp falls by 5 % when ``out`` moves up by
+       30 mV.
+     - Every division is sized for matching as well as leakage, Gm2's linear
+       range holds its transconductance over the nominal offset plus three
+       sigma, and the mismatch spread of f_lp joins the corner spread before
+       centring.
+     - ``make mc-corners``, 40 samples at every locked point.
+     - Measured, not mended. ``make mc-corners`` reads a sigma of f_lp of 5.7 to 8.6 % over the
+       12 locked points, and 26 to 35 of 40 samples inside the three
+       windows at the four ss_hh points, where f_lp falls under 5 Hz. The sizing change is open under
+       ``matchstack:study:sizing``, and the points under the target under
+       ``matchstack:study:mc_corners``.
+   * - DR22
+     - serious
+     - Sample 33 at ff_ll, 0 C and 1.8 V solved at 110 nA instead of
+       183 nA, with ``out`` 266 mV above ``vref`` and a node of the
+       start-up chain at -1.77 V, and passed the windows. At ss_hh, 0 C and
+       1.5 V four of 40 samples sat on false points.
+     - The bench checks the loop residual, the supply current and the node
+       voltages after its operating point and voids the run on a false
+       point.
+     - The post script of the bandpass bench in every signoff run and in
+       ``make mc-corners``, and ``tests/rows_met.test``.
+     - Covered on the schematic. ``tests/rows_met.test`` runs the committed
+       deck of sample 33 under signoff's start-up file. With the bench's old
+       nodeset on ``in`` and ``out`` it solves at 109.8 nA, 38 % under the
+       sizing's 177.3 nA, with ``out`` 266.6 mV from ``vref`` against
+       23.6 +- 128.0 mV, the CTAT amplifier's inputs 369 mV apart and a
+       node of the start-up chain at -1.77 V, and the script refuses it.
+       With the bench's nodeset on every node it reaches the true point and
+       passes. The first run of ``make mc-corners``, at 1877b1a with the
+       sizing's operating figures not yet committed, found two more false
+       points. Sample 33 at ss_hh, 0 C and 1.8 V had a node of the start-up
+       chain at -0.91 V, which the rails check refused. Sample 1 at tt, 0 C
+       and 1.8 V drew 121.8 nA, 19 % under the sizing's figure and inside
+       the current band, with the CTAT amplifier's inputs 405 mV apart, and
+       was counted. A power-up transient of that sample settles at 156 nA
+       with the amplifier balanced. The script now also holds the inputs of
+       each amplifier of the bias core within 50 mV, and the test refuses
+       sample 1. In the run of ``make mc-corners`` that wrote its page, the script
+       voided those two samples and no other, and the signoff run in CI
+       counted all 40 samples of the mc_yield row with none void.
+   * - DR23
+     - serious
+     - Through the mirror that feeds ``vref``, the bias core gives 66 to
+       73 % of the noise power, and the sf crossing at 70 C and 1.5 V reads
+       14.86 uV against 15 uV.
+     - The noise budget counts the bias core behind ``vref``, and ``vref``
+       is fed or filtered so that its share falls near zero.
+     - The noise row, the noise_low stretch row and ``make noise-check``.
+     - Not mended. The noise row holds on the schematic, 9.6 to 11.7 uV in
+       the signoff run, but the sizing model still leaves the bias core out
+       and the noise_low stretch row of 6 uV is missed. Open under
+       ``matchstack:study:noise``.
+   * - DR24
+     - moderate
+     - The rule of 5 % picked the switched-capacitor bias, which an operating
+       point, an AC run and ``.noise`` cannot represent, while no CTAT
+       weight of the resistor bias gives more than about 3.5 %.
+     - The resistor bias is kept, and the rule of 5 % is replaced by a
+       yield target at every locked point (DR27).
+     - ``make crossings`` and ``make mc-corners``.
+     - Covered. ``make crossings`` reports the least f_lp margin, 3.14 % at
+       ff_ll, 70 C and 1.8 V with the card's coefficient, and its page
+       records that the resistor bias stays and why. The ports stay
+       ``vdd vss in out en hold fast``. The yield is open under DR27.
+   * - DR25
+     - moderate
+     - The kit's string is an expression resistor with tc1 and tc2 on its
+       card, which ngspice 45 ignores, while a plain resistor on the same
+       card reads +6 % at 0 C and -11 % at 70 C.
+     - The pending row for it begins with 'tool:', and ``make tc-study`` is
+       the smallest own check.
+     - ``tests/resistor_tc.test`` and ``make tc-study``.
+     - Partly covered. The row ``matchstack:study:resistor_tc`` begins with
+       'tool:' and gives the figures. ``tests/resistor_tc.test`` reads the
+       kit's string flat at 0, 27 and 70 C beside a plain resistor that
+       follows the card, and fails if ngspice starts to apply the
+       coefficient to the string. ``make tc-study`` is not built yet.
+   * - DR26
+     - moderate
+     - Supply rejection of 43.7 to 44.6 dB against the stretch row's 60 dB,
+       and f_lp moving by 1.7 to 3.3 % from 1.5 to 1.8 V.
+     - The bias branches and the output nodes are made insensitive to
+       supply before layout.
+     - The psrr stretch row and ``make crossings``.
+     - Not mended. The signoff run reads 43.87 dB at its worst point.
+       Open under ``matchstack:study:sizing``.
+   * - DR27
+     - serious
+     - Corner runs carry no mismatch, and a supply-flat bias still leaves at
+       best 4.7 % of f_lp margin after centring, so the rule of 5 % has no
+       solution.
+     - The rule is withdrawn and the margin judged as yield, at least 36 of
+       40 samples inside the three windows at every locked point.
+     - ``make mc-corners``.
+     - Measured, not met. ``make mc-corners`` holds 36 or more of 40 samples inside the
+       three windows at 8 of the 12 points. It misses at ss_hh and 0 C with
+       34 and 35 samples at 1.5 and 1.8 V, and at ss_hh and 70 C with 26
+       and 30. Open under ``matchstack:study:mc_corners``.
+   * - DR28
+     - serious
+     - The count ends at the fast mode's balance point, and with mismatch
+       the shift of ``out`` between the modes ran from -50 to +55 mV over 16
+       samples, with 3 of 16 inside 10 mV.
+     - The sizing holds the three-sigma mode shift from mismatch within the
+       settle row, and ``make mc-corners`` takes the shift in every sample
+       from two operating points.
+     - The sizing report and ``make mc-corners``.
+     - Measured, not mended. ``make mc-corners`` finds 4 to 9 of 40 samples with the mode
+       shift inside 10 mV at every point, with a sigma of 21.6 to 33.6 mV
+       about a mean of 9.6 to 18.6 mV. The sizing's estimate of the shift
+       carries no mismatch. Open under ``matchstack:study:sizing``
+       and ``matchstack:study:mc_corners``.
+   * - DR29
+     - serious
+     - A ``vref`` filter with its pole below 0.5 Hz needs about 2.6 s to
+       settle within 0.1 mV from a dead ``vref``, against a hold part of
+       125 ms.
+     - The filter's series element is bypassed while ``hold`` is high, and
+       its switch's leakage and charge enter the offset and settle budgets.
+     - The noise row, ``make modes`` and the settle rows.
+     - Not built yet. The stage has no ``vref`` filter. Open under
+       ``matchstack:study:noise``.
+   * - DR30
+     - serious
+     - A check on the loop residual alone voids true samples, which sit at
+       ``vref`` plus -27 to +43 mV, and a voided sample counts as failed.
+     - The residual band is the sizing's four-sigma offset, the supply
+       current against the sizing's figure separates the false point, and
+       the bench steers to the true point before it voids a run.
+     - ``tests/rows_met.test``, ``tests/sizing_operating_test.py`` and
+       ``make mc-corners``.
+     - Covered on the schematic. ``make sizing`` gives the residual's sigma
+       as the Pelgrom sum of Gm3's devices, 32 mV at each corner, so the band
+       is 128 mV either side of the schematic's nominal residual at the
+       point. ``tests/sizing_operating_test.py`` holds that sigma within 0.7
+       to 1.4 times the 31.05 mV of 40 committed samples at tt, 27 C and
+       1.5 V. The current band is 25 % of the sizing's current, whose model
+       keeps within 10 % of the schematic. The bench starts every node at
+       the typical point. ``tests/rows_met.test`` checks each band just
+       inside and just past both edges, and passes sample 10 at ff_ll, 0 C
+       and 1.8 V, whose residual lies 66 mV from the centre. In ``make mc-corners`` the true sample farthest from its centre,
+       sample 31 at ss_hh, 0 C and 1.8 V, lies 81.9 mV under it, and the
+       test passes it as well.
 
 Faults of the first stage
 -------------------------
@@ -520,6 +695,18 @@ These came out of the runs on the schematic in this release.
   The bandpass bench's ``.nodeset`` and its options found the true point at
   every locked point, and the runs of ``make modes`` start the core from
   ``en`` low.
+* With mismatch, the same nodeset still led ngspice to a state with the
+  CTAT amplifier stalled, its inputs 405 mV apart, in one of 480 samples of
+  ``make mc-corners``, and the final operating point of ``make modes`` at
+  ss_hh, 0 C and 1.8 V, started from a nodeset on ``in`` and ``out`` alone,
+  landed on it with 58 uA of supply current. ``make modes`` now starts its
+  operating points from the bandpass bench's whole nodeset, and the bench
+  refuses a point whose core amplifiers are more than 50 mV apart.
+* At 1.8 V the shift of ``out`` between the modes is larger than at
+  1.5 V. ``make modes`` ends the count 11.47 to 14.20 mV from the final
+  value at 1.8 V, against 6.24 to 7.26 mV at 1.5 V, and the mean shift over
+  the samples of ``make mc-corners`` is 14.7 to 18.6 mV at 1.8 V and 9.6 to
+  10.9 mV at 1.5 V.
 * The kit's long nfet chains carry 9 to 17 % more current than their unit
   counts say. The sizing model takes a factor for each Gm from the
   schematic, 0.98 to 1.05 for Gm1, 1.18 to 1.28 for Gm2 and 1.22 to 1.32
