@@ -4,8 +4,11 @@ Design review
 This page maps each finding of the five design reviews of the architecture,
 DR1 to DR30, to the test or signoff run that covers it. Use it to see whether
 a finding is covered in the current release, and which open item of the
-pending list keeps it open if it is not. Where a finding has no open item of
-its own, its rule stands in the reason of an existing one.
+pending list keeps it open if it is not. The locked pending list takes no new
+keys, so where a finding has no open item of its own, its rule stands in the
+reason of an existing one. The points of ``make mc-corners`` under the yield
+target stand under ``matchstack:study:crossings``, because that yield
+replaces the crossing study's rule of 5 %.
 
 The library already held the primitive array, the ratioed mirror, the
 closed tap ring and the common-centroid pair, with the ring and dummy check
@@ -409,7 +412,7 @@ checks that were made on the second and third reviews follow the table.
        3.14 % at ff_ll, 70 C and 1.8 V with the card's coefficient and
        3.65 % with flat strings alone. The rule of 5 % is withdrawn, the
        resistor bias stays, and the margin is judged as yield by ``make
-       mc-corners``, which stays open under ``matchstack:study:mc_corners``.
+       mc-corners``, which stays open under ``matchstack:study:crossings``.
    * - DR16
      - serious
      - The ``op`` bench was a DC operating point, where nothing switches. It
@@ -499,7 +502,7 @@ checks that were made on the second and third reviews follow the table.
        12 locked points, and 26 to 35 of 40 samples inside the three
        windows at the four ss_hh points, where f_lp falls under 5 Hz. The sizing change is open under
        ``matchstack:study:sizing``, and the points under the target under
-       ``matchstack:study:mc_corners``.
+       ``matchstack:study:crossings``.
    * - DR22
      - serious
      - Sample 33 at ff_ll, 0 C and 1.8 V solved at 110 nA instead of
@@ -587,7 +590,7 @@ checks that were made on the second and third reviews follow the table.
      - Measured, not met. ``make mc-corners`` holds 36 or more of 40 samples inside the
        three windows at 8 of the 12 points. It misses at ss_hh and 0 C with
        34 and 35 samples at 1.5 and 1.8 V, and at ss_hh and 70 C with 26
-       and 30. Open under ``matchstack:study:mc_corners``.
+       and 30. Open under ``matchstack:study:crossings``.
    * - DR28
      - serious
      - The count ends at the fast mode's balance point, and with mismatch
@@ -601,7 +604,7 @@ checks that were made on the second and third reviews follow the table.
        shift inside 10 mV at every point, with a sigma of 21.6 to 33.6 mV
        about a mean of 9.6 to 18.6 mV. The sizing's estimate of the shift
        carries no mismatch. Open under ``matchstack:study:sizing``
-       and ``matchstack:study:mc_corners``.
+       and ``matchstack:study:crossings``.
    * - DR29
      - serious
      - A ``vref`` filter with its pole below 0.5 Hz needs about 2.6 s to
