@@ -20,6 +20,24 @@ proc common::write {path text} {
     close $channel
 }
 
+# Accept only a plain decimal number that is finite
+proc common::finite {value} {
+    return [expr {[regexp {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$} $value] && abs($value) < 1e300}]
+}
+
+# Give a reStructuredText list table, the headers in its first row
+proc common::list_table {headers rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [linsert $rows 0 $headers] {
+        set marker "   * - "
+        foreach cell $row {
+            lappend lines "$marker$cell"
+            set marker "     - "
+        }
+    }
+    return [join $lines \n]
+}
+
 # Split a TOML text into its tables, each a header and a body
 proc common::tables {text} {
     set tables {}

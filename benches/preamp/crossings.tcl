@@ -107,12 +107,8 @@ interp alias {} crossings::write_text {} common::write
 interp alias {} crossings::models {} common::models
 interp alias {} crossings::tables {} common::tables
 interp alias {} crossings::key {} common::key
-
-# Accept only a plain decimal number that is finite
-proc crossings::finite {value} {
-    variable decimal
-    return [expr {[regexp "^$decimal\$" $value] && abs($value) < 1e300}]
-}
+interp alias {} crossings::finite {} common::finite
+interp alias {} crossings::rst_table {} common::list_table
 
 # Limits and options
 
@@ -852,17 +848,6 @@ proc crossings::stability_row {job} {
 }
 
 # Give a reStructuredText list table
-proc crossings::rst_table {headers rows} {
-    set lines [list ".. list-table::" "   :header-rows: 1" ""]
-    foreach row [linsert $rows 0 $headers] {
-        set first 1
-        foreach cell $row {
-            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-    return [join $lines \n]
-}
 
 # Give a plain text table for the console
 proc crossings::text_table {headers rows} {

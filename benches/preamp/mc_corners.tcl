@@ -16,11 +16,8 @@ namespace eval mc_corners {
 }
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-
-# Accept only a plain finite decimal number
-proc mc_corners::finite {value} {
-    return [expr {[regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value] && abs($value) < 1e300}]
-}
+interp alias {} mc_corners::finite {} common::finite
+interp alias {} mc_corners::table {} common::list_table
 
 # Give a number as the command line and the values file write it
 proc mc_corners::plain {value} {
@@ -498,18 +495,6 @@ proc mc_corners::limits_text {limits} {
         }
         return [expr {$min ne "" ? "at least [plain $min] $unit" : "at most [plain $max] $unit"}]
     }
-}
-
-# Give a reStructuredText list table
-proc mc_corners::table {headers rows} {
-    set lines [list ".. list-table::" "   :header-rows: 1" ""]
-    foreach row [linsert $rows 0 $headers] {
-        lappend lines "   * - [lindex $row 0]"
-        foreach cell [lrange $row 1 end] {
-            lappend lines "     - $cell"
-        }
-    }
-    return [join $lines \n]
 }
 
 # Give a section title with its underline

@@ -66,6 +66,7 @@ namespace eval modes {
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 interp alias {} modes::slurp {} common::read
 interp alias {} modes::spill {} common::write
+interp alias {} modes::is_number {} common::finite
 
 # Read the stage's sizes
 proc modes::params {} {
@@ -320,11 +321,6 @@ proc modes::dc_deck {folder netlist point} {
     spill $deck [join $lines \n]\n
     spiceinit $folder
     return $deck
-}
-
-# Tell whether a value is a plain finite number
-proc modes::is_number {value} {
-    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]
 }
 
 # Refuse an ngspice log with an error line
@@ -838,17 +834,9 @@ proc modes::picofarads {value} {
     return [format %g [expr {$number * $factor}]]
 }
 
-# Give the lines of a list table
+# Give the lines of a list table, with a blank line after it
 proc modes::table {header rows} {
-    set lines [list ".. list-table::" "   :header-rows: 1" ""]
-    foreach row [linsert $rows 0 $header] {
-        set marker "   * - "
-        foreach cell $row {
-            lappend lines "$marker$cell"
-            set marker "     - "
-        }
-    }
-    return [concat $lines [list ""]]
+    return [concat [split [common::list_table $header $rows] \n] [list ""]]
 }
 
 # Give a passive level as the page names it

@@ -35,8 +35,8 @@ set rail_margin 0.1
 # A regulating amplifier holds its string's top within a few millivolts of
 # the single emitter, 3.6 mV at most over 480 mismatch samples. One sample
 # solved with the CTAT amplifier stalled 405 mV apart and the supply current
-# 22 % low, inside the current band, while a power-up transient of it settles
-# balanced, so the inputs are held within 50 mV.
+# 19 % under the sizing's figure, inside the current band, while a power-up
+# transient of it settles balanced, so the inputs are held within 50 mV.
 set amplifier_inputs {ptat xdut.string_top ctat xdut.ctat_top}
 set amplifier_reference xdut.emitter1
 set amplifier_margin 0.05
@@ -56,9 +56,8 @@ proc read_text {path} {
     return $text
 }
 
-proc is_number {value} {
-    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+interp alias {} is_number {} common::finite
 
 # Take each row's window from its spec table
 # Each row must give both a min and a max as plain numbers.
@@ -241,7 +240,7 @@ proc sizing_sigma {params point} {
 
 # Judge one operating point against the sizing and the rails
 # Give the list of checks that the point fails.
-proc judge_point {label state point expected_na centre_mv sigma_mv with_residual} {
+proc judge_point {label state expected_na centre_mv sigma_mv with_residual} {
     global current_band residual_sigmas rail_margin amplifier_inputs amplifier_reference amplifier_margin
     set false {}
     set nodes [dict get $state nodes]
@@ -315,7 +314,7 @@ set sigma_mv [sizing_sigma $params $here]
 set false {}
 foreach {label file with_residual} {normal operating_point.txt 1 fast fast_point.txt 0} {
     set state [operating_point [file join $folder $file]]
-    lappend false {*}[judge_point $label $state $here $expected_na $centre_mv $sigma_mv $with_residual]
+    lappend false {*}[judge_point $label $state $expected_na $centre_mv $sigma_mv $with_residual]
 }
 if {[llength $false] > 0} {
     fail "operating point false at [dict get $here corner], [dict get $here temp] C and [dict get $here vdd] V: [join $false {; }]"
