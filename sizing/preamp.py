@@ -890,6 +890,11 @@ def point_name(result):
     return f"{point['corner']}, {point['temp']} C, {point['vdd']} V, {resistor}"
 
 
+def current_apart(model, measured_na):
+    """Tell whether the model's current, in A, parts from the schematic's, in nA, by more than the agreement."""
+    return abs(model * 1e9 / measured_na - 1) > CURRENT_AGREEMENT
+
+
 def operating_section(context, operating):
     """Write the operating point that the bandpass bench's post script checks."""
     out = ["Operating point", "---------------", "",
@@ -913,7 +918,7 @@ def operating_section(context, operating):
             for supply in sorted(supplies) or [None]:
                 where = f"{name}, {temperature:g} C" + (f", {supply:g} V" if supply is not None else "")
                 measured = context.schematic.get((name, temperature, supply), {}).get("idd_na")
-                if measured is not None and model is not None and abs(model * 1e9 / measured - 1) > CURRENT_AGREEMENT:
+                if measured is not None and model is not None and current_apart(model, measured):
                     apart.append(f"{where}, {fmt(model * 1e9, 4)} nA against {fmt(measured, 4)} nA")
                 rows.append([where, fmt(model * 1e9, 4) if model is not None else "-",
                              fmt(measured, 4) if measured is not None else "-",

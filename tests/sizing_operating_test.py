@@ -81,6 +81,16 @@ def current_by_hand():
 test.case("operating_current_by_hand", current_by_hand)
 
 
+# Part the model's current from the schematic's just past 10 % on either side, and not just inside
+def current_agreement():
+    for model_na, measured_na, apart in ((109.9, 100.0, False), (110.1, 100.0, True),
+                                         (90.1, 100.0, False), (89.9, 100.0, True)):
+        equal(f"{model_na} nA against {measured_na} nA", preamp.current_apart(model_na * 1e-9, measured_na), apart)
+
+
+test.case("operating_current_agreement", current_agreement)
+
+
 # Read the kit's matching constants, and refuse a missing file and one without the pfet's
 def matching_constants():
     found = offset.coefficients()
