@@ -136,8 +136,7 @@ def sized(context):
     """Repeat make sizing's choice and return its trial, results and count."""
     design = preamp.size(context)
     trial, results, check = preamp.choose(context, design)
-    shift = max(abs(entry["shift"]) for entry in check["gm3"])
-    count = preamp.settling(context, trial, results, shift)
+    count = preamp.settle_count(context, trial, results, check)[0]
     return trial, results, count
 
 

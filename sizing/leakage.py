@@ -141,13 +141,16 @@ def chain_leakage(leakage, geometry, process, temperature, unit_width, series, u
 
 
 def output_leakage(leakage, geometry, process, temperature, vdd, vref, mirror_node, unit_width, series, ut,
-                   pfet_width, switch=None, hold=None):
+                   pfet_width, switch=None, hold=None, pfet_series=1):
     """Sum the leakage of a series-parallel transconductor's output branch.
 
     Chain A feeds the pfet mirror's diode at mirror_node and chain B sinks
     from the output at vref. Each terminal leak on the output has a drawn
     twin on chain A's top node, so 25 % of it reaches the output as mismatch,
     and the part by which the twin's voltage makes it differ reaches it whole.
+    A pfet mirror of series units adds its internal nodes on both sides. When
+    the fast mode leaves the chains whole, with no switch on them, the fast
+    mode sees the same leaks as the normal mode.
     """
     chain = chain_leakage(leakage, geometry, process, temperature, unit_width, series, ut, switch)
     # List each terminal leak as (on the output, its twin on chain A's top)
@@ -157,6 +160,9 @@ def output_leakage(leakage, geometry, process, temperature, vdd, vref, mirror_no
         ("pfet mirror drains", leakage.junction("pfet", process, temperature, geometry.drain(pfet_width), vdd - vref),
          leakage.junction("pfet", process, temperature, geometry.drain(pfet_width), vdd - mirror_node)),
     ]
+    for index, voltage in enumerate(chain_voltages(pfet_series, ut), 1):
+        node = leakage.junction("pfet", process, temperature, geometry.internal_node(pfet_width), voltage)
+        pairs.append((f"pfet mirror node {index}", node, node))
     if hold is not None:
         # The hold switch runs from the output to vref, and its twin from chain A's top to vref, both with the gate low.
         drain = geometry.drain(SWITCH_WIDTH)
@@ -168,7 +174,7 @@ def output_leakage(leakage, geometry, process, temperature, vdd, vref, mirror_no
     unmatched = sum(abs(output - twin) for _, output, twin in pairs)
     plain = 2 * chain["plain"] + sum(output + twin for _, output, twin in pairs)
     normal = MISMATCH * (chain["effect"] + terminals) + unmatched
-    fast = MISMATCH * terminals + unmatched
+    fast = MISMATCH * terminals + unmatched if switch is not None else normal
     return {"plain": plain, "normal": normal, "fast": fast, "chain": chain, "terminals": terminals,
             "unmatched": unmatched, "pairs": pairs}
 
@@ -176,8 +182,8 @@ def output_leakage(leakage, geometry, process, temperature, vdd, vref, mirror_no
 def mode_shift(result, transconductance, ratio):
     """Give the shift of out between the normal and the fast mode, in volts.
 
-    The chain's leaks vanish in the fast mode, where the switch shorts their
-    nodes, while the terminal leaks stay and see a K times larger Gm3.
+    The leaks that stay in the fast mode see a K times larger Gm3. A switch
+    on the chain shorts its nodes, and their leaks vanish with it.
     """
     if transconductance <= 0 or ratio < 1:
         raise LeakageError("the shift needs a positive Gm3 and a ratio K of at least 1")

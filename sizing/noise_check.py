@@ -39,7 +39,7 @@ TIMEOUT = 900
 GROUPS = (
     ("vref", ("xvref_diode", "xvref_feed", "xvref_sink")),
     ("bias", ("xcore_*", "xptat_*", "xpnp", "xctat_*", "xsum_*", "xgm1_tail", "xgm1_tail_*", "xgm1_sink",
-              "xstart_*", "xoff_*", "xinverter_*")),
+              "xstart_*", "xoff_*", "xinverter_*", "xfast_inverter_*")),
     ("gm1", ("xgm1_*",)),
     ("gm2", ("xgm2_*",)),
     ("gm3", ("xgm3_*",)),
@@ -52,7 +52,7 @@ LABELS = {"gm1": "Gm1", "gm2": "Gm2", "gm3": "Gm3", "vref": "vref", "bias": "bia
 MODELLED = {
     "gm1": ("xgm1_pair", "xgm1_mirror_*", "xgm1_load"),
     "gm2": ("xgm2_pair_*", "xgm2_string", "xgm2_divider_*", "xgm2_load"),
-    "gm3": ("xgm3_pair_*", "xgm3_string", "xgm3_top_*", "xgm3_lower_*", "xgm3_load"),
+    "gm3": ("xgm3_pair_*", "xgm3_string", "xgm3_chain_*", "xgm3_load"),
     "vref": ("xvref_diode", "xvref_feed"),
 }
 

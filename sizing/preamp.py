@@ -1,6 +1,7 @@
 """Sizing of the first stage."""
 
 import argparse
+import itertools
 import math
 import os
 import sys
@@ -38,17 +39,28 @@ DIVIDER_PAIR_UNIT = (10.0, 5.0)
 DIVIDER_PAIR_UNITS = 2
 DIVIDER_PAIR = (DIVIDER_PAIR_UNIT[0] * DIVIDER_PAIR_UNITS, DIVIDER_PAIR_UNIT[1])
 DIVIDER_UNIT = (0.42, 10.0)
+# Gm3's diode units are wider and longer than its chain units, so that the
+# part that the fast switch takes out matches the whole diode closely.
+GM3_DIODE_UNIT = (2.0, 20.0)
+GM3_DIODE_MAX = 96
+# K is at most f_lp / f_hp at the high-capacitance corner, about 13, where
+# the fast loop's crossover would reach the low-pass pole.
+FAST_RATIOS = (4, 5, 6)
+GM2_UNIT = (2.0, 10.0)
+GM2_SERIES = 2
+GM2_LOAD = (2.0, 20.0)
 # The output pfets are 16 um long, because the kit's ss card of the W 0.42 um
 # L 20 um pfet has a negative pclm, which gives a negative output conductance
 # and lets the solver find operating points above vdd.
 OUTPUT_PFET = (0.42, 16.0)
+OUTPUT_PFET_SERIES = 2
 TAIL_UNIT = (2.0, 20.0)
 OPERATING_TEMPERATURES = (0, 27, 70)
 CURRENT_AGREEMENT = 0.1
 OPERATING_KEYS = ("operating_current_na", "residual_mv", "residual_sigma_mv")
 GM2_TAIL_TARGET = 3.5e-9
 GM3_TAIL_TARGET = 6e-9
-NOISE_BUDGET = {"gm1": 8e-6, "gm2": 1e-6, "gm3": 3e-6, "vref": 4e-6}
+NOISE_BUDGET = {"gm1": 8e-6, "gm2": 1.5e-6, "gm3": 2.5e-6, "vref": 4e-6}
 PLAN_CURRENT = {"bias": 40e-9, "vref": 10e-9, "gm1": 16e-9, "gm2": 8e-9, "gm3": 22e-9}
 LEAKAGE_RATIO = 10.0
 SHIFT_LIMIT = 3e-3
@@ -57,14 +69,25 @@ STEP_AT_SOURCE = 5e-3
 OFFSET_COEFFICIENT = 5e-3
 CLOCK = 32768.0
 COUNT_QUANTUM = 1024
+# Gm2 keeps its transconductance within GM2_DROP over GM2_REACH of input
+# difference, the residual's nominal part and three sigma of it.
 THD_TARGET = 0.005
 PEAK_INPUT = 0.75e-3
+GM2_REACH = 0.12
+GM2_DROP = 0.02
+F_LP_SIGMA = 0.027
+SHIFT_SIGMAS = 3
 PTAT_UNITS = 18
 SUM_UNITS = 32
 AMPLIFIER_SINK = 4
 CTAT_UNITS = range(1, 13)
 CTAT_COPIES = range(1, 5)
 SHARE_MAX = 0.95
+# The bias core's noise reaches vref through the summing diode, which the
+# noise model leaves out. A CTAT share of 0.64 put the reference at 58 nA,
+# and the core's share of the noise rose from 66 to 82 % in .noise, so the
+# share keeps the reference at or above the 114 nA of the first schematic.
+REFERENCE_FLOOR = 110e-9
 SETTLE_MARGIN = 0.2
 HOLD_MARGIN = 2.0
 FAST_MARGIN = 1.5
@@ -75,7 +98,7 @@ NOISE_AGREEMENT = 0.25
 # Gate area on vref besides Ct, in um2: its diode, its feed and the inverting inputs
 VREF_GATES = 400.0 + 400.0 + 200.0 + 200.0 + 100.0
 SWITCH_LENGTHS = (4.0, 8.0, 16.0)
-DIVIDER_RATIOS = tuple(range(2, 9))
+CHAIN_SERIES = tuple(range(1, 9))
 MIRROR_SERIES = (4, 8, 16)
 PAIR_UNITS = (2, 4, 6, 8)
 
@@ -366,14 +389,15 @@ def evaluate(context, design, point, real=False, with_noise=True):
 
         # Take the output branch's two chains and two pfets in deep weak
         # inversion, with shot noise and the flicker of their gate area.
-        chain_shape = (DIVIDER_UNIT[0], DIVIDER_UNIT[1] * part["series"])
+        chain_shape = (part["chain_unit"][0], part["chain_unit"][1] * part["series"])
+        load_shape = (part["load_unit"][0], part["load_unit"][1] * part["load_series"])
         gm_chain = output / (nfet.slope * nfet.ut)
         gm_load = output / (pfet.slope * pfet.ut)
 
         def density(frequency):
             branch = (4 * 2 * devices.CHARGE * output
                       + 2 * gm_chain ** 2 * nfet.gate_flicker(*chain_shape, output, frequency)
-                      + 2 * gm_load ** 2 * pfet.gate_flicker(*OUTPUT_PFET, output, frequency))
+                      + 2 * gm_load ** 2 * pfet.gate_flicker(*load_shape, output, frequency))
             pair = 2 * pfet.gate_noise(*DIVIDER_PAIR, tail, frequency)
             string = 4 * devices.BOLTZMANN * (temperature + 273.15) * part["resistor"] * resistor
             return branch / transconductance ** 2 + pair + string
@@ -424,21 +448,99 @@ def supply_branches(design, currents):
     return branches
 
 
-def residual_sigma(context, design, result):
-    """Estimate the spread of out minus vref at one evaluated point."""
+def gm3_operating(context, design, result):
+    """Give Gm3's pair and slope figures at one evaluated point, as the offset sums read them."""
     point = result["point"]
     pfet = context.device("pfet", point["process"], point["temp"])
     nfet = context.device("nfet", point["process"], point["temp"])
     tail = result["tails"]["gm3"]
-    part = design["gm3"]
-    resistor = part["resistor"] * context.passives.resistor_factor(point["process"], point["level"], point["temp"], result["real"])
-    operating = {"tail": tail, "gm_pair": pfet.gm(*DIVIDER_PAIR, tail), "resistor": resistor,
-                 "source": context.source_factor(point["process"], point["temp"], tail),
-                 "tail_gm_over_id": pfet.gm(*TAIL_UNIT, tail) / tail,
-                 "nfet_slope_voltage": nfet.slope * nfet.ut, "pfet_slope_voltage": pfet.slope * pfet.ut}
-    shapes = {"pair": (*DIVIDER_PAIR_UNIT, DIVIDER_PAIR_UNITS), "tail": TAIL_UNIT, "divider": DIVIDER_UNIT,
-              "load": OUTPUT_PFET, "parallel": part["parallel"], "series": part["series"]}
-    return offset.gm3_offset(context.mismatch, shapes, operating)
+    resistor = design["gm3"]["resistor"] * context.passives.resistor_factor(point["process"], point["level"], point["temp"], result["real"])
+    return {"tail": tail, "gm_pair": pfet.gm(*DIVIDER_PAIR, tail), "resistor": resistor,
+            "source": context.source_factor(point["process"], point["temp"], tail),
+            "tail_gm_over_id": pfet.gm(*TAIL_UNIT, tail) / tail,
+            "nfet_slope_voltage": nfet.slope * nfet.ut, "pfet_slope_voltage": pfet.slope * pfet.ut}
+
+
+def division_shapes(part):
+    """Give the diode, chain and load of a divider OTA as (width, length, units) for the offset sums."""
+    return {"diode": (*part["diode_unit"], part["parallel"]), "chain": (*part["chain_unit"], part["series"]),
+            "load": (*part["load_unit"], part["load_series"])}
+
+
+def residual_sigma(context, design, result):
+    """Estimate the spread of out minus vref at one evaluated point."""
+    shapes = {"pair": (*DIVIDER_PAIR_UNIT, DIVIDER_PAIR_UNITS), "tail": TAIL_UNIT, **division_shapes(design["gm3"])}
+    return offset.gm3_offset(context.mismatch, shapes, gm3_operating(context, design, result))
+
+
+def nominal_residual(context, point):
+    """Give the schematic's residual at a point in volts, or the largest it gives anywhere when the point has none."""
+    if not context.schematic:
+        return 0.0
+    entry = context.schematic.get((point["corner"], point["temp"], point["vdd"]))
+    if entry is not None:
+        return entry["residual_mv"] * 1e-3
+    return max(abs(value["residual_mv"]) for value in context.schematic.values()) * 1e-3
+
+
+def mismatch_check(context, design, results):
+    """Estimate the mode shift's spread, Gm2's reach and the spread of f_lp from mismatch at every point.
+
+    Gm2 sees out minus vref less its own offset. Its dividers and load move
+    its magnitude by half the root sum of their ratio errors.
+    """
+    report = []
+    constants = context.mismatch
+    for result in results:
+        point = result["point"]
+        pfet = context.device("pfet", point["process"], point["temp"])
+        nfet = context.device("nfet", point["process"], point["temp"])
+        nfet_slope, pfet_slope = nfet.slope * nfet.ut, pfet.slope * pfet.ut
+        operating = gm3_operating(context, design, result)
+        per_current = offset.input_voltage(operating["tail"], operating["gm_pair"], operating["resistor"], operating["source"])
+        _, residual = residual_sigma(context, design, result)
+        gm3 = design["gm3"]
+        shift = offset.mode_shift_sigma(constants, (*gm3["diode_unit"], gm3["parallel"]), gm3["fast_ratio"], nfet_slope, per_current)
+
+        # Gm2's own spread
+        gm2 = design["gm2"]
+        shapes = division_shapes(gm2)
+        side = offset.ratio_sigma(constants, "nfet", shapes["diode"], shapes["chain"], nfet_slope)
+        load = math.sqrt(2) * offset.threshold_sigma(constants["pfet"], "pfet", *shapes["load"]) / pfet_slope
+        error = math.sqrt(2 * side ** 2 + load ** 2)
+        tail = result["tails"]["gm2"]
+        gm_pair = pfet.gm(*DIVIDER_PAIR, tail)
+        resistor = gm2["resistor"] * context.passives.resistor_factor(point["process"], point["level"], point["temp"], result["real"])
+        pair = math.sqrt(2) * offset.threshold_sigma(constants["pfet"], "pfet", *DIVIDER_PAIR_UNIT, DIVIDER_PAIR_UNITS)
+        own = math.hypot(pair, error * offset.input_voltage(tail, gm_pair, resistor,
+                                                            context.source_factor(point["process"], point["temp"], tail)))
+        nominal = nominal_residual(context, point)
+        spread = math.hypot(residual, own)
+        mean, sigma = offset.f_lp_spread(nominal, spread, gm2["m"], tail / gm_pair, error / 2)
+        report.append({"point": point, "real": result["real"], "residual": residual, "shift": shift,
+                       "gm2_offset": own, "reach": abs(nominal) + SHIFT_SIGMAS * spread,
+                       "gm2_fraction": offset.transconductance_fraction(abs(nominal) + SHIFT_SIGMAS * spread, gm2["m"], tail / gm_pair),
+                       "magnitude": error / 2, "f_lp_mean": mean, "f_lp_sigma": sigma})
+    return report
+
+
+def mismatch_misses(context, mismatch, leak_shift):
+    """List what the mismatch estimates leave outside the settle row, Gm2's reach or the f_lp spread."""
+    rows = context.rows
+    settle = min(abs(rows["settle"]["min"]), rows["settle"]["max"]) * 1e-3
+    misses = []
+    shift = max(entry["shift"] for entry in mismatch)
+    if SHIFT_SIGMAS * shift + leak_shift > settle:
+        misses.append(f"the mode shift of {SHIFT_SIGMAS} sigma, {SHIFT_SIGMAS * shift * 1e3:.2f} mV, and "
+                      f"{leak_shift * 1e3:.2f} mV of leakage pass the settle row's {settle * 1e3:g} mV")
+    least = min(mismatch, key=lambda entry: entry["gm2_fraction"])
+    if least["gm2_fraction"] < 1 - GM2_DROP:
+        misses.append(f"Gm2 keeps {least['gm2_fraction']:.1%} of itself at the residual's {least['reach'] * 1e3:.1f} mV "
+                      f"of three sigma, under {1 - GM2_DROP:.0%}")
+    sigma = max(entry["f_lp_sigma"] for entry in mismatch)
+    if sigma > F_LP_SIGMA:
+        misses.append(f"f_lp spreads by {sigma:.2%}, past {F_LP_SIGMA:.1%}")
+    return misses
 
 
 def operating_point(context, design, results):
@@ -470,20 +572,21 @@ def operating_point(context, design, results):
     return figures
 
 
-def divider_leakage(context, process, supply, vref, part, output, fast_and_hold):
+def divider_leakage(context, process, supply, vref, part, output, with_hold):
     """Sum a divider OTA's leakage at the leakage temperature.
 
     Chain A's top sits at the pfet mirror's diode, one VSG of the output
-    pfet below vdd at the output branch current.
+    pfet below vdd at the output branch current. The fast switch sits on
+    the diodes, so the chains carry no switch.
     """
     nfet = context.device("nfet", process, LEAKAGE_TEMPERATURE)
     pfet = context.device("pfet", process, LEAKAGE_TEMPERATURE)
-    mirror_node = supply - pfet.gate_voltage(*OUTPUT_PFET, output)
-    switch = (part["series"] - 1, part["switch_length"]) if fast_and_hold else None
-    hold = part["hold_length"] if fast_and_hold else None
+    load = part["load_unit"]
+    mirror_node = supply - pfet.gate_voltage(load[0], load[1] * part["load_series"], output)
+    hold = part["hold_length"] if with_hold else None
     return leakage.output_leakage(context.leakage, context.geometry, process, LEAKAGE_TEMPERATURE, supply, vref,
-                                  mirror_node, DIVIDER_UNIT[0], part["series"], nfet.ut, OUTPUT_PFET[0],
-                                  switch=switch, hold=hold)
+                                  mirror_node, part["chain_unit"][0], part["series"], nfet.ut, load[0],
+                                  hold=hold, pfet_series=part["load_series"])
 
 
 def leakage_check(context, design, results):
@@ -498,7 +601,7 @@ def leakage_check(context, design, results):
             part = design[name]
             output = values[name + "_output"]
             sums = divider_leakage(context, point["process"], point["vdd"], result["vref"], part, output, name == "gm3")
-            shift = leakage.mode_shift(sums, values["gm3"], part["series"]) if name == "gm3" else 0.0
+            shift = leakage.mode_shift(sums, values["gm3"], part["fast_ratio"]) if name == "gm3" else 0.0
             report[name].append({"point": point, "real": result["real"], "sum": sums["plain"], "output": output,
                                  "ratio": output / sums["plain"], "shift": shift, "sums": sums})
     return report
@@ -534,7 +637,7 @@ def settling(context, design, results, shift):
         values = result["values"]
         gain = 10 ** (result["figures"]["gain_db"] / 20)
         error = STEP_AT_SOURCE * gain + offset * values["gm1"] / values["gm2"]
-        tau = 1 / (2 * math.pi * result["figures"]["f_hp"] * design["gm3"]["series"])
+        tau = 1 / (2 * math.pi * result["figures"]["f_hp"] * design["gm3"]["fast_ratio"])
         time = tau * math.log(error / allowed)
         if time > fast_time:
             fast_time = time
@@ -548,29 +651,59 @@ def settling(context, design, results, shift):
             "worst": worst}
 
 
+def unit_ratio(diode, chain):
+    """Give the current ratio of one diode unit to one chain unit, from their W / L."""
+    return (diode[0] / diode[1]) / (chain[0] / chain[1])
+
+
+def settle_count(context, trial, results, check):
+    """Size the counter for the leakage shift and three sigma of the mismatch shift, and give both."""
+    shift = max(abs(entry["shift"]) for entry in check["gm3"])
+    mismatch = mismatch_check(context, trial, results)
+    spread = SHIFT_SIGMAS * max(entry["shift"] for entry in mismatch)
+    return settling(context, trial, results, shift + spread), shift, spread, mismatch
+
+
 def gm3_candidates(context, gm3_target):
-    """Try each divider split, switch length and linearization factor of Gm3."""
+    """Try each chain length, switch length and linearization factor of Gm3.
+
+    Each diode takes a whole multiple of K units, so that the fast switch
+    can take all but a K-th of them out.
+    """
     pfet = context.device("pfet", "tt", 27)
+    per_unit = unit_ratio(GM3_DIODE_UNIT, DIVIDER_UNIT)
     candidates = []
-    for series in DIVIDER_RATIOS:
-        for length in SWITCH_LENGTHS:
-            for m in np.arange(1.0, 12.01, 0.25):
-                # Size at tt, 27 C: the output branch current is Gm3 times the pair's gm/ID inverse times m.
-                tail = GM3_TAIL_TARGET
-                gm_pair = pfet.gm(*DIVIDER_PAIR, tail)
-                division = gm_pair / (m * gm3_target)
-                parallel = round(division / series)
-                if parallel < 1 or parallel > context.rules["rules"]["count_max"]:
-                    continue
-                division = parallel * series
-                tail = optimize.brentq(lambda current: pfet.gm(*DIVIDER_PAIR, current) / (m * division) - gm3_target,
-                                       1e-10, 1e-7, xtol=1e-15)
-                gm_pair = pfet.gm(*DIVIDER_PAIR, tail)
-                resistor = 2 * (m - 1) / (context.source_factor("tt", 27, tail) * gm_pair) if m > 1 else 0.0
-                part = {"series": series, "parallel": parallel, "division": division, "m": m, "tail": tail,
-                        "resistor": resistor, "switch_length": length, "hold_length": length}
-                candidates.append(part)
+    for series, length, ratio in itertools.product(CHAIN_SERIES, SWITCH_LENGTHS, FAST_RATIOS):
+        for m in np.arange(1.0, 12.01, 0.25):
+            # Size at tt, 27 C: the output branch current is Gm3 times the pair's gm/ID inverse times m.
+            tail = GM3_TAIL_TARGET
+            gm_pair = pfet.gm(*DIVIDER_PAIR, tail)
+            division = gm_pair / (m * gm3_target)
+            parallel = ratio * round(division / (series * per_unit * ratio))
+            if parallel < ratio or parallel > min(GM3_DIODE_MAX, context.rules["rules"]["count_max"]):
+                continue
+            division = parallel * series * per_unit
+            tail = optimize.brentq(lambda current: pfet.gm(*DIVIDER_PAIR, current) / (m * division) - gm3_target,
+                                   1e-10, 1e-7, xtol=1e-15)
+            gm_pair = pfet.gm(*DIVIDER_PAIR, tail)
+            resistor = 2 * (m - 1) / (context.source_factor("tt", 27, tail) * gm_pair) if m > 1 else 0.0
+            part = {"series": series, "parallel": parallel, "division": division, "m": m, "tail": tail,
+                    "resistor": resistor, "switch_length": length, "hold_length": length, "fast_ratio": ratio,
+                    "diode_unit": GM3_DIODE_UNIT, "chain_unit": DIVIDER_UNIT,
+                    "load_unit": OUTPUT_PFET, "load_series": OUTPUT_PFET_SERIES}
+            candidates.append(part)
     return candidates
+
+
+def reach_factor(side_voltage):
+    """Find the least m that keeps Gm2 within GM2_DROP of its balance over GM2_REACH."""
+    def loss(m):
+        return offset.transconductance_fraction(GM2_REACH, m, side_voltage) - (1 - GM2_DROP)
+    if loss(1.0) >= 0:
+        return 1.0
+    if loss(100.0) < 0:
+        raise SizingError(f"no m up to 100 keeps Gm2 within {GM2_DROP:.0%} over {GM2_REACH * 1e3:g} mV")
+    return optimize.brentq(loss, 1.0, 100.0, xtol=1e-6)
 
 
 def size(context):
@@ -626,17 +759,20 @@ def size(context):
     gm2 /= factors["gm2"]
 
     # Size Gm2 for its linear range, with the division from its tail target
+    # Take the larger m of third-order distortion at the peak input and of
+    # the reach that Gm3's residual needs.
     pair_gm = pfet.gm(*DIVIDER_PAIR, GM2_TAIL_TARGET)
     ut_n = pfet.slope * pfet.ut
-    m2 = max(1.0, PEAK_INPUT * gain / (2 * ut_n * math.sqrt(12 * THD_TARGET)))
+    m2 = max(1.0, PEAK_INPUT * gain / (2 * ut_n * math.sqrt(12 * THD_TARGET)), reach_factor(GM2_TAIL_TARGET / pair_gm))
     division2 = pair_gm / (m2 * gm2)
-    series2 = 2
+    series2 = GM2_SERIES
     parallel2 = max(1, round(division2 / series2))
     division2 = parallel2 * series2
     tail2 = optimize.brentq(lambda current: pfet.gm(*DIVIDER_PAIR, current) / (m2 * division2) - gm2, 1e-10, 1e-7, xtol=1e-15)
     resistor2 = 2 * (m2 - 1) / (context.source_factor("tt", 27, tail2) * pfet.gm(*DIVIDER_PAIR, tail2))
     design["gm2"] = {"series": series2, "parallel": parallel2, "division": division2, "m": m2, "tail": tail2,
-                     "resistor": resistor2, "target": gm2}
+                     "resistor": resistor2, "target": gm2, "diode_unit": GM2_UNIT, "chain_unit": GM2_UNIT,
+                     "load_unit": GM2_LOAD, "load_series": 1}
     design["vref"] = {"current": VREF_CURRENT}
     design["bias_startup"] = 1e-9
     design["gm3_target"] = gm3
@@ -666,10 +802,14 @@ def centred(context, design, share, reference):
     trial["gm3"] = dict(design["gm3"], ratio=ratio_of(design["gm3"]["tail"], reference))
     trial["vref"] = dict(design["vref"], ratio=ratio_of(design["vref"]["current"], reference))
 
-    # Centre the spread of f_lp by the PTAT string and that of f_hp by Gm3's degeneration string
-    # Every Gm follows the bias and Gm3 alone follows its resistor. The
-    # geometric mean of each spread, over every point with the flat and the
-    # real resistor, lands on the window's centre.
+    # Centre the gain by the PTAT string, f_lp by Gm2's degeneration string and f_hp by Gm3's
+    # Gm1 follows the bias, while Gm2 and Gm3 follow their strings more than
+    # their tails at the m that their reach and leakage set. The geometric
+    # mean of each spread lands on the window's centre, over every point
+    # with the flat and the real resistor, but for f_lp over the flat
+    # resistor that the locked corners see. Gm2 at its m follows its string,
+    # whose card coefficient the bias cannot cancel, so f_lp's spread with
+    # that coefficient is wider than the window.
     targets = design["targets"]
     pfet = context.device("pfet", "tt", 27)
     ptat = PTAT_BRANCH
@@ -677,9 +817,17 @@ def centred(context, design, share, reference):
         trial["bias"] = bias.Bias(context.passives, ptat, share)
         results = [evaluate(context, trial, point, real, with_noise=False)
                    for point in context.points for real in (False, True)]
-        lows = [result["figures"]["f_lp"] for result in results]
+        gains = [10 ** (result["figures"]["gain_db"] / 20) for result in results]
+        lows = [result["figures"]["f_lp"] for result in results if not result["real"]]
         highs = [result["figures"]["f_hp"] for result in results]
-        ptat *= targets["f_lp"] / math.sqrt(min(lows) * max(lows))
+        ptat *= targets["gain"] / math.sqrt(min(gains) * max(gains))
+        tail = trial["bias"].unit_nominal * float(trial["gm2"]["ratio"])
+        source = context.source_factor("tt", 27, tail)
+        m = degeneration(pfet, DIVIDER_PAIR, tail, trial["gm2"]["resistor"], source) * math.sqrt(min(lows) * max(lows)) / targets["f_lp"]
+        if m < 1:
+            raise SizingError("Gm2 would need a linearization factor below 1 to centre f_lp")
+        trial["gm2"]["resistor"] = 2 * (m - 1) / (source * pfet.gm(*DIVIDER_PAIR, tail))
+        trial["gm2"]["m"] = m
         tail = trial["bias"].unit_nominal * float(trial["gm3"]["ratio"])
         source = context.source_factor("tt", 27, tail)
         m = degeneration(pfet, DIVIDER_PAIR, tail, trial["gm3"]["resistor"], source) * math.sqrt(min(highs) * max(highs)) / targets["f_hp"]
@@ -706,7 +854,7 @@ def window_margin(context, results, real=None):
 
 
 def choose(context, design):
-    """Choose the CTAT share for the windows, then Gm3 for the leakage and the shift."""
+    """Choose the CTAT share for the windows at the locked corners, then Gm3 for the leakage and the shifts."""
     candidates = gm3_candidates(context, design["gm3_target"])
     if not candidates:
         raise SizingError("no Gm3 divider split gives a whole parallel count")
@@ -720,17 +868,19 @@ def choose(context, design):
         except SizingError as problem:
             print(f"sizing: CTAT share {share:.3f} left out, {problem}", flush=True)
             continue
-        score = min(window_margin(context, results, False), window_margin(context, results, True))
+        if trial["bias"].unit_nominal < REFERENCE_FLOOR:
+            continue
+        score = window_margin(context, results, False)
         if best is None or score > best[0]:
             best = (score, share, shape)
     if best is None:
         raise SizingError("no CTAT share gives a centred bias")
     share, shape = best[1], best[2]
 
-    # Pick Gm3: the smallest m that meets equation (2) and the shift, then the
-    # shortest switch, then the largest K
+    # Pick Gm3: the smallest m that meets equation (2), both shifts and the
+    # spread of f_lp, then the shortest switch, the longest chain and the least K
     feasible = []
-    for part in sorted(candidates, key=lambda part: (part["m"], part["switch_length"], -part["series"])):
+    for part in sorted(candidates, key=lambda part: (part["m"], part["switch_length"], -part["series"], part["fast_ratio"])):
         try:
             trial, results = finish(context, design, share, part)
         except SizingError:
@@ -742,12 +892,19 @@ def choose(context, design):
         if not all(leakage.meets_criterion(entry["output"], entry["sum"], LEAKAGE_RATIO) for entry in check["gm2"]):
             continue
         shift = max(abs(entry["shift"]) for entry in check["gm3"])
-        count = settling(context, trial, results, shift)
+        mismatch = mismatch_check(context, trial, results)
+        if mismatch_misses(context, mismatch, shift):
+            continue
+        spread = SHIFT_SIGMAS * max(entry["shift"] for entry in mismatch)
+        try:
+            count = settling(context, trial, results, shift + spread)
+        except SizingError:
+            continue
         if count["margin"] >= SETTLE_MARGIN:
             feasible.append((part, trial, results, check))
             break
     if not feasible:
-        raise SizingError("no Gm3 candidate meets equation (2), the 3 mV shift at 70 C and the count's margin")
+        raise SizingError("no Gm3 candidate meets equation (2), the 3 mV shift at 70 C, the mismatch budgets and the count's margin")
     part, trial, results, check = feasible[0]
     trial["ctat_share"] = share
     trial["ctat_copies"], trial["ctat_units"] = shape
@@ -840,14 +997,16 @@ def write_params(path, trial, count, operating=None):
         entries += [
             (f"{name}_pair_units", DIVIDER_PAIR_UNITS),
             (f"{name}_pair_w", DIVIDER_PAIR_UNIT[0]), (f"{name}_pair_l", DIVIDER_PAIR_UNIT[1]),
-            (f"{name}_divider_w", DIVIDER_UNIT[0]), (f"{name}_divider_l", DIVIDER_UNIT[1]),
+            (f"{name}_diode_w", part["diode_unit"][0]), (f"{name}_diode_l", part["diode_unit"][1]),
+            (f"{name}_divider_w", part["chain_unit"][0]), (f"{name}_divider_l", part["chain_unit"][1]),
             (f"{name}_parallel", part["parallel"]), (f"{name}_series", part["series"]),
-            (f"{name}_load_w", OUTPUT_PFET[0]), (f"{name}_load_l", OUTPUT_PFET[1]),
+            (f"{name}_load_w", part["load_unit"][0]), (f"{name}_load_l", part["load_unit"][1]),
+            (f"{name}_load_series", part["load_series"]),
             (f"{name}_degeneration_ohm", round(part["resistor"])),
             (f"{name}_sink", sink_units(part["ratio"])),
         ]
     entries += [
-        ("gm3_fast_node", gm3["series"] - 1), ("gm3_fast_ratio", gm3["series"]),
+        ("gm3_fast_ratio", gm3["fast_ratio"]),
         ("switch_w", leakage.SWITCH_WIDTH), ("fast_switch_l", gm3["switch_length"]), ("hold_switch_l", gm3["hold_length"]),
         ("vref_w", VREF_DEVICE[0]), ("vref_l", VREF_DEVICE[1]),
         ("vref_sink", sink_units(trial["vref"]["ratio"])),
@@ -949,7 +1108,7 @@ def operating_section(context, operating):
     return out
 
 
-def write_report(path, context, trial, results, check, count, comparison, operating):
+def write_report(path, context, trial, results, check, count, comparison, operating, mismatch):
     """Write doc/sizing.rst from the sized stage."""
     rows = context.rows
     gm1, gm2, gm3 = trial["gm1"], trial["gm2"], trial["gm3"]
@@ -962,6 +1121,9 @@ def write_report(path, context, trial, results, check, count, comparison, operat
     noise_worst = max(results, key=lambda result: result["noise"]["total"])
     source_worst = {name: max(result["noise"][name] for result in results) for name in stage.SOURCES}
     idd_worst = max(results, key=lambda result: result["branches"]["total"])
+    worst_mismatch = max(mismatch, key=lambda entry: entry["shift"])
+    worst_flp = max(mismatch, key=lambda entry: entry["f_lp_sigma"])
+    settle_limit = min(abs(rows["settle"]["min"]), rows["settle"]["max"]) * 1e-3
 
     def spread(key, real):
         chosen = [result["figures"][key] for result in results if result["real"] == real]
@@ -982,11 +1144,13 @@ def write_report(path, context, trial, results, check, count, comparison, operat
            "",
            "The stage's netlist must keep the structure that these figures assume. Gm2 and Gm3 are symmetric",
            "OTAs whose pairs carry a degeneration string between their sources, with one tail for each side.",
-           "Their output mirrors are nfet chains of W 0.42 um units, and a pfet pair of the same width mirrors",
-           "one chain onto the output. Gm3's fast switch joins node S - 1 of each chain, counted from vss, to",
-           "vss, which leaves one unit and multiplies the output current by K = S. The hold switch runs from",
+           "Each side's drain feeds an nfet diode of P parallel units, which a chain of S series units mirrors",
+           "down by the division N2, and a pfet mirror copies one chain onto the output. Gm3's chains are W",
+           f"0.42 um units and its diodes W {GM3_DIODE_UNIT[0]:g} L {GM3_DIODE_UNIT[1]:g} um units. Gm3's fast switch sits in series with",
+           f"all but a K-th of each diode's units and opens in the fast mode, which multiplies the output current by K = {gm3['fast_ratio']}",
+           "and leaves the chains, and the leaks and mismatch on them, as they are. The hold switch runs from",
            "in to vref and has a twin, also to vref with its gate held low, on the top node of the other chain,",
-           "so that their junctions cancel but for mismatch. Both switches are W 0.42 um nfets driven to vdd.",
+           "so that their junctions cancel but for mismatch. Both switches are W 0.42 um nfets.",
            f"The bias sums one unit of the {PTAT_UNITS}-unit PTAT diode and whole units of the CTAT diode into an nfet",
            f"diode of {SUM_UNITS} units, and each tail and the vref feed is a count of those units that feeds its own",
            "pfet diode, so every ratio of the bias is a whole count. Two amplifiers hold the PTAT and the CTAT",
@@ -1009,13 +1173,17 @@ def write_report(path, context, trial, results, check, count, comparison, operat
         ["Gm1", f"{fmt(values['gm1'] * 1e9)} nS, {gm1['units']} units of W {PAIR_UNIT[0]:g} L {PAIR_UNIT[1]:g} um a side, tail of {sink_units(gm1['ratio'])} summing units",
          "gain, with the pair sized by equations (3) and (4)", f"Gm1 noise {fmt(source_worst['gm1'] * 1e6)} uV against {fmt(NOISE_BUDGET['gm1'] * 1e6)} uV"],
         ["Gm1 mirrors", f"nfet and pfet chains of {gm1['nfet_series']} units of W {MIRROR_UNIT[0]:g} L {MIRROR_UNIT[1]:g} um", "equation (4), with beta the gm of each mirror over the pair's", "in the Gm1 noise"],
-        ["Gm2", f"{fmt(values['gm2'] * 1e9)} nS, N2 = {gm2['division']} ({gm2['parallel']} by {gm2['series']}), m = {fmt(gm2['m'])}, R = {fmt(gm2['resistor'] / 1e6)} MOhm",
-         "equation (1), Gm = gm / (m N2); m from third-order distortion below 0.5 % at 1.5 mVpp",
+        ["Gm2", f"{fmt(values['gm2'] * 1e9)} nS, N2 = {fmt(gm2['division'])} ({gm2['parallel']} by {gm2['series']} of W {gm2['chain_unit'][0]:g} L {gm2['chain_unit'][1]:g} um), m = {fmt(gm2['m'])}, R = {fmt(gm2['resistor'] / 1e6)} MOhm",
+         f"equation (1), Gm = gm / (m N2); m holds Gm within {GM2_DROP:.0%} over {fmt(GM2_REACH * 1e3)} mV of input",
          f"Gm2 noise {fmt(source_worst['gm2'] * 1e6)} uV against {fmt(NOISE_BUDGET['gm2'] * 1e6)} uV; output current {fmt(worst_gm2['ratio'])} times its leakage sum"],
-        ["Gm3", f"{fmt(values['gm3'] * 1e12)} pS, N2 = {gm3['division']} ({gm3['parallel']} by {gm3['series']}), m = {fmt(gm3['m'])}, R = {fmt(gm3['resistor'] / 1e6)} MOhm",
+        ["Gm3", f"{fmt(values['gm3'] * 1e12)} pS, N2 = {fmt(gm3['division'])} ({gm3['parallel']} by {gm3['series']}), m = {fmt(gm3['m'])}, R = {fmt(gm3['resistor'] / 1e6)} MOhm",
          "equations (1) and (2), f_hp about Gm3 A / (2 pi Ct)", f"output current {fmt(worst_gm3['ratio'])} times the leakage sum against 10"],
-        ["Fast and hold switches", f"nfet W {leakage.SWITCH_WIDTH:g} um, L {gm3['switch_length']:g} and {gm3['hold_length']:g} um, K = {gm3['series']}",
+        ["Fast and hold switches", f"nfet W {leakage.SWITCH_WIDTH:g} um, L {gm3['switch_length']:g} and {gm3['hold_length']:g} um, K = {gm3['fast_ratio']}",
          "mode shift = (normal leakage - fast leakage / K) / Gm3", f"shift {fmt(abs(worst_shift['shift']) * 1e3)} mV against {fmt(SHIFT_LIMIT * 1e3)} mV"],
+        ["Mode shift from mismatch", f"{fmt(SHIFT_SIGMAS * worst_mismatch['shift'] * 1e3)} mV at three sigma, at {point_name(worst_mismatch)}",
+         "the units that the fast switch takes out of Gm3's diodes", f"{fmt(settle_limit * 1e3 - SHIFT_LIMIT * 1e3 - SHIFT_SIGMAS * worst_mismatch['shift'] * 1e3)} mV under the settle row less {fmt(SHIFT_LIMIT * 1e3)} mV"],
+        ["Spread of f_lp", f"{fmt(worst_flp['f_lp_sigma'] * 100, 2)} % at {point_name(worst_flp)}", "Gm2's reach over the residual and its own dividers",
+         f"{fmt((F_LP_SIGMA - worst_flp['f_lp_sigma']) * 100, 2)} % under {fmt(F_LP_SIGMA * 100, 2)} %"],
         ["vref", f"nfet diode W {VREF_DEVICE[0]:g} L {VREF_DEVICE[1]:g} um fed by a pfet of the same size, {fmt(nominal['reference'] * 1e9)} nA, {fmt(nominal['vref'])} V",
          "gate area for in-band noise", f"vref noise {fmt(source_worst['vref'] * 1e6)} uV against {fmt(NOISE_BUDGET['vref'] * 1e6)} uV"],
         ["Tail headroom", f"{fmt(min(result['headroom'] for result in results) * 1e3)} mV at the tightest point",
@@ -1054,9 +1222,9 @@ def write_report(path, context, trial, results, check, count, comparison, operat
     out += table(["Figure", "Resistor", "Range", "Spread", "Margin to the floor", "Margin to the ceiling"], corner_rows)
 
     out += ["Leakage at 70 C", "---------------", "",
-            "The sum counts every internal node of Gm3's two output chains, the fast switch open with its drain, the",
+            "The sum counts every internal node of Gm3's two output chains and of its pfet mirror, the",
             "drains on the output and the hold switch with their twins on the other chain's top, at each process",
-            "corner. Each node's junction takes the area and sidewall that the unit rows draw and the voltage of",
+            "corner. The fast switch sits on the diodes, at a node of low impedance, and adds nothing. Each node's junction takes the area and sidewall that the unit rows draw and the voltage of",
             "a saturated chain in weak inversion. Mismatch between drawn twins is taken as 25 %, and the part by",
             "which a twin's own voltage makes it differ counts whole.", ""]
     sums = worst_gm3["sums"]
@@ -1075,7 +1243,9 @@ def write_report(path, context, trial, results, check, count, comparison, operat
     out += ["Each point takes the leakage of its own process corner. The sum at 70 C is " + sums_text
             + f", the largest at {largest}.",
             f"The worst point is {point_name(worst_gm3)}, where the output branch carries {fmt(worst_gm3['ratio'])} times the sum.",
-            f"The largest shift of out between the fast and the normal mode is {fmt(abs(worst_shift['shift']) * 1e3)} mV, at {point_name(worst_shift)}.", ""]
+            f"The largest shift of out between the fast and the normal mode is {fmt(abs(worst_shift['shift']) * 1e3)} mV, at {point_name(worst_shift)}.",
+            f"Every leak stays in the fast mode, so the shift is (1 - 1/K) of the normal mode's net leak over Gm3.", ""]
+    out += mismatch_section(mismatch, trial)
 
     out += ["Noise", "-----", "",
             "Each source is integrated from 0.5 to 7 Hz as power and referred to the sensor source through the",
@@ -1119,8 +1289,8 @@ def write_report(path, context, trial, results, check, count, comparison, operat
             f"which takes {fmt(count['hold_time'] * 1e3)} ms at the slowest point. It is doubled and rounded up to",
             f"{count['hold_cycles']} cycles. The fast part takes the error at out, {fmt(count['worst']['fast'][2] * 1e3)} mV from the",
             f"5 mV step and Gm1's 3-sigma offset of {fmt(count['offset'] * 1e3)} mV, down to {fmt(count['allowed'] * 1e3)} mV,",
-            f"which is the settle row less the mode shift. That takes {fmt(count['fast_time'] * 1e3)} ms at the slowest f_hp with",
-            f"K = {gm3['series']}, and is taken 1.5 times. The offset uses a Pelgrom coefficient of {OFFSET_COEFFICIENT * 1e3:g} mV um,",
+            "which is the settle row less the leakage shift and three sigma of the mismatch shift. That takes",
+            f"{fmt(count['fast_time'] * 1e3)} ms at the slowest f_hp with K = {gm3['fast_ratio']}, and is taken 1.5 times. The offset uses a Pelgrom coefficient of {OFFSET_COEFFICIENT * 1e3:g} mV um,",
             "an assumed figure until the Monte Carlo runs of the stage measure it.", "",
             "Limits of the model", "-------------------", "",
             "A junction's sidewall is its drawn perimeter less one gate width, which is what the models count",
@@ -1128,9 +1298,10 @@ def write_report(path, context, trial, results, check, count, comparison, operat
             "output branches of Gm2 and Gm3 run at picoamperes, below the fitted currents, so their flicker",
             "coefficient is held at its fit at 1 nA. The ACM fit of the pfet misses the swept gm/ID by the",
             "error that the section Device fits gives, because the kit's pfet changes its slope across weak",
-            "inversion, and the sizing therefore reads gm/ID from the curves. The model carries no mismatch",
-            "other than the 25 % of leakage, Gm1's offset and the residual's spread of the section Operating",
-            "point, and no junction or channel of the pair's tails.", ""]
+            "inversion, and the sizing therefore reads gm/ID from the curves. The model's mismatch is the 25 %",
+            "of leakage, Gm1's offset and the threshold sums of the section Mismatch. It leaves out the",
+            "mismatch of the degeneration strings, of C2 and of each tail's sink, and any junction or channel",
+            "of the pair's tails.", ""]
 
     out += ["Device fits", "-----------", "",
             "gm/ID comes from the swept curves directly. The ACM fit of the slope factor n and the sheet",
@@ -1187,6 +1358,31 @@ def write_report(path, context, trial, results, check, count, comparison, operat
     return design_rows
 
 
+def mismatch_section(mismatch, trial):
+    """Write the section on the mode shift and the spread of f_lp from device mismatch."""
+    gm2 = trial["gm2"]
+    out = ["Mismatch", "--------", "",
+           "Each threshold spread is the kit's matching constant over the root of the gate area, as in the",
+           "section Operating point. The fast mode keeps a K-th of each of Gm3's diode units, so the shift",
+           "between the modes is the mean threshold of the kept units less that of the whole diode, on two",
+           "sides. Gm2 sees out minus vref less its own offset, and holds its transconductance within",
+           f"{GM2_DROP:.0%} over {fmt(GM2_REACH * 1e3)} mV of input with m = {fmt(gm2['m'])}. f_lp follows Gm2's",
+           "transconductance over that difference, taken as normal, and the magnitude spread of Gm2's",
+           "dividers and load. The table gives each point with the flat resistor.", ""]
+    rows = []
+    for entry in mismatch:
+        if entry["real"]:
+            continue
+        rows.append([point_name(entry), fmt(entry["residual"] * 1e3), fmt(entry["gm2_offset"] * 1e3),
+                     fmt(SHIFT_SIGMAS * entry["shift"] * 1e3), fmt(entry["reach"] * 1e3),
+                     fmt(entry["gm2_fraction"], 4), fmt(entry["magnitude"] * 100, 2),
+                     fmt(entry["f_lp_mean"] * 100, 2), fmt(entry["f_lp_sigma"] * 100, 2)])
+    out += table(["Point", "Residual sigma (mV)", "Gm2 offset sigma (mV)", "Shift, 3 sigma (mV)",
+                  "Reach (mV)", "Gm2 at the reach", "Gm2 magnitude sigma (%)", "f_lp mean shift (%)",
+                  "f_lp sigma (%)"], rows)
+    return out
+
+
 def budget_misses(results, check):
     """List every budget row that the sized stage misses."""
     misses = []
@@ -1225,8 +1421,7 @@ def main(arguments=None):
     design = size(context)
     print("sizing: choosing the CTAT share and Gm3", flush=True)
     trial, results, check = choose(context, design)
-    shift = max(abs(entry["shift"]) for entry in check["gm3"])
-    count = settling(context, trial, results, shift)
+    count, shift, spread, mismatch = settle_count(context, trial, results, check)
 
     # Check Gm1 against ngspice
     comparison = gm1_check(context, trial, results, options.run)
@@ -1235,7 +1430,7 @@ def main(arguments=None):
     # Write the parameters and the report
     operating = operating_point(context, trial, results)
     write_params(options.params, trial, count, operating if context.schematic is not None else None)
-    design_rows = write_report(options.report, context, trial, results, check, count, comparison, operating)
+    design_rows = write_report(options.report, context, trial, results, check, count, comparison, operating, mismatch)
     for case in comparison:
         print(f"sizing: Gm1 at {case['corner']}, {case['temp']} C: ngspice {case['gm_spice'] * 1e9:.4g} nS against "
               f"{case['gm_model'] * 1e9:.4g} nS, band noise {case['noise_spice'] * 1e6:.4g} uV against {case['noise_model'] * 1e6:.4g} uV")
@@ -1243,9 +1438,10 @@ def main(arguments=None):
     for corner, by_temperature in operating["current"].items():
         currents = ", ".join(f"{fmt(value * 1e9, 4)} nA at {temperature} C" for temperature, value in by_temperature.items())
         print(f"sizing: {corner} draws {currents}; residual spread {fmt(operating['sigma'][corner] * 1e3)} mV")
-    print(f"sizing: noise at most {worst * 1e6:.3g} uV, shift at most {shift * 1e3:.3g} mV, count {count['count']} cycles")
+    print(f"sizing: noise at most {worst * 1e6:.3g} uV, shift at most {shift * 1e3:.3g} mV from leakage and "
+          f"{spread * 1e3:.3g} mV at three sigma from mismatch, count {count['count']} cycles")
     print(f"sizing: wrote {os.path.relpath(options.params, ROOT)} and {os.path.relpath(options.report, ROOT)}")
-    misses = budget_misses(results, check)
+    misses = budget_misses(results, check) + mismatch_misses(context, mismatch, shift)
     for miss in misses:
         print(f"sizing: MISS {miss}")
     print("sizing: design values")

@@ -134,6 +134,25 @@ def terminal_pairs():
 
 test.case("leakage_terminal_pairs", terminal_pairs)
 
+# Keep every leak in the fast mode when the chains carry no switch
+# With the fast switch on the diodes, both modes see the chain's nodes and the
+# terminals, so the shift is (1 - 1/K) of the normal mode's net leak over Gm3.
+# A pfet mirror of two series units adds one internal node on each side.
+def chains_without_switch():
+    ut = 0.0296
+    common = dict(unit_width=0.42, series=4, ut=ut, pfet_width=0.42, hold=16.0)
+    single = leakage.output_leakage(model, geometry, "ff", 70, 1.8, 0.4, 1.2, **common)
+    near("fast equals normal", single["fast"], single["normal"], 1e-12)
+    near("shift", leakage.mode_shift(single, 30e-12, 5), single["normal"] * 0.8 / 30e-12, 1e-12)
+    double = leakage.output_leakage(model, geometry, "ff", 70, 1.8, 0.4, 1.2, pfet_series=2, **common)
+    nodes = [pair for pair in double["pairs"] if pair[0].startswith("pfet mirror node")]
+    if len(nodes) != 1 or not nodes[0][1] > 0:
+        raise AssertionError(f"a two-unit pfet mirror lists {nodes} as its internal nodes")
+    near("plain sum grows by the node on both sides", double["plain"] - single["plain"], 2 * nodes[0][1], 1e-9)
+
+
+test.case("leakage_chains_without_switch", chains_without_switch)
+
 # Show the switch off current at ff, 70 C against minimum length
 def switch_lengths():
     short = model.switch("nfet", "ff", 70, 0.15, 0.0, 0.0, 0.1)

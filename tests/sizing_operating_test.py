@@ -122,8 +122,8 @@ test.case("offset_threshold_sigma", threshold_sigma)
 # = 4.320 mV, the chains of 4 units 21.598 mV and the load at 50 mV 22.913 mV,
 # 32.797 mV in all.
 def offset_by_hand():
-    shapes = {"pair": (10.0, 5.0, 2), "tail": (2.0, 20.0), "divider": (0.42, 10.0), "load": (0.42, 16.0),
-              "parallel": 100, "series": 4}
+    shapes = {"pair": (10.0, 5.0, 2), "tail": (2.0, 20.0), "diode": (0.42, 10.0, 100), "chain": (0.42, 10.0, 4),
+              "load": (0.42, 16.0, 1)}
     operating = {"tail": 5e-9, "gm_pair": 100e-9, "resistor": 100e6, "source": 1.2, "tail_gm_over_id": 20.0,
                  "nfet_slope_voltage": 0.035, "pfet_slope_voltage": 0.05}
     items, total = offset.gm3_offset({"nfet": 4e-3, "pfet": 6e-3}, shapes, operating)

@@ -28,18 +28,18 @@ xdut vdd vss in out en hold fast preamp
 * out alone still let mismatch samples at ss_hh and ff_ll settle on false
 * points, so every node of the stage starts at its solved value at tt, 27 C
 * and 1.5 V, with the nodes that hang from vdd written relative to it.
-.nodeset v(in)=0.394 v(out)=0.411 v(xdut.cgate)={vdd-0.958} v(xdut.ctat_mirror)={vdd-0.808}
+.nodeset v(in)=0.394 v(out)=0.406 v(xdut.cgate)={vdd-0.958} v(xdut.ctat_mirror)={vdd-0.808}
 + v(xdut.ctat_tail)=0.259 v(xdut.ctat_top)=0.577 v(xdut.emitter1)=0.578 v(xdut.emitter8)=0.523
-+ v(xdut.en_b)=0.000 v(xdut.gm1_bias)={vdd-1.005} v(xdut.gm1_drain_a)=0.570
-+ v(xdut.gm1_drain_b)=0.570 v(xdut.gm1_load)={vdd-1.093} v(xdut.gm1_tail)={vdd-0.245}
-+ v(xdut.gm2_bias)={vdd-0.927} v(xdut.gm2_drain_a)=0.369 v(xdut.gm2_drain_b)=0.380
-+ v(xdut.gm2_source_a)={vdd-0.263} v(xdut.gm2_source_b)={vdd-0.267} v(xdut.gm2_top_a)={vdd-0.704}
-+ v(xdut.gm3_bias)={vdd-0.961} v(xdut.gm3_drain_a)=0.305 v(xdut.gm3_drain_b)=0.307
-+ v(xdut.gm3_source_a)={vdd-0.236} v(xdut.gm3_source_b)={vdd-0.248} v(xdut.gm3_tap_a)=0.039
-+ v(xdut.gm3_tap_b)=0.038 v(xdut.gm3_top_a)={vdd-0.593} v(xdut.pgate)={vdd-0.869}
-+ v(xdut.ptat_mirror)={vdd-0.808} v(xdut.ptat_tail)=0.260 v(xdut.start)=0.000
-+ v(xdut.start_supply)={vdd} v(xdut.string_top)=0.578 v(xdut.sum)=0.316 v(xdut.vref)=0.393
-+ v(xdut.vref_bias)={vdd-0.898}
++ v(xdut.en_b)=0.000 v(xdut.gm1_bias)={vdd-1.007} v(xdut.gm1_drain_a)=0.572
++ v(xdut.gm1_drain_b)=0.572 v(xdut.gm1_load)={vdd-1.096} v(xdut.gm1_tail)={vdd-0.243}
++ v(xdut.gm2_bias)={vdd-0.923} v(xdut.gm2_drain_a)=0.364 v(xdut.gm2_drain_b)=0.366
++ v(xdut.gm2_source_a)={vdd-0.265} v(xdut.gm2_source_b)={vdd-0.272} v(xdut.gm2_top_a)={vdd-0.807}
++ v(xdut.gm3_bias)={vdd-0.961} v(xdut.gm3_drain_a)=0.293 v(xdut.gm3_drain_b)=0.294
++ v(xdut.gm3_source_a)={vdd-0.239} v(xdut.gm3_source_b)={vdd-0.248} v(xdut.gm3_top_a)={vdd-0.617}
++ v(xdut.pgate)={vdd-0.869} v(xdut.ptat_mirror)={vdd-0.808} v(xdut.ptat_tail)=0.260
++ v(xdut.start)=0.000 v(xdut.start_supply)={vdd} v(xdut.string_top)=0.578 v(xdut.sum)=0.316
++ v(xdut.vref)=0.394 v(xdut.vref_bias)={vdd-0.900} v(xdut.fast_b)={vdd} v(xdut.gm3_part_a)=0.292
++ v(xdut.gm3_part_b)=0.294
 
 .control
 set num_threads=1

@@ -20,12 +20,11 @@ namespace eval modes {
     variable dc_point {name ss process ss res typ cap typ temp 0 vdd 1.5}
 
     # Fast over normal current of each chain, as a fraction of K
-    # The kit's nfet at W 0.42 L 10 um does not keep series-parallel
-    # equivalence. At ss and 0 C, one unit over S units in series reads 9 %
-    # (S = 2) to 17 % (S = 8) below S, and 14 % below for S = 4, so the low
-    # edge takes S up to 8 with 3 points to spare. The break never raises the
-    # ratio, and the high edge only allows for the top unit's drain voltage,
-    # which moves it by under 2 %.
+    # The fast switch takes all but a K-th of each diode's parallel units
+    # out, and the kit keeps parallel counts, so the ratio sits near K. The
+    # low edge still takes a ratio of series units, which the kit's nfet at
+    # W 0.42 L 10 um reads up to 17 % below S at ss and 0 C. The high edge
+    # allows for the chain's drain voltage, which moves it by under 2 %.
     variable ratio_low -0.20
     variable ratio_high 0.05
 
@@ -295,7 +294,7 @@ proc modes::dc_deck {folder netlist point} {
     variable options
     set vdd [dict get $point vdd]
     foreach chain {a b} {
-        set sum($chain) [join [drain_vectors $netlist xgm3_top_$chain] " + "]
+        set sum($chain) [join [drain_vectors $netlist xgm3_chain_$chain] " + "]
     }
     set lines [list "Normal and fast mode of Gm3 at DC" "" "* Load the models and the stage"]
     lappend lines {*}[model_lines $point] ".include $netlist" ".option $options" \
@@ -887,6 +886,7 @@ proc modes::write_page {limits dc transient run} {
     set time [timing]
     set ratio [dict get $params gm3_fast_ratio]
     set series [dict get $params gm3_series]
+    set parallel_units [dict get $params gm3_parallel]
     set hold_ms [expr {1e3 * ([dict get $time hold] - [dict get $time enable])}]
     set end_ms [expr {1e3 * ([dict get $time end] - [dict get $time enable])}]
     set settle [expr {max(-[dict get $limits settle_min], [dict get $limits settle_max])}]
@@ -907,8 +907,9 @@ proc modes::write_page {limits dc transient run} {
         "========================================" "" \
         "This page shows you how the first stage leaves its start-up modes, on its schematic netlist" \
         "and with the sizes of the stage when the page was written. Gm3's output mirror has two" \
-        "chains, each a top unit over [expr {$series - 1}] series units. A fast switch on each chain joins the node" \
-        "under the top unit to vss, so that Gm3's output current grows by K = $ratio. The hold switch" \
+        "sides, each a diode of $parallel_units parallel units over a chain of $series series units. A fast switch on each" \
+        "side opens the drains of all but [expr {$parallel_units / $ratio}] of the diode's units, so that Gm3's output current grows by" \
+        "K = $ratio while the chains stay as they are. The hold switch" \
         "ties ``in`` to ``vref`` and lets the DC loop start at its operating point. The counter" \
         "drives both controls after ``en`` rises." "" \
         {*}[table {Port Role} [list \
@@ -952,10 +953,10 @@ proc modes::write_page {limits dc transient run} {
         "that point in the project test ``preamp_modes.test``." "" \
         [format "A chain passes when its fast over normal current lies within %+.0f %% and %+.0f %% of K." \
             [expr {100 * $ratio_low}] [expr {100 * $ratio_high}]] \
-        "The band is wide on the low side because the kit's nfet does not keep series-parallel" \
-        "equivalence. At ss and 0 C, the current of one W 0.42 L 10 um unit over that of S such" \
-        "units in series reads 9 % (S = 2) to 17 % (S = 8) below S, and 14 % below for S = 4. A fast" \
-        "switch that does not conduct leaves the ratio near 1." "" \
+        "The ratio is one of parallel counts of diode units, which the kit's nfet keeps, so it sits" \
+        "near K. The band stays wide on the low side, where a ratio of series units would fall," \
+        "because the kit's nfet does not keep series-parallel equivalence. A fast switch that does" \
+        "not open leaves the ratio near 1." "" \
         [format "The check also fails when the fast mode draws a supply current more than %g %% away from" [expr {100 * $supply_limit}]] \
         "the normal mode's, because Gm3's chains carry picoamperes and such a change marks a false" \
         "operating point. Both operating points take ngspice's default reltol of 1e-3 and the bandpass" \

@@ -14,51 +14,56 @@ namespace eval preamp {
         gm1_mirror_l         20.0 \
         gm1_nfet_series      8 \
         gm1_pfet_series      8 \
-        gm1_sink             57 \
+        gm1_sink             59 \
         gm2_pair_units       2 \
         gm2_pair_w           10.0 \
         gm2_pair_l           5.0 \
-        gm2_divider_w        0.42 \
+        gm2_diode_w          2.0 \
+        gm2_diode_l          10.0 \
+        gm2_divider_w        2.0 \
         gm2_divider_l        10.0 \
-        gm2_parallel         13 \
+        gm2_parallel         4 \
         gm2_series           2 \
-        gm2_load_w           0.42 \
-        gm2_load_l           16.0 \
-        gm2_degeneration_ohm 10714159 \
-        gm2_sink             15 \
+        gm2_load_w           2.0 \
+        gm2_load_l           20.0 \
+        gm2_load_series      1 \
+        gm2_degeneration_ohm 89593363 \
+        gm2_sink             14 \
         gm3_pair_units       2 \
         gm3_pair_w           10.0 \
         gm3_pair_l           5.0 \
+        gm3_diode_w          2.0 \
+        gm3_diode_l          20.0 \
         gm3_divider_w        0.42 \
         gm3_divider_l        10.0 \
-        gm3_parallel         126 \
-        gm3_series           4 \
+        gm3_parallel         95 \
+        gm3_series           3 \
         gm3_load_w           0.42 \
         gm3_load_l           16.0 \
-        gm3_degeneration_ohm 92797010 \
+        gm3_load_series      2 \
+        gm3_degeneration_ohm 86132489 \
         gm3_sink             27 \
-        gm3_fast_node        3 \
-        gm3_fast_ratio       4 \
+        gm3_fast_ratio       5 \
         switch_w             0.42 \
-        fast_switch_l        16.0 \
-        hold_switch_l        16.0 \
+        fast_switch_l        4.0 \
+        hold_switch_l        4.0 \
         vref_w               20.0 \
         vref_l               20.0 \
-        vref_sink            44 \
-        ptat_branch_a        2.066e-08 \
-        ptat_resistor_ohm    2659663 \
-        ctat_resistor_ohm    27978896 \
+        vref_sink            45 \
+        ptat_branch_a        2.07e-08 \
+        ptat_resistor_ohm    2653710 \
+        ctat_resistor_ohm    27919404 \
         ctat_share           0.818 \
         ptat_units           18 \
         ctat_units           4 \
         ctat_copies          1 \
         sum_units            32 \
         amplifier_sink       4 \
-        reference_a          1.136e-07 \
+        reference_a          1.139e-07 \
         counter_hold_cycles  4096 \
-        counter_count_cycles 22528 \
-        operating_current_na {tt {0 151.1 27 147 70 140.4} ss_hh {0 131.7 27 128.2 70 122.4} ff_ll {0 177.3 27 172.6 70 164.7}} \
-        residual_mv          {tt {0 {1.5 16.97 1.8 29.33} 27 {1.5 18.2 1.8 28.72} 70 {1.5 18.78 1.8 27.28}} ss_hh {0 {1.5 20.67 1.8 36.11} 70 {1.5 22.28 1.8 32.78}} ff_ll {0 {1.5 13.79 1.8 23.63} 70 {1.5 15.61 1.8 22.44}}} \
-        residual_sigma_mv    {tt 32 ss_hh 31.99 ff_ll 32} \
+        counter_count_cycles 25600 \
+        operating_current_na {tt {0 152.9 27 148.8 70 142} ss_hh {0 133.3 27 129.7 70 123.7} ff_ll {0 179.5 27 174.6 70 166.6}} \
+        residual_mv          {tt {0 {1.5 10.91 1.8 19.08} 27 {1.5 11.77 1.8 18.77} 70 {1.5 12.22 1.8 17.85}} ss_hh {0 {1.5 13.18 1.8 23.1} 70 {1.5 14.34 1.8 21.17}} ff_ll {0 {1.5 8.96 1.8 15.71} 70 {1.5 10.33 1.8 14.98}}} \
+        residual_sigma_mv    {tt 27.47 ss_hh 27.44 ff_ll 27.47} \
     ]
 }

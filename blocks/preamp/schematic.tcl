@@ -142,14 +142,12 @@ place gm1_load {gm1_load out vdd vdd} $gm1_pfet
 
 # Gm2 and Gm3, degenerated pairs over series-parallel dividers
 # The first side takes out and reaches the output through the pfet mirror.
-# Gm3 builds each output chain from a top unit over S - 1 units, so that the
-# fast switch can reach the node between them.
 foreach {name target} {gm2 out gm3 in} {
     set pair [cell array -device pfet_01v8 -parallel [param ${name}_pair_units] -series 1 \
         -w [param ${name}_pair_w] -l [param ${name}_pair_l]]
     set string [cell resistor -r [param ${name}_degeneration_ohm] -w 0.35]
-    set load [cell mirror -device pfet_01v8 -input {1 1} -output {1 1} -w [param ${name}_load_w] -l [param ${name}_load_l]]
-    set divider_size [list -w [param ${name}_divider_w] -l [param ${name}_divider_l]]
+    set load_chain [list 1 [param ${name}_load_series]]
+    set load [cell mirror -device pfet_01v8 -input $load_chain -output $load_chain -w [param ${name}_load_w] -l [param ${name}_load_l]]
     set parallel [param ${name}_parallel]
     set series [param ${name}_series]
 
@@ -164,24 +162,36 @@ foreach {name target} {gm2 out gm3 in} {
     place ${name}_string [list ${name}_source_a ${name}_source_b vss] $string
     place ${name}_load [list ${name}_top_a $target vdd vdd] $load
 
-    # Dividers
+    # Gm2's dividers, diode and chain of one unit
     if {$name eq "gm2"} {
-        set divider [cell mirror -device nfet_01v8 -input [list $parallel 1] -output [list 1 $series] {*}$divider_size]
+        set divider [cell mirror -device nfet_01v8 -input [list $parallel 1] -output [list 1 $series] \
+            -w [param gm2_divider_w] -l [param gm2_divider_l]]
         place gm2_divider_a {gm2_drain_a gm2_top_a vss vss} $divider
         place gm2_divider_b {gm2_drain_b out vss vss} $divider
         continue
     }
-    set diode [cell array -device nfet_01v8 -parallel $parallel -series 1 {*}$divider_size]
-    set top [cell array -device nfet_01v8 -parallel 1 -series 1 {*}$divider_size]
-    set lower [cell array -device nfet_01v8 -parallel 1 -series [expr {$series - 1}] {*}$divider_size]
+
+    # Gm3's dividers
+    # The fast switch takes all but a K-th of each diode's units out, so
+    # that the chains, and the leaks and mismatch on them, stay the same in
+    # both modes. Its gate is fast inverted, high in the normal mode.
+    set ratio [param gm3_fast_ratio]
+    set diode_size [list -w [param gm3_diode_w] -l [param gm3_diode_l]]
+    set kept [cell array -device nfet_01v8 -parallel [expr {$parallel / $ratio}] -series 1 {*}$diode_size]
+    set switched [cell array -device nfet_01v8 -parallel [expr {$parallel - $parallel / $ratio}] -series 1 {*}$diode_size]
+    set chain [cell array -device nfet_01v8 -parallel 1 -series $series -w [param gm3_divider_w] -l [param gm3_divider_l]]
     set switch [cell array -device nfet_01v8 -parallel 1 -series 1 -w [param switch_w] -l [param fast_switch_l]]
     foreach {side chain_top} [list a gm3_top_a b in] {
-        place gm3_diode_$side [list gm3_drain_$side gm3_drain_$side vss vss] $diode
-        place gm3_top_$side [list $chain_top gm3_drain_$side gm3_tap_$side vss] $top
-        place gm3_lower_$side [list gm3_tap_$side gm3_drain_$side vss vss] $lower
-        place gm3_fast_$side [list gm3_tap_$side fast vss vss] $switch
+        place gm3_kept_$side [list gm3_drain_$side gm3_drain_$side vss vss] $kept
+        place gm3_switched_$side [list gm3_part_$side gm3_drain_$side vss vss] $switched
+        place gm3_fast_$side [list gm3_part_$side fast_b gm3_drain_$side vss] $switch
+        place gm3_chain_$side [list $chain_top gm3_drain_$side vss vss] $chain
     }
 }
+
+# Fast inverter
+place fast_inverter_p {fast_b fast vdd vdd} $logic_pfet
+place fast_inverter_n {fast_b fast vss vss} $logic_nfet
 
 # Hold switch and its twin on the other chain's top
 set hold [cell array -device nfet_01v8 -parallel 1 -series 1 -w [param switch_w] -l [param hold_switch_l]]
