@@ -61,6 +61,12 @@ Runs in this release
        deck of mismatch sample 33 at ff_ll, 0 C and 1.8 V, with seeds and
        models changed for samples 10 and 1. ``tests/mc_corners.test`` runs the
        Monte Carlo report on values files written for each window's edges.
+       ``tests/sizing_divider_mc_test.py`` runs 40 mismatch samples of one
+       divider cell alone and holds the sizing's Pelgrom estimate of its
+       current ratio within 0.7 to 1.4 times the measured spread, and
+       ``tests/sizing_mismatch_test.py`` checks the mode shift, Gm2's
+       transconductance against its input difference and the f_lp spread
+       against hand calculations.
    * - ``make check-rings``
      - The ring and dummy check reads each built primitive cell and confirms
        that every matched pair and mirror is enclosed by a closed tap ring
@@ -79,7 +85,8 @@ Runs in this release
    * - ``make sizing``
      - Sizes the first stage from the committed ngspice tables of the kit's
        junctions, switches, single devices and passives, holds equation (2)
-       and the mode shift at 70 C, sums the noise of every source at every
+       and the mode shift at 70 C, estimates the mode shift, Gm2's reach and
+       the spread of f_lp from mismatch, sums the noise of every source at every
        locked point, checks Gm1's transconductance and band noise against
        ngspice on a netlist of the library's primitives, and writes
        ``blocks/preamp/params.tcl`` and the sizing report. CI re-runs it and

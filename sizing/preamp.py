@@ -1164,8 +1164,8 @@ def write_report(path, context, trial, results, check, count, comparison, operat
     gain_all = [result["figures"]["gain_db"] for result in results]
     design_rows = [
         ["C2", f"{trial['c2']['units']} units of {MIM_UNIT[0]:g} by {MIM_UNIT[1]:g} um, {fmt(trial['c2']['units'] * trial['mim_unit'] * 1e12)} pF",
-         "f_lp, about Gm2 / (2 pi C2)", f"f_lp {fmt(margin(min(lp_flat[0], lp_real[0]), rows['f_lp']) * 100, 2)} % above the floor, "
-         f"{fmt(margin(max(lp_flat[1], lp_real[1]), rows['f_lp']) * 100, 2)} % below the ceiling"],
+         "f_lp, about Gm2 / (2 pi C2)", f"f_lp {fmt(margin(lp_flat[0], rows['f_lp']) * 100, 2)} % above the floor and "
+         f"{fmt(margin(lp_flat[1], rows['f_lp']) * 100, 2)} % below the ceiling with the flat resistor"],
         ["C1", f"{trial['c1']['units']} units, {fmt(trial['c1']['units'] * trial['mim_unit'] * 1e12)} pF", "C1 at most 50 pF, the loop's capacitance with no sensor",
          f"{fmt((C1_MAX - trial['c1']['units'] * trial['mim_unit']) * 1e12, 2)} pF"],
         ["Midband gain", f"{fmt(nominal['figures']['gain_db'], 4)} dB at tt, 27 C", "A Cs / Ct with A = Gm1 / Gm2",
@@ -1174,7 +1174,7 @@ def write_report(path, context, trial, results, check, count, comparison, operat
          "gain, with the pair sized by equations (3) and (4)", f"Gm1 noise {fmt(source_worst['gm1'] * 1e6)} uV against {fmt(NOISE_BUDGET['gm1'] * 1e6)} uV"],
         ["Gm1 mirrors", f"nfet and pfet chains of {gm1['nfet_series']} units of W {MIRROR_UNIT[0]:g} L {MIRROR_UNIT[1]:g} um", "equation (4), with beta the gm of each mirror over the pair's", "in the Gm1 noise"],
         ["Gm2", f"{fmt(values['gm2'] * 1e9)} nS, N2 = {fmt(gm2['division'])} ({gm2['parallel']} by {gm2['series']} of W {gm2['chain_unit'][0]:g} L {gm2['chain_unit'][1]:g} um), m = {fmt(gm2['m'])}, R = {fmt(gm2['resistor'] / 1e6)} MOhm",
-         f"equation (1), Gm = gm / (m N2); m holds Gm within {GM2_DROP:.0%} over {fmt(GM2_REACH * 1e3)} mV of input",
+         f"equation (1), Gm = gm / (m N2); m holds Gm within {fmt(GM2_DROP * 100)} % over {fmt(GM2_REACH * 1e3)} mV of input",
          f"Gm2 noise {fmt(source_worst['gm2'] * 1e6)} uV against {fmt(NOISE_BUDGET['gm2'] * 1e6)} uV; output current {fmt(worst_gm2['ratio'])} times its leakage sum"],
         ["Gm3", f"{fmt(values['gm3'] * 1e12)} pS, N2 = {fmt(gm3['division'])} ({gm3['parallel']} by {gm3['series']}), m = {fmt(gm3['m'])}, R = {fmt(gm3['resistor'] / 1e6)} MOhm",
          "equations (1) and (2), f_hp about Gm3 A / (2 pi Ct)", f"output current {fmt(worst_gm3['ratio'])} times the leakage sum against 10"],
@@ -1189,7 +1189,7 @@ def write_report(path, context, trial, results, check, count, comparison, operat
         ["Tail headroom", f"{fmt(min(result['headroom'] for result in results) * 1e3)} mV at the tightest point",
          "vdd - vref - VSG of the pairs", f"{fmt(min(result['headroom'] - result['headroom_needed'] for result in results) * 1e3)} mV above 4 kT/q"],
         ["PTAT bias", f"{fmt(trial['bias'].ptat * 1e9)} nA a branch, string {fmt(trial['bias'].ptat_resistor / 1e6)} MOhm", "I = dVBE / R from the 1:8 pnp array", f"{fmt((trial['bias'].ptat / PTAT_BRANCH - 1) * 100, 2)} % above {fmt(PTAT_BRANCH * 1e9)} nA"],
-        ["CTAT share", f"{fmt(trial['ctat_share'] * 100)} % of the reference, string {fmt(trial['bias'].ctat_resistor / 1e6)} MOhm", "flat Gm from 0 to 70 C with the flat and the real resistor", "the least f_lp and f_hp margin, below"],
+        ["CTAT share", f"{fmt(trial['ctat_share'] * 100)} % of the reference, string {fmt(trial['bias'].ctat_resistor / 1e6)} MOhm", f"the least window margin with the flat resistor, the reference at {fmt(REFERENCE_FLOOR * 1e9)} nA or more", "the least f_lp and f_hp margin, below"],
         ["Counter", f"{count['count']} cycles, of which {count['hold_cycles']} hold", "vref settling, then the fast-mode error", f"ends at {fmt(count['end_ms'], 4)} ms, {fmt(below(count['end_ms'], rows['settle_time']['max']) * 100, 2)} % below {rows['settle_time']['max']} ms"],
     ]
     for name in stage.SOURCES:
@@ -1220,6 +1220,9 @@ def write_report(path, context, trial, results, check, count, comparison, operat
             corner_rows.append([name, "card tc" if real else "flat", f"{fmt(low, 4)} to {fmt(high, 4)} {unit}", ratio,
                                 low_margin, high_margin])
     out += table(["Figure", "Resistor", "Range", "Spread", "Margin to the floor", "Margin to the ceiling"], corner_rows)
+    out += [f"f_lp is centred on the flat resistor that the locked corners see. With the card's coefficient it spans",
+            f"{fmt(lp_real[0], 4)} to {fmt(lp_real[1], 4)} Hz, wider than the window, because Gm2 at m = {fmt(gm2['m'])} follows its",
+            "string more than its tail, and the bias cannot cancel the string's coefficient there.", ""]
 
     out += ["Leakage at 70 C", "---------------", "",
             "The sum counts every internal node of Gm3's two output chains and of its pfet mirror, the",
@@ -1366,7 +1369,7 @@ def mismatch_section(mismatch, trial):
            "section Operating point. The fast mode keeps a K-th of each of Gm3's diode units, so the shift",
            "between the modes is the mean threshold of the kept units less that of the whole diode, on two",
            "sides. Gm2 sees out minus vref less its own offset, and holds its transconductance within",
-           f"{GM2_DROP:.0%} over {fmt(GM2_REACH * 1e3)} mV of input with m = {fmt(gm2['m'])}. f_lp follows Gm2's",
+           f"{fmt(GM2_DROP * 100)} % over {fmt(GM2_REACH * 1e3)} mV of input with m = {fmt(gm2['m'])}. f_lp follows Gm2's",
            "transconductance over that difference, taken as normal, and the magnitude spread of Gm2's",
            "dividers and load. The table gives each point with the flat resistor.", ""]
     rows = []

@@ -43,10 +43,10 @@ harness::case modes_dc_garbled_stage_refused {
         "ngspice reported: *"
 }
 
-# Refuse a stage without a chain's top unit
-harness::case modes_dc_missing_top_unit_refused {
-    harness::raises {modes::dc_check [file join $scratch without_top_b] [file join $cases preamp_without_top_b.spice]} \
-        "the stage has no instance xgm3_top_b"
+# Refuse a stage without a side's output chain
+harness::case modes_dc_missing_chain_refused {
+    harness::raises {modes::dc_check [file join $scratch without_chain_b] [file join $cases preamp_without_chain_b.spice]} \
+        "the stage has no instance xgm3_chain_b"
 }
 
 # Refuse a run without ngspice

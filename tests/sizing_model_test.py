@@ -147,7 +147,7 @@ def counter_by_hand():
     point = {"corner": "tt", "process": "tt", "level": "nom", "temp": 27, "vdd": 1.5}
     result = {"point": point, "real": False, "vref_capacitance": 600e-12, "vref": 0.4, "reference": 10e-9,
               "figures": {"gain_db": 34.0, "f_hp": 0.5}, "values": {"gm1": 110e-9, "gm2": 2.2e-9}}
-    design = {"gm1": {"units": 400 // int(preamp.PAIR_UNIT[0] * preamp.PAIR_UNIT[1])}, "gm3": {"series": 4}}
+    design = {"gm1": {"units": 400 // int(preamp.PAIR_UNIT[0] * preamp.PAIR_UNIT[1])}, "gm3": {"fast_ratio": 4}}
     count = preamp.settling(context, design, [result], 2e-3)
     near("fast time", count["fast_time"], 0.28519, 1e-4)
     nfet = context.device("nfet", "tt", 27)

@@ -993,9 +993,10 @@ proc crossings::choice_text {results} {
     set decision [dict get $results decision]
     return [format "Over these %d runs the least f_lp margin is %.2f %%, at %s, where f_lp is %.3f Hz.\
         The runs with flat strings alone leave %.2f %%, and the runs with the card's coefficient alone leave\
-        %.2f %%.\n\nThe resistor bias stays. With the card's coefficient the passives and the pair's gm\
-        spread f_lp by about 1.87 to 1 against a window of 2 to 1, so no CTAT weight leaves much more than\
-        3.5 %% at both limits, and even a bias that ignores the supply would leave under 5 %%. A\
+        %.2f %%.\n\nThe resistor bias stays. Gm2 is linearized for the offset of the DC loop, so its\
+        transconductance follows its own string more than its tail, and f_lp follows that string's card\
+        coefficient, which no CTAT weight of the bias cancels. The stage is therefore centred on the flat\
+        strings that the locked corners see, and the card's coefficient spreads f_lp past the window. A\
         switched-capacitor bias would take the resistor out of the corner frequencies, but an operating\
         point, an AC run and ``.noise`` cannot represent a switched capacitor, so every small-signal row\
         and every Monte Carlo sample would be judged on a held stand-in. The stage's margin is judged\
