@@ -36,6 +36,13 @@ bandpass bench refuses a false operating point before its figures count. The
 crossing study reports the least f_lp margin and records that the resistor
 bias stays, so the ports stay ``vdd vss in out en hold fast``.
 
+This release mends the stage's schematic for yield. Gm3's fast switch now
+takes all but a K-th of the units out of each diode, so that the chains and
+the pfet mirror stay the same in both modes, and Gm2 is linearized over the
+offset of the DC loop. The sizing estimates the mode shift, Gm2's reach and
+the spread of f_lp from the kit's matching constants, and ``make
+mc-corners`` holds every locked point to the yield target.
+
 Runs in this release
 --------------------
 
@@ -338,11 +345,11 @@ checks that were made on the second and third reviews follow the table.
      - Partly covered. The ``vref`` diode and its feeding pfet are each
        W 20 by L 20 um, 400 um2, and ``make sizing`` adds them to the noise
        sum with Gm1, Gm2 and Gm3 at every locked point. ``make noise-check``
-       reads 2.98 and 3.16 uV from the ``vref`` devices at tt and ff_ll,
-       against 2.65 and 2.84 uV in the model. The stage reads 10.4 and
-       11.5 uV against the model's 6.87 and 6.71 uV, because the bias core,
+       reads 2.97 and 3.15 uV from the ``vref`` devices at tt and ff_ll,
+       against 2.65 and 2.83 uV in the model. The stage reads 10.4 and
+       11.5 uV against the model's 6.77 and 6.6 uV, because the bias core,
        which the model leaves out, gives 66 to 73 % of the noise power. The
-       noise row, met on the schematic at 9.6 to 11.7 uV against 15 uV,
+       noise row, met on the schematic at 9.67 to 11.70 uV against 15 uV,
        stays open under ``preamp:spec:noise`` until the layout exists.
    * - DR11
      - serious
@@ -465,16 +472,17 @@ checks that were made on the second and third reviews follow the table.
        equation (2) and in the 3 mV shift between modes. A DC test confirms
        that Gm3's output current changes by K between the modes.
      - The DC test of the two modes and the settle rows.
-     - Partly covered. ``make sizing`` makes both switches W 0.42 um nfets
-       of the longest swept length that the shift needs, and counts their
-       channels and drains in equation (2) and in the shift. The DC test of
-       ``make modes``, also run by ``tests/preamp_modes.test`` at ss, 0 C and
-       1.5 V, reads a fast over normal ratio of 3.358 to 3.516 for the two
+     - Partly covered. ``make sizing`` makes both switches W 0.42 um nfets.
+       The hold switch is counted in equation (2) and in the shift. The fast
+       switch now sits in series with all but a K-th of each of Gm3's diode
+       units, at a node of low impedance, and is driven by ``fast``
+       inverted, so it adds no leak to the chains. The DC test of ``make
+       modes``, also run by ``tests/preamp_modes.test`` at ss, 0 C and
+       1.5 V, reads a fast over normal ratio of 4.51 to 4.66 for the two
        chains at that point and at tt, ss_hh and ff_ll at 1.5 and 1.8 V,
-       against K = 4 with a band of -20 to +5 %. The ratio falls
-       short of 4 because the kit's long nfet does not keep series-parallel
-       equivalence. The rows stay open under ``preamp:spec:settle`` and
-       ``preamp:spec:settle_time``.
+       against K = 5 with its band of -20 to +5 %. The rows stay open under
+       ``preamp:spec:settle`` and ``preamp:spec:settle_time`` until the
+       counter and its settle bench are built.
    * - DR20
      - moderate
      - The settle bench stepped ``vs`` when ``en`` rose, while ``hold`` is
@@ -487,10 +495,10 @@ checks that were made on the second and third reviews follow the table.
      - Partly covered. The transient runs of ``make modes`` step the sensor
        source by -5 and +5 mV when ``hold`` falls, and a third run adds
        Gm1's 3-sigma offset of 0.75 mV as a source at its input, at tt,
-       27 C, ss_hh, 0 C and ff_ll, 70 C, each at 1.5 and 1.8 V. The nine
-       runs at 1.5 V end the count with ``out`` 6.24 to 7.26 mV from its
-       final value, inside 10 mV, and the nine at 1.8 V 11.47 to 14.20 mV,
-       outside it. The rows stay open under ``preamp:spec:settle``,
+       27 C, ss_hh, 0 C and ff_ll, 70 C, each at 1.5 and 1.8 V. On the
+       mended schematic all 18 runs end the count of 781.25 ms with ``out``
+       1.45 to 2.67 mV from its final value, inside 10 mV. The rows stay
+       open under ``preamp:spec:settle``,
        ``preamp:spec:settle_time`` and ``preamp:spec:settle_offset``.
    * - DR21
      - serious
@@ -505,11 +513,20 @@ checks that were made on the second and third reviews follow the table.
        sigma, and the mismatch spread of f_lp joins the corner spread before
        centring.
      - ``make mc-corners``, 40 samples at every locked point.
-     - Measured, not mended. ``make mc-corners`` reads a sigma of f_lp of 5.7 to 8.6 % over the
-       12 locked points, and 26 to 35 of 40 samples inside the three
-       windows at the four ss_hh points, where f_lp falls under 5 Hz. The sizing change is open under
-       ``matchstack:study:sizing``, and the points under the target under
-       ``matchstack:study:crossings``.
+     - Covered on the schematic. Gm2 now has m = 4.26 over dividers and a
+       load of W 2 um units, and the sizing holds its transconductance
+       within 2 % over 120 mV of input, the residual's nominal part and
+       three sigma of it. Gm3's chains and pfet mirror are sized for the
+       residual, and the sizing estimates a sigma of f_lp of 1.7 to 1.9 %.
+       ``make mc-corners`` at 0e2d702 reads 1.2 to 1.4 % at the 12 locked
+       points, with 40 of 40 samples inside the three windows at each.
+       ``tests/sizing_divider_mc_test.py`` runs 40 samples of one divider
+       cell alone and reads 1.08 times the sizing's estimate of its ratio
+       spread. The mismatch spread is held to the yield target and not
+       folded into the centring. Gm2 at that m follows its own string more
+       than its tail, so the card's coefficient now spreads f_lp past the
+       window. That stands under ``matchstack:study:crossings`` and
+       ``matchstack:study:resistor_tc``.
    * - DR22
      - serious
      - Sample 33 at ff_ll, 0 C and 1.8 V solved at 110 nA instead of
@@ -548,7 +565,7 @@ checks that were made on the second and third reviews follow the table.
      - The noise budget counts the bias core behind ``vref``, and ``vref``
        is fed or filtered so that its share falls near zero.
      - The noise row, the noise_low stretch row and ``make noise-check``.
-     - Not mended. The noise row holds on the schematic, 9.6 to 11.7 uV in
+     - Not mended. The noise row holds on the schematic, 9.67 to 11.70 uV in
        the signoff run, but the sizing model still leaves the bias core out
        and the noise_low stretch row of 6 uV is missed. Open under
        ``matchstack:study:noise``.
@@ -560,10 +577,12 @@ checks that were made on the second and third reviews follow the table.
      - The resistor bias is kept, and the rule of 5 % is replaced by a
        yield target at every locked point (DR27).
      - ``make crossings`` and ``make mc-corners``.
-     - Covered. ``make crossings`` reports the least f_lp margin, 3.14 % at
-       ff_ll, 70 C and 1.8 V with the card's coefficient, and its page
+     - Covered. ``make crossings`` reports the least f_lp margin, 5.38 %
+       with flat strings over the locked and crossing corners and -2.12 %
+       at ff_ll, 70 C and 1.8 V with the card's coefficient, and its page
        records that the resistor bias stays and why. The ports stay
-       ``vdd vss in out en hold fast``. The yield is open under DR27.
+       ``vdd vss in out en hold fast``. The margin with the card's
+       coefficient is open under ``matchstack:study:crossings``.
    * - DR25
      - moderate
      - The kit's string is an expression resistor with tc1 and tc2 on its
@@ -584,7 +603,7 @@ checks that were made on the second and third reviews follow the table.
      - The bias branches and the output nodes are made insensitive to
        supply before layout.
      - The psrr stretch row and ``make crossings``.
-     - Not mended. The signoff run reads 43.87 dB at its worst point.
+     - Not mended. The signoff run reads 43.98 dB at its worst point.
        Open under ``matchstack:study:sizing``.
    * - DR27
      - serious
@@ -594,10 +613,8 @@ checks that were made on the second and third reviews follow the table.
      - The rule is withdrawn and the margin judged as yield, at least 36 of
        40 samples inside the three windows at every locked point.
      - ``make mc-corners``.
-     - Measured, not met. ``make mc-corners`` holds 36 or more of 40 samples inside the
-       three windows at 8 of the 12 points. It misses at ss_hh and 0 C with
-       34 and 35 samples at 1.5 and 1.8 V, and at ss_hh and 70 C with 26
-       and 30. Open under ``matchstack:study:crossings``.
+     - Met on the schematic. ``make mc-corners`` at 0e2d702 holds 40 of 40
+       samples inside the three windows at all 12 points, with none void.
    * - DR28
      - serious
      - The count ends at the fast mode's balance point, and with mismatch
@@ -607,11 +624,18 @@ checks that were made on the second and third reviews follow the table.
        settle row, and ``make mc-corners`` takes the shift in every sample
        from two operating points.
      - The sizing report and ``make mc-corners``.
-     - Measured, not mended. ``make mc-corners`` finds 4 to 9 of 40 samples with the mode
-       shift inside 10 mV at every point, with a sigma of 21.6 to 33.6 mV
-       about a mean of 9.6 to 18.6 mV. The sizing's estimate of the shift
-       carries no mismatch. Open under ``matchstack:study:sizing``
-       and ``matchstack:study:crossings``.
+     - Mended on the schematic. The shift came from the part of each chain
+       that the fast switch shorted. The fast switch now takes all but a
+       K-th of the units out of each of Gm3's diodes, of W 2 L 20 um units,
+       so the chains and the pfet mirror stay the same in both modes. The
+       sizing holds three sigma of the shift, 3.4 to 5.1 mV by its
+       estimate, and the leakage shift within the settle row. ``make
+       mc-corners`` at 0e2d702 reads a sigma of 1.9 to 3.1 mV about a mean
+       of 1.6 to 2.8 mV, and 40 of 40 samples inside 10 mV at 11 points and
+       39 at ss_hh, 0 C and 1.8 V, where sample 36 reads 10.15 mV. The
+       estimate reads under the samples, 0.73 times their sigma at tt, 0 C
+       and 0.41 times at 70 C, which ``tests/sizing_mismatch_test.py`` lists
+       as a miss. Open under ``matchstack:study:sizing``.
    * - DR29
      - serious
      - A ``vref`` filter with its pole below 0.5 Hz needs about 2.6 s to
@@ -634,15 +658,16 @@ checks that were made on the second and third reviews follow the table.
      - Covered on the schematic. ``make sizing`` gives the residual's sigma
        as the Pelgrom sum of Gm3's devices, 32 mV at each corner, so the band
        is 128 mV either side of the schematic's nominal residual at the
-       point. ``tests/sizing_operating_test.py`` holds that sigma within 0.7
-       to 1.4 times the 31.05 mV of 40 committed samples at tt, 27 C and
-       1.5 V. The current band is 25 % of the sizing's current, whose model
+       point. On the mended schematic the sigma is 27.5 mV and the band
+       110 mV. ``tests/sizing_operating_test.py`` holds that sigma within 0.7
+       to 1.4 times the 30.57 mV of the 40 samples of ``make mc-corners`` at
+       tt, 0 C and 1.5 V, committed as a case. The current band is 25 % of the sizing's current, whose model
        keeps within 10 % of the schematic. The bench starts every node at
        the typical point. ``tests/rows_met.test`` checks each band just
        inside and just past both edges, and passes sample 10 at ff_ll, 0 C
-       and 1.8 V, whose residual lies 66 mV from the centre. In ``make mc-corners`` the true sample farthest from its centre,
-       sample 31 at ss_hh, 0 C and 1.8 V, lies 81.9 mV under it, and the
-       test passes it as well.
+       and 1.8 V, whose residual lies 66 mV from the centre. In ``make mc-corners`` at 0e2d702 the sample farthest from its centre,
+       sample 36 at ss_hh, 0 C and 1.8 V, lies 74.4 mV above it, inside the
+       band.
 
 Faults of the first stage
 -------------------------
@@ -660,17 +685,21 @@ the signoff run on patched copies of the schematic, at the points named.
      - Planted size
      - Where the row begins to fail
    * - ``gm3_series_cut``
-     - 2 series units in each of Gm3's output chains, against 4
-     - At 2 units. The signoff fault run reads f_hp above 1 Hz at ff_ll. At
-       3 units f_hp reads 0.780 Hz at ff_ll, 0 C, 1.8 V, 0.719 Hz at ff_ll,
-       70 C, 1.8 V and 0.514 Hz at ss_hh, 70 C, 1.5 V, inside its window.
+     - 1 series unit in each of Gm3's output chains, against 3
+     - At 2 units, where f_hp reads 1.003 Hz at ff_ll, 0 C, 1.5 V and
+       1.035 Hz at ff_ll, 0 C, 1.8 V, just past its window. At the sized
+       3 units the signoff run reads at most 0.736 Hz. The signoff fault run
+       at 1 unit fails the f_hp row.
    * - ``gm1_pair_shrunk``
      - 2 units of W 2.5 by L 2.5 um a side, 25 um2 of gate over both sides,
        against 800 um2
      - At 36 um2, 2 units of W 3 by L 3 um a side, where the noise row reads
        15.61 uV at tt, 70 C, 1.5 V and 15.73 uV at ss_hh, 70 C, 1.5 V. At
        49 um2 it reads 14.71 and 14.82 uV, and at 64 um2 14.06 and
-       14.17 uV, inside the limit of 15 uV.
+       14.17 uV, inside the limit of 15 uV. These sizes were run on the
+       schematic before Gm2 and Gm3 were mended for yield. Gm1 is unchanged
+       and the stage's noise moved by under 0.1 uV, so they were not run
+       again.
 
 Findings on the schematic
 -------------------------

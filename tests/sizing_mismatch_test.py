@@ -2,15 +2,20 @@
 
 import math
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from harness import Harness, near, raises
+from harness import CASES, ROOT, Harness, near, raises
 
 from sizing import offset, preamp
 
 test = Harness()
 CONSTANTS = {"nfet": 3.356e-3, "pfet": 5.856e-3}
+SHIFT_SAMPLES = os.path.join(CASES, "sizing", "shift_samples_tt.tsv")
+REPORT = os.path.join(ROOT, "doc", "sizing.rst")
+# Catch an estimate that is off by a factor of 2 either way
+SIGMA_BAND = (0.7, 1.4)
 
 
 # Work out the mode shift's spread by hand
@@ -125,5 +130,51 @@ def budgets():
 
 
 test.case("mismatch_budgets", budgets)
+
+
+# Hold the sizing's spread of the mode shift against the stage's samples
+# The estimate is the report's three-sigma shift over 3 at the point, with
+# the flat resistor, and the samples come from make mc-corners at tt, 1.5 V.
+def report_shift(point):
+    with open(REPORT) as channel:
+        text = channel.read()
+    start = text.index("\nMismatch\n")
+    match = re.search(rf"\* - {re.escape(point)}, flat\n((?:     - [^\n]+\n)+)", text[start:])
+    if not match:
+        raise AssertionError(f"the report's Mismatch table has no row for {point}")
+    cells = [cell.strip()[2:] for cell in match.group(1).splitlines()]
+    return float(cells[2]) / 3
+
+
+def sample_shifts(temperature):
+    shifts = []
+    with open(SHIFT_SAMPLES) as channel:
+        for line in channel:
+            if line.startswith("#") or not line.strip():
+                continue
+            fields = line.split("\t")
+            if len(fields) != 3:
+                raise ValueError(f"unparsed line: {line.strip()}")
+            if int(fields[0]) == temperature:
+                shifts.append(float(fields[2]))
+    if len(shifts) != 40:
+        raise ValueError(f"{len(shifts)} samples at {temperature} C, not 40")
+    return shifts
+
+
+def shift_against_samples(temperature):
+    shifts = sample_shifts(temperature)
+    mean = sum(shifts) / len(shifts)
+    sample = math.sqrt(sum((value - mean) ** 2 for value in shifts) / (len(shifts) - 1))
+    estimate = report_shift(f"tt, {temperature} C, 1.5 V")
+    ratio = estimate / sample
+    print(f"  {temperature} C: samples sigma {sample:.3f} mV, sizing {estimate:.3f} mV, ratio {ratio:.3f}")
+    if not SIGMA_BAND[0] <= ratio <= SIGMA_BAND[1]:
+        raise AssertionError(f"the sizing's shift spread {estimate:.3f} mV is {ratio:.3f} times the samples' "
+                             f"{sample:.3f} mV, outside {SIGMA_BAND[0]} to {SIGMA_BAND[1]}")
+
+
+test.case("mismatch_shift_against_samples_0c", lambda: shift_against_samples(0))
+test.case("mismatch_shift_against_samples_70c", lambda: shift_against_samples(70))
 
 test.finish()

@@ -21,10 +21,9 @@ namespace eval modes {
 
     # Fast over normal current of each chain, as a fraction of K
     # The fast switch takes all but a K-th of each diode's parallel units
-    # out, and the kit keeps parallel counts, so the ratio sits near K. The
-    # low edge still takes a ratio of series units, which the kit's nfet at
-    # W 0.42 L 10 um reads up to 17 % below S at ss and 0 C. The high edge
-    # allows for the chain's drain voltage, which moves it by under 2 %.
+    # out. The low edge still takes a ratio of series units, which the kit's
+    # nfet at W 0.42 L 10 um reads up to 17 % below S at ss and 0 C. The high
+    # edge allows for the chain's drain voltage, which moves it by under 2 %.
     variable ratio_low -0.20
     variable ratio_high 0.05
 
@@ -953,10 +952,9 @@ proc modes::write_page {limits dc transient run} {
         "that point in the project test ``preamp_modes.test``." "" \
         [format "A chain passes when its fast over normal current lies within %+.0f %% and %+.0f %% of K." \
             [expr {100 * $ratio_low}] [expr {100 * $ratio_high}]] \
-        "The ratio is one of parallel counts of diode units, which the kit's nfet keeps, so it sits" \
-        "near K. The band stays wide on the low side, where a ratio of series units would fall," \
-        "because the kit's nfet does not keep series-parallel equivalence. A fast switch that does" \
-        "not open leaves the ratio near 1." "" \
+        "The ratio is one of parallel counts of diode units. The band stays wide on the low side," \
+        "where a ratio of series units would fall, because the kit's nfet does not keep" \
+        "series-parallel equivalence. A fast switch that does not open leaves the ratio near 1." "" \
         [format "The check also fails when the fast mode draws a supply current more than %g %% away from" [expr {100 * $supply_limit}]] \
         "the normal mode's, because Gm3's chains carry picoamperes and such a change marks a false" \
         "operating point. Both operating points take ngspice's default reltol of 1e-3 and the bandpass" \
