@@ -811,7 +811,6 @@ def centred(context, design, share, reference):
     # whose card coefficient the bias cannot cancel, so f_lp's spread with
     # that coefficient is wider than the window.
     targets = design["targets"]
-    pfet = context.device("pfet", "tt", 27)
     ptat = PTAT_BRANCH
     for _ in range(4):
         trial["bias"] = bias.Bias(context.passives, ptat, share)
@@ -821,24 +820,25 @@ def centred(context, design, share, reference):
         lows = [result["figures"]["f_lp"] for result in results if not result["real"]]
         highs = [result["figures"]["f_hp"] for result in results]
         ptat *= targets["gain"] / math.sqrt(min(gains) * max(gains))
-        tail = trial["bias"].unit_nominal * float(trial["gm2"]["ratio"])
-        source = context.source_factor("tt", 27, tail)
-        m = degeneration(pfet, DIVIDER_PAIR, tail, trial["gm2"]["resistor"], source) * math.sqrt(min(lows) * max(lows)) / targets["f_lp"]
-        if m < 1:
-            raise SizingError("Gm2 would need a linearization factor below 1 to centre f_lp")
-        trial["gm2"]["resistor"] = 2 * (m - 1) / (source * pfet.gm(*DIVIDER_PAIR, tail))
-        trial["gm2"]["m"] = m
-        tail = trial["bias"].unit_nominal * float(trial["gm3"]["ratio"])
-        source = context.source_factor("tt", 27, tail)
-        m = degeneration(pfet, DIVIDER_PAIR, tail, trial["gm3"]["resistor"], source) * math.sqrt(min(highs) * max(highs)) / targets["f_hp"]
-        if m < 1:
-            raise SizingError("Gm3 would need a linearization factor below 1 to centre f_hp")
-        trial["gm3"]["resistor"] = 2 * (m - 1) / (source * pfet.gm(*DIVIDER_PAIR, tail))
-        trial["gm3"]["m"] = m
+        restring(context, trial, "gm2", math.sqrt(min(lows) * max(lows)) / targets["f_lp"], "f_lp")
+        restring(context, trial, "gm3", math.sqrt(min(highs) * max(highs)) / targets["f_hp"], "f_hp")
     trial["bias"] = bias.Bias(context.passives, ptat, share)
     results = [evaluate(context, trial, point, real, with_noise=False)
                for point in context.points for real in (False, True)]
     return trial, results
+
+
+def restring(context, trial, name, scale, figure):
+    """Scale a divider OTA's m by its degeneration string, so that its corner moves by 1 / scale."""
+    pfet = context.device("pfet", "tt", 27)
+    part = trial[name]
+    tail = trial["bias"].unit_nominal * float(part["ratio"])
+    source = context.source_factor("tt", 27, tail)
+    m = degeneration(pfet, DIVIDER_PAIR, tail, part["resistor"], source) * scale
+    if m < 1:
+        raise SizingError(f"{name.capitalize()} would need a linearization factor below 1 to centre {figure}")
+    part["resistor"] = 2 * (m - 1) / (source * pfet.gm(*DIVIDER_PAIR, tail))
+    part["m"] = m
 
 
 def window_margin(context, results, real=None):

@@ -58,6 +58,14 @@ def near(what, got, expected, tolerance):
         raise AssertionError(f"{what} is {got:.6g}, expected {expected:.6g} within {tolerance:g}")
 
 
+def within_band(what, value, reference, band):
+    """Fail unless a value lies within a band of ratios to its reference."""
+    ratio = value / reference
+    if not band[0] <= ratio <= band[1]:
+        raise AssertionError(f"{what} {value:.4g} is {ratio:.3f} times {reference:.4g}, outside {band[0]} to {band[1]}")
+    return ratio
+
+
 def equal(what, got, expected):
     if got != expected:
         raise AssertionError(f"{what}: got {got!r}, expected {expected!r}")

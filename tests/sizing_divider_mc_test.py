@@ -8,7 +8,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from harness import Harness, near, raises
+from harness import Harness, near, raises, within_band
 
 from sizing import annotate, devices, offset, preamp, spice, tables
 
@@ -192,11 +192,8 @@ def sigma_against_samples():
     if len(ratios) != len(SEEDS):
         raise AssertionError(f"{len(ratios)} samples, expected {len(SEEDS)}")
     sample = spread([math.log(ratio) for ratio in ratios])
-    ratio = sample / predicted
-    print(f"  samples: sigma {sample * 100:.3f} %; predicted {predicted * 100:.3f} %, ratio {ratio:.3f}")
-    if not SIGMA_BAND[0] <= ratio <= SIGMA_BAND[1]:
-        raise AssertionError(f"the samples' spread {sample:.4g} is {ratio:.3f} times the predicted {predicted:.4g}, "
-                             f"outside {SIGMA_BAND[0]} to {SIGMA_BAND[1]}")
+    print(f"  samples: sigma {sample * 100:.3f} %; predicted {predicted * 100:.3f} %, ratio {sample / predicted:.3f}")
+    within_band("the samples' spread", sample, predicted, SIGMA_BAND)
 
 
 test.case("divider_sigma_against_samples", sigma_against_samples)

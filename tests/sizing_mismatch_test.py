@@ -6,7 +6,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from harness import CASES, ROOT, Harness, near, raises
+from harness import CASES, ROOT, Harness, near, raises, within_band
 
 from sizing import offset, preamp
 
@@ -167,11 +167,8 @@ def shift_against_samples(temperature):
     mean = sum(shifts) / len(shifts)
     sample = math.sqrt(sum((value - mean) ** 2 for value in shifts) / (len(shifts) - 1))
     estimate = report_shift(f"tt, {temperature} C, 1.5 V")
-    ratio = estimate / sample
-    print(f"  {temperature} C: samples sigma {sample:.3f} mV, sizing {estimate:.3f} mV, ratio {ratio:.3f}")
-    if not SIGMA_BAND[0] <= ratio <= SIGMA_BAND[1]:
-        raise AssertionError(f"the sizing's shift spread {estimate:.3f} mV is {ratio:.3f} times the samples' "
-                             f"{sample:.3f} mV, outside {SIGMA_BAND[0]} to {SIGMA_BAND[1]}")
+    print(f"  {temperature} C: samples sigma {sample:.3f} mV, sizing {estimate:.3f} mV, ratio {estimate / sample:.3f}")
+    within_band("the sizing's shift spread in mV", estimate, sample, SIGMA_BAND)
 
 
 test.case("mismatch_shift_against_samples_0c", lambda: shift_against_samples(0))

@@ -8,7 +8,7 @@ import tempfile
 from fractions import Fraction
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from harness import CASES, ROOT, Harness, equal, near, raises
+from harness import CASES, ROOT, Harness, equal, near, raises, within_band
 
 from sizing import annotate, offset, preamp, tables
 
@@ -144,11 +144,8 @@ def sigma_against_samples():
     mean = sum(residuals) / len(residuals)
     sample = math.sqrt(sum((value - mean) ** 2 for value in residuals) / (len(residuals) - 1))
     estimate = float(tcl_value(preamp.PARAMS, "residual_sigma_mv", "tt"))
-    ratio = estimate / sample
-    print(f"  samples: mean {mean:.2f} mV, sigma {sample:.2f} mV; sizing {estimate:.3g} mV, ratio {ratio:.3f}")
-    if not SIGMA_BAND[0] <= ratio <= SIGMA_BAND[1]:
-        raise AssertionError(f"the sizing's spread {estimate:g} mV is {ratio:.3f} times the samples' {sample:.3g} mV, "
-                             f"outside {SIGMA_BAND[0]} to {SIGMA_BAND[1]}")
+    print(f"  samples: mean {mean:.2f} mV, sigma {sample:.2f} mV; sizing {estimate:.3g} mV, ratio {estimate / sample:.3f}")
+    within_band("the sizing's spread in mV", estimate, sample, SIGMA_BAND)
 
 
 test.case("residual_sigma_against_samples", sigma_against_samples)

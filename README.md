@@ -11,7 +11,7 @@ You need a machine with Magic, Netgen, KLayout, ngspice, the sky130A kit under `
 | Command | What it does |
 |---|---|
 | `make` | Builds every layout and netlist from source and runs `signoff run` on each configuration in `signoff/` |
-| `make test` | Runs the project's own tests and ends with a line `N passed, N failed` |
+| `make test` | Runs the project's own tests and ends with a line `N passed, N failed`. A case listed in `tests/misses.txt` with its reason is reported as a miss and does not fail the run |
 | `make check-rings` | Checks that every built mirror, pair and ringed array has a closed guard ring and a dummy at both ends of each row |
 | `make sizing` | Sizes the first stage from the committed device tables, checks Gm1 against ngspice, and writes `blocks/preamp/params.tcl` and `doc/sizing.rst` |
 | `make sizing-sweep` | Re-runs the ngspice sweeps of the kit's junctions, switches, single devices and passives into the tables under `sizing/` |
