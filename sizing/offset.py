@@ -119,8 +119,8 @@ def transconductance_fraction(difference, m, side_voltage):
     share x of the tail through the string, where V = I / gm of a side, and
     the transconductance falls to m / (m - 1 + 1 / (1 - x^2)).
     """
-    if m < 1 or side_voltage <= 0:
-        raise OffsetError("the pair needs m of at least 1 and a positive I / gm")
+    if not (m >= 1 and side_voltage > 0 and math.isfinite(difference)):
+        raise OffsetError("the pair needs m of at least 1, a positive I / gm and a finite difference")
     target = abs(difference) / (2 * side_voltage)
     if target == 0:
         return 1.0
@@ -142,8 +142,8 @@ def f_lp_spread(mean, sigma, m, side_voltage, magnitude):
     and Gm2 follows transconductance_fraction of it. The magnitude spread of
     Gm2's dividers and load adds as an independent term.
     """
-    if sigma < 0 or magnitude < 0:
-        raise OffsetError("a spread cannot be negative")
+    if not (sigma >= 0 and magnitude >= 0 and math.isfinite(mean)):
+        raise OffsetError("a spread cannot be negative or garbled, nor the mean garbled")
     nodes, weights = np.polynomial.hermite.hermgauss(HERMITE_POINTS)
     values = [transconductance_fraction(mean + math.sqrt(2) * sigma * node, m, side_voltage) for node in nodes]
     average = sum(weight * value for weight, value in zip(weights, values)) / math.sqrt(math.pi)

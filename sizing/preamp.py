@@ -498,8 +498,9 @@ def mismatch_check(context, design, results):
         nfet_slope, pfet_slope = nfet.slope * nfet.ut, pfet.slope * pfet.ut
         operating = gm3_operating(context, design, result)
         per_current = offset.input_voltage(operating["tail"], operating["gm_pair"], operating["resistor"], operating["source"])
-        _, residual = residual_sigma(context, design, result)
         gm3 = design["gm3"]
+        shapes = {"pair": (*DIVIDER_PAIR_UNIT, DIVIDER_PAIR_UNITS), "tail": TAIL_UNIT, **division_shapes(gm3)}
+        _, residual = offset.gm3_offset(constants, shapes, operating)
         shift = offset.mode_shift_sigma(constants, (*gm3["diode_unit"], gm3["parallel"]), gm3["fast_ratio"], nfet_slope, per_current)
 
         # Gm2's own spread
@@ -516,10 +517,11 @@ def mismatch_check(context, design, results):
                                                             context.source_factor(point["process"], point["temp"], tail)))
         nominal = nominal_residual(context, point)
         spread = math.hypot(residual, own)
+        reach = abs(nominal) + SHIFT_SIGMAS * spread
         mean, sigma = offset.f_lp_spread(nominal, spread, gm2["m"], tail / gm_pair, error / 2)
         report.append({"point": point, "real": result["real"], "residual": residual, "shift": shift,
-                       "gm2_offset": own, "reach": abs(nominal) + SHIFT_SIGMAS * spread,
-                       "gm2_fraction": offset.transconductance_fraction(abs(nominal) + SHIFT_SIGMAS * spread, gm2["m"], tail / gm_pair),
+                       "gm2_offset": own, "reach": reach,
+                       "gm2_fraction": offset.transconductance_fraction(reach, gm2["m"], tail / gm_pair),
                        "magnitude": error / 2, "f_lp_mean": mean, "f_lp_sigma": sigma})
     return report
 
@@ -528,6 +530,14 @@ def mismatch_misses(context, mismatch, leak_shift):
     """List what the mismatch estimates leave outside the settle row, Gm2's reach or the f_lp spread."""
     rows = context.rows
     settle = min(abs(rows["settle"]["min"]), rows["settle"]["max"]) * 1e-3
+    if not mismatch:
+        raise SizingError("no mismatch estimate to judge")
+    for entry in mismatch:
+        for key in ("shift", "gm2_fraction", "f_lp_sigma"):
+            if not math.isfinite(entry[key]):
+                raise SizingError(f"the mismatch estimate's {key} is {entry[key]}, not a number")
+    if not math.isfinite(leak_shift):
+        raise SizingError(f"the leakage shift is {leak_shift}, not a number")
     misses = []
     shift = max(entry["shift"] for entry in mismatch)
     if SHIFT_SIGMAS * shift + leak_shift > settle:
@@ -891,16 +901,11 @@ def choose(context, design):
             continue
         if not all(leakage.meets_criterion(entry["output"], entry["sum"], LEAKAGE_RATIO) for entry in check["gm2"]):
             continue
-        shift = max(abs(entry["shift"]) for entry in check["gm3"])
-        mismatch = mismatch_check(context, trial, results)
-        if mismatch_misses(context, mismatch, shift):
-            continue
-        spread = SHIFT_SIGMAS * max(entry["shift"] for entry in mismatch)
         try:
-            count = settling(context, trial, results, shift + spread)
+            count, shift, _, mismatch = settle_count(context, trial, results, check)
         except SizingError:
             continue
-        if count["margin"] >= SETTLE_MARGIN:
+        if not mismatch_misses(context, mismatch, shift) and count["margin"] >= SETTLE_MARGIN:
             feasible.append((part, trial, results, check))
             break
     if not feasible:

@@ -132,6 +132,48 @@ def budgets():
 test.case("mismatch_budgets", budgets)
 
 
+# Refuse a garbled estimate or curve input rather than judge it
+def garbled_refused():
+    nan = float("nan")
+    context = Rows()
+    good = entry(6.99e-3, 0.981, 0.0269)
+    for key in ("shift", "gm2_fraction", "f_lp_sigma"):
+        raises(lambda: preamp.mismatch_misses(context, [good, dict(good, **{key: nan})], 3e-3), preamp.SizingError, key)
+    raises(lambda: preamp.mismatch_misses(context, [good], nan), preamp.SizingError, "leakage shift")
+    raises(lambda: preamp.mismatch_misses(context, [], 3e-3), preamp.SizingError, "no mismatch estimate")
+    raises(lambda: offset.transconductance_fraction(nan, 3.0, 0.039), offset.OffsetError, "finite difference")
+    raises(lambda: offset.transconductance_fraction(0.05, nan, 0.039), offset.OffsetError, "m of at least 1")
+    raises(lambda: offset.transconductance_fraction(0.05, 3.0, nan), offset.OffsetError, "positive")
+    raises(lambda: offset.f_lp_spread(0.0, nan, 4.0, 0.039, 0.0), offset.OffsetError, "garbled")
+    raises(lambda: offset.f_lp_spread(nan, 0.03, 4.0, 0.039, 0.0), offset.OffsetError, "garbled")
+
+
+test.case("mismatch_garbled_refused", garbled_refused)
+
+
+# Take the schematic's residual at the point, or the largest anywhere
+# The fallback picks the greatest magnitude, so the two entries come in both
+# orders, with the larger one negative.
+class Annotated:
+    def __init__(self, entries):
+        self.schematic = entries
+
+
+def nominal_residual():
+    point = {"corner": "tt", "temp": 0, "vdd": 1.5}
+    small = (("tt", 0, 1.5), {"residual_mv": 12.0})
+    large = (("ss_hh", 70, 1.8), {"residual_mv": -21.0})
+    near("at the point", preamp.nominal_residual(Annotated(dict([small, large])), point), 12e-3, 1e-12)
+    other = {"corner": "ff_ll", "temp": 27, "vdd": 1.5}
+    for order in ([small, large], [large, small]):
+        near("largest anywhere", preamp.nominal_residual(Annotated(dict(order)), other), 21e-3, 1e-12)
+    if preamp.nominal_residual(Annotated(None), point) != 0.0:
+        raise AssertionError("a sizing without the annotation takes a residual other than 0")
+
+
+test.case("mismatch_nominal_residual", nominal_residual)
+
+
 # Hold the sizing's spread of the mode shift against the stage's samples
 # The estimate is the report's three-sigma shift over 3 at the point, with
 # the flat resistor, and the samples come from make mc-corners at tt, 1.5 V.
