@@ -691,15 +691,13 @@ the signoff run on patched copies of the schematic, at the points named.
        3 units the signoff run reads at most 0.736 Hz. The signoff fault run
        at 1 unit fails the f_hp row.
    * - ``gm1_pair_shrunk``
-     - 2 units of W 2.5 by L 2.5 um a side, 25 um2 of gate over both sides,
+     - 2 units of W 2 by L 2 um a side, 16 um2 of gate over both sides,
        against 800 um2
-     - At 36 um2, 2 units of W 3 by L 3 um a side, where the noise row reads
-       15.61 uV at tt, 70 C, 1.5 V and 15.73 uV at ss_hh, 70 C, 1.5 V. At
-       49 um2 it reads 14.71 and 14.82 uV, and at 64 um2 14.06 and
-       14.17 uV, inside the limit of 15 uV. These sizes were run on the
-       schematic before Gm2 and Gm3 were mended for yield. Gm1 is unchanged
-       and the stage's noise moved by under 0.1 uV, so they were not run
-       again.
+     - Between 25 and 16 um2. With the reference filter in the stage, the
+       signoff fault run at 25 um2, 2 units of W 2.5 by L 2.5 um a side,
+       read 12.9 to 14.3 uV, inside the limit of 15 uV, so the patch now
+       plants 16 um2. The bandpass bench on that copy read 15.5 to
+       17.3 uV at tt and ss_hh, 0 and 70 C, at both supplies.
 
 Findings on the schematic
 -------------------------

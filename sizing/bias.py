@@ -9,6 +9,9 @@ import numpy as np
 from sizing import spice
 
 CARD = os.path.join(spice.PDK_ROOT, "sky130A", "libs.tech", "combined", "continuous", "models_resistors.spice")
+BIPOLAR_CARD = os.path.join(spice.PDK_ROOT, "sky130A", "libs.tech", "combined", "continuous", "models_bjt.spice")
+BIPOLAR = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+BIPOLAR_TERMS = ("af", "kf", "bf", "is", "ise", "ne", "nf")
 SHEETS = os.path.join(spice.PDK_ROOT, "sky130A", "libs.tech", "combined", "continuous", "parameters_res_{}.spice")
 
 
@@ -44,6 +47,58 @@ def card_coefficients(card=CARD, sheets=SHEETS, levels=("nom", "high", "low")):
         sheet = float(found.group(1)) + float(found.group(2))
         coefficients[level] = {"tc1": offset - slope * sheet, "tc2": tc2, "tnom": tnom, "sheet": sheet}
     return coefficients
+
+
+def pnp_card(card=BIPOLAR_CARD, name=BIPOLAR):
+    """Read the pnp's flicker terms and its forward and recombination currents from the kit.
+
+    Each term is the card's leading number times the subcircuit's own
+    parameters that it names; the process switches and mismatch terms are
+    taken at their typical value of 1 and 0.
+    """
+    if not os.path.isfile(card):
+        raise BiasError(f"{card}: the bipolar card is missing")
+    with open(card) as channel:
+        text = channel.read()
+    start = text.find(f".subckt  {name} ")
+    if start < 0:
+        start = text.find(f".subckt {name} ")
+    if start < 0:
+        raise BiasError(f"{card}: no subcircuit {name}")
+    end = text.find(".ends", start)
+    body = text[start:end]
+    scales = {key: float(value) for key, value in re.findall(rf"(dk\w+)\s*=\s*({NUMBER})", body)}
+    terms = {}
+    for term in BIPOLAR_TERMS:
+        found = re.search(rf"[\s+]{term}\s*=\s*'?\s*({NUMBER})([^'\n]*)'?", body)
+        if not found:
+            raise BiasError(f"{card}: {name} has no {term}")
+        value = float(found.group(1))
+        for factor in re.findall(r"\*\s*(dk\w+)", found.group(2)):
+            if factor not in scales:
+                raise BiasError(f"{card}: {name}'s {term} names {factor}, which it does not set")
+            value *= scales[factor]
+        terms[term] = value
+    return terms
+
+
+def base_current(card, collector):
+    """Give the pnp's base current at a collector current, with its recombination part."""
+    return collector / card["bf"] + card["ise"] * (collector / card["is"]) ** (card["nf"] / card["ne"])
+
+
+def emitter_noise(card, emitter, temperature_c, frequency):
+    """Give the emitter voltage noise of a pnp with base and collector grounded, in V2/Hz.
+
+    The card's flicker current KF Ib^AF / f flows between base and emitter,
+    and the emitter, fed by a current, turns it into a voltage over the
+    device's gm.
+    """
+    thermal = 1.380649e-23 * (temperature_c + 273.15) / 1.602176634e-19
+    collector = emitter * card["bf"] / (1 + card["bf"])
+    base = base_current(card, collector)
+    gm = collector / (card["nf"] * thermal)
+    return card["kf"] * base ** card["af"] / np.asarray(frequency, dtype=float) / gm ** 2
 
 
 class Passives:
@@ -97,22 +152,25 @@ class Passives:
 class Bias:
     """A PTAT core of two branches and a CTAT generator, mirrored into one reference current.
 
-    The CTAT generator carries the PTAT branch current at tt, 27 C, with VBE
-    across its own string. Each tail mirrors both currents, the CTAT part
+    The CTAT generator carries a fraction of the PTAT branch current at tt,
+    27 C, with VBE across its own string. Each tail mirrors both currents, the CTAT part
     scaled up so that it makes the given share of the reference.
     """
 
-    def __init__(self, passives, ptat, ctat_share):
+    def __init__(self, passives, ptat, ctat_share, ctat_fraction=1.0):
         if not 0 <= ctat_share < 1:
             raise BiasError(f"CTAT share {ctat_share} lies outside 0 to 1")
+        if not 0 < ctat_fraction <= 1:
+            raise BiasError(f"CTAT fraction {ctat_fraction} lies outside 0 to 1")
         self.passives = passives
         self.ptat = ptat
         self.ctat_share = ctat_share
+        self.ctat_fraction = ctat_fraction
         # Size both strings at tt, 27 C.
         delta = passives.vbe("tt", "nom", 27, 1, ptat) - passives.vbe("tt", "nom", 27, 8, ptat)
         self.ptat_resistor = delta / ptat
-        self.ctat_resistor = passives.vbe("tt", "nom", 27, 1, ptat) / ptat
-        self.ctat_gain = ctat_share / (1 - ctat_share)
+        self.ctat_resistor = passives.vbe("tt", "nom", 27, 1, ptat) / (ptat * ctat_fraction)
+        self.ctat_gain = ctat_share / ((1 - ctat_share) * ctat_fraction)
         self.unit_nominal = ptat / (1 - ctat_share)
 
     def currents(self, process, level, temperature, real=False):

@@ -37,27 +37,48 @@ TIMEOUT = 900
 # Gm1's tail and what feeds it count as bias, because the model's Gm1 is
 # the pair, its mirrors and its load alone.
 GROUPS = (
-    ("vref", ("xvref_diode", "xvref_feed", "xvref_sink")),
+    ("vref", ("xvref_diode", "xvref_feed", "xvref_sink", "xvref_cascode")),
+    ("filter", ("xvref_filter", "xvref_bypass", "xvref_capacitor", "xfilter_*")),
     ("bias", ("xcore_*", "xptat_*", "xpnp", "xctat_*", "xsum_*", "xgm1_tail", "xgm1_tail_*", "xgm1_sink",
-              "xstart_*", "xoff_*", "xinverter_*", "xfast_inverter_*")),
+              "xgm1_cascode", "xcascode_*", "xstart_*", "xoff_*", "xinverter_*", "xfast_inverter_*",
+              "xhold_inverter_*")),
     ("gm1", ("xgm1_*",)),
     ("gm2", ("xgm2_*",)),
     ("gm3", ("xgm3_*",)),
 )
 OTHER = "other"
-ORDER = ("gm1", "gm2", "gm3", "vref", "bias", OTHER)
-LABELS = {"gm1": "Gm1", "gm2": "Gm2", "gm3": "Gm3", "vref": "vref", "bias": "bias", OTHER: "other"}
+ORDER = ("gm1", "gm2", "gm3", "vref", "bias", "filter", OTHER)
+LABELS = {"gm1": "Gm1", "gm2": "Gm2", "gm3": "Gm3", "vref": "vref", "bias": "bias", "filter": "filter", OTHER: "other"}
 
 # Instances that the model's density of each source counts
 MODELLED = {
     "gm1": ("xgm1_pair", "xgm1_mirror_*", "xgm1_load"),
     "gm2": ("xgm2_pair_*", "xgm2_string", "xgm2_divider_*", "xgm2_load"),
     "gm3": ("xgm3_pair_*", "xgm3_string", "xgm3_chain_*", "xgm3_load"),
-    "vref": ("xvref_diode", "xvref_feed"),
+    "vref": ("xvref_diode", "xvref_feed", "xvref_sink"),
+    "bias": ("xpnp", "xptat_pair", "xptat_load", "xctat_pair", "xctat_load", "xcore_*", "xctat_source", "xsum_*"),
+    "filter": ("xvref_filter",),
 }
 
+# Supply branches by stage instance, first match wins, as the sizing report's Current table groups them
+BRANCHES = (
+    ("gm1", ("xgm1_tail_diode", "xgm1_tail", "xgm1_load")),
+    ("gm2", ("xgm2_*",)),
+    ("gm3", ("xgm3_*",)),
+    ("vref", ("xvref_*", "xfilter_*")),
+    ("bias", ("*",)),
+)
+BRANCH_ORDER = ("bias", "vref", "gm1", "gm2", "gm3")
+BRANCH_LABELS = {"bias": "Bias", "vref": "vref", "gm1": "Gm1", "gm2": "Gm2", "gm3": "Gm3"}
+CURRENT_COLUMNS = {"bias": "Bias (nA)", "vref": "vref (nA)", "gm1": "Gm1 (nA)", "gm2": "Gm2 (nA)", "gm3": "Gm3 (nA)",
+                   "total": "Total (nA)"}
+CURRENT_TOLERANCE = 0.01
+TOP_CELL = "preamp"
+TRANSISTOR = r"sky130_fd_pr__[np]fet_"
+
 # Columns of the sizing report's Noise table
-MODEL_COLUMNS = {"gm1": "Gm1 (uV)", "gm2": "Gm2 (uV)", "gm3": "Gm3 (uV)", "vref": "vref (uV)", "total": "Total (uV)"}
+MODEL_COLUMNS = {"gm1": "Gm1 (uV)", "gm2": "Gm2 (uV)", "gm3": "Gm3 (uV)", "vref": "vref (uV)", "bias": "Bias (uV)",
+                 "filter": "Filter (uV)", "total": "Total (uV)"}
 
 
 class NoiseCheckError(RuntimeError):
@@ -179,8 +200,8 @@ def point_file(point):
     return f"{point['corner']}_{point['temp']}c_{point['vdd']:g}v".replace(".", "p")
 
 
-def deck(point, bench, outputs, schematic, band=stage.BAND):
-    """Write the noise deck of one point."""
+def deck(point, bench, outputs, schematic, devices=(), band=stage.BAND):
+    """Write the noise deck of one point, with the drain current of each device on the supply."""
     stop = sweep_stop(band[0], band[1], bench["points"])
     sweep = f"dec {bench['points']} {band[0]:g} {stop:.7g} 1"
     vref = f"v({bench['top']}.vref)"
@@ -191,7 +212,10 @@ def deck(point, bench, outputs, schematic, band=stage.BAND):
               "", "* Circuit of the bandpass bench"]
     lines += bench["circuit"]
     lines += ["", ".control", "set num_threads=1", "set filetype=ascii", "op",
-              f"noise {bench['output']} {bench['source']} {sweep}",
+              "let supply_current = -i(vdd)", "echo SUPPLY $&supply_current"]
+    for index, (instance, device) in enumerate(devices):
+        lines += [f"let branch{index} = @m.{bench['top']}.{instance}.{device}[id]", f"echo BRANCH $&branch{index}"]
+    lines += [f"noise {bench['output']} {bench['source']} {sweep}",
               "echo NOISE_TOTAL $&inoise_total",
               "setplot previous",
               f"write {outputs['spectrum']} all",
@@ -373,16 +397,16 @@ def analyse(spectrum_path, vref_path, total, top, band=stage.BAND):
             "on_vref": on_vref, "total": total, "sum_ratio": ratio, "sweep": sweep}
 
 
-def model_noise(path, point_names):
-    """Read the model's band noise by source at each named point from the sizing report's Noise table."""
+def section_figures(path, section, columns, point_names, scale):
+    """Read figures by column at each named point from the first table of a section of the sizing report."""
     if not os.path.isfile(path):
         raise NoiseCheckError(f"{path}: the sizing report is missing; run make sizing")
     with open(path) as channel:
         lines = channel.read().splitlines()
     starts = [number for number in range(len(lines) - 1)
-              if lines[number].strip() == "Noise" and re.fullmatch(r"-{5,}", lines[number + 1].strip())]
+              if lines[number].strip() == section and re.fullmatch(r"-{5,}", lines[number + 1].strip())]
     if not starts:
-        raise NoiseCheckError(f"{path}: no Noise section")
+        raise NoiseCheckError(f"{path}: no {section} section")
 
     # Collect the section's first list table, row by row
     rows, inside = [], False
@@ -403,18 +427,18 @@ def model_noise(path, point_names):
         elif line.strip() and not line.startswith(" "):
             break
     if len(rows) < 2:
-        raise NoiseCheckError(f"{path}: the Noise section has no table")
+        raise NoiseCheckError(f"{path}: the {section} section has no table")
     header = rows[0]
-    missing = [column for column in ["Point", *MODEL_COLUMNS.values()] if column not in header]
+    missing = [column for column in ["Point", *columns.values()] if column not in header]
     if missing:
-        raise NoiseCheckError(f"{path}: the Noise table has no column {', '.join(missing)}")
+        raise NoiseCheckError(f"{path}: the {section} table has no column {', '.join(missing)}")
     table = {row[0]: row for row in rows[1:] if len(row) == len(header)}
     figures = {}
     for name in point_names:
         if name not in table:
-            raise NoiseCheckError(f"{path}: the Noise table has no row for {name}")
+            raise NoiseCheckError(f"{path}: the {section} table has no row for {name}")
         figures[name] = {}
-        for source, column in MODEL_COLUMNS.items():
+        for source, column in columns.items():
             cell = table[name][header.index(column)]
             try:
                 value = float(cell)
@@ -422,8 +446,95 @@ def model_noise(path, point_names):
                 raise NoiseCheckError(f"{path}: {column} at {name} reads '{cell}'")
             if not (math.isfinite(value) and value > 0):
                 raise NoiseCheckError(f"{path}: {column} at {name} is {cell}")
-            figures[name][source] = value * 1e-6
+            figures[name][source] = value * scale
     return figures
+
+
+def model_noise(path, point_names):
+    """Read the model's band noise by source at each named point from the sizing report's Noise table."""
+    return section_figures(path, "Noise", MODEL_COLUMNS, point_names, 1e-6)
+
+
+def model_current(path, point_names):
+    """Read the model's supply current by branch at each named point from the sizing report's Current table."""
+    return section_figures(path, "Current", CURRENT_COLUMNS, point_names, 1e-9)
+
+
+def supply_devices(text, top=TOP_CELL, supply="vdd"):
+    """List the stage's devices whose source is the supply, as (instance, device name) pairs.
+
+    Each instance of the stage is a cell whose kit transistors are lines of
+    the form X d g s b model. A transistor counts when its source is the
+    cell's port that the instance ties to the supply.
+    """
+    cells, current = {}, None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise NoiseCheckError(f"line {number}: a .subckt line without a name")
+            current = cells.setdefault(words[1], {"ports": words[2:], "lines": []})
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            current["lines"].append((number, words))
+    if top not in cells:
+        raise NoiseCheckError(f"the netlist has no subcircuit {top}")
+    found = []
+    for number, words in cells[top]["lines"]:
+        if not words[0].lower().startswith("x"):
+            raise NoiseCheckError(f"line {number}: the stage holds '{words[0]}', not a cell instance")
+        cell = words[-1]
+        if cell not in cells:
+            raise NoiseCheckError(f"line {number}: {words[0]} names {cell}, which the netlist does not define")
+        ports = cells[cell]["ports"]
+        if len(words) - 2 != len(ports):
+            raise NoiseCheckError(f"line {number}: {words[0]} ties {len(words) - 2} nets to {cell}'s {len(ports)} ports")
+        nets = dict(zip(ports, words[1:-1]))
+        for inner, device in cells[cell]["lines"]:
+            model = next((word for word in device[1:] if re.match(TRANSISTOR, word)), None)
+            if model is None:
+                continue
+            if len(device) < 6 or device[5] != model:
+                raise NoiseCheckError(f"line {inner}: {device[0]} of {cell} is not of the form X d g s b model")
+            if nets.get(device[3]) == supply:
+                found.append((words[0].lower(), f"{device[0].lower()}.m{model}"))
+    if not found:
+        raise NoiseCheckError(f"no device of {top} has its source on {supply}")
+    return found
+
+
+def branch_of(instance):
+    """Name the supply branch of a stage instance."""
+    for branch, patterns in BRANCHES:
+        if any(fnmatch.fnmatchcase(instance, pattern) for pattern in patterns):
+            return branch
+    raise NoiseCheckError(f"no supply branch takes {instance}")
+
+
+def branch_currents(lines, devices, supply_current):
+    """Sum the tagged drain currents by branch and hold them to the supply's current within the tolerance."""
+    try:
+        rows = spice.values(lines, "BRANCH")
+    except spice.SpiceError as problem:
+        raise NoiseCheckError(str(problem))
+    if len(rows) != len(devices):
+        raise NoiseCheckError(f"ngspice printed {len(rows)} BRANCH lines for {len(devices)} supply devices")
+    branches = {branch: 0.0 for branch in BRANCH_ORDER}
+    for (instance, _), row in zip(devices, rows):
+        if len(row) != 1 or not math.isfinite(row[0]):
+            raise NoiseCheckError(f"the current of a device of {instance} reads {row}")
+        branches[branch_of(instance)] += abs(row[0])
+    total = sum(branches.values())
+    if not supply_current > 0:
+        raise NoiseCheckError(f"the supply current reads {supply_current:g} A")
+    if abs(total / supply_current - 1) > CURRENT_TOLERANCE:
+        raise NoiseCheckError(f"the branches add up to {total * 1e9:.4g} nA against the supply's {supply_current * 1e9:.4g} nA")
+    branches["total"] = supply_current
+    return branches
 
 
 def inoise_total(lines):
@@ -451,14 +562,16 @@ def chosen_points(corners):
 
 
 def run_point(point, bench, folder, schematic):
-    """Write and run one point's deck, then analyse what ngspice wrote."""
+    """Write and run one point's deck, then analyse what ngspice wrote and sum its supply branches."""
     name = preamp.point_name({"point": point, "real": False})
     stem = os.path.join(folder, point_file(point))
     outputs = {"spectrum": stem + ".raw", "vref": stem + "_vref.raw"}
     for path in outputs.values():
         if os.path.exists(path):
             os.remove(path)
-    text = deck(point, bench, outputs, schematic)
+    with open(schematic) as channel:
+        devices = supply_devices(channel.read())
+    text = deck(point, bench, outputs, schematic, devices)
     with open(stem + ".sp", "w") as channel:
         channel.write(text)
     print(f"noise check: running ngspice at {name}", flush=True)
@@ -475,7 +588,14 @@ def run_point(point, bench, folder, schematic):
     except NoiseCheckError as problem:
         raise NoiseCheckError(f"at {name}: {problem}")
     result = analyse(outputs["spectrum"], outputs["vref"], total, bench["top"])
-    return dict(result, point=point, name=name)
+    try:
+        supply = spice.values(lines, "SUPPLY")
+        if len(supply) != 1 or len(supply[0]) != 1:
+            raise NoiseCheckError(f"ngspice printed {len(supply)} SUPPLY lines, expected one")
+        currents = branch_currents(lines, devices, supply[0][0])
+    except (NoiseCheckError, spice.SpiceError) as problem:
+        raise NoiseCheckError(f"at {name}: {problem}")
+    return dict(result, point=point, name=name, currents=currents)
 
 
 def fmt(value, digits=3):
@@ -502,6 +622,25 @@ def comparison_rows(case):
         rows.append([label, fmt(rms(power)), fmt(reference * 1e6) if reference else "-",
                      fmt(math.sqrt(power) / reference) if reference else "-", f"{fmt(power / total * 100, 2)} %"])
     rows.append(["Total", fmt(rms(total)), fmt(model["total"] * 1e6), fmt(math.sqrt(total) / model["total"]), "100 %"])
+    return rows
+
+
+def check_total(case, agreement=preamp.NOISE_AGREEMENT):
+    """Fail when the groups' total parts from the model's total by more than the agreement."""
+    ratio = math.sqrt(sum(case["groups"].values())) / case["model"]["total"]
+    if abs(ratio - 1) > agreement:
+        raise NoiseCheckError(f"at {case['name']} ngspice's total reads {ratio:.3f} times the model's, "
+                              f"outside {agreement * 100:g} %")
+    return ratio
+
+
+def current_rows(case):
+    """Give the supply current of each branch at one point against the sizing model's, in nA."""
+    rows = []
+    for branch in (*BRANCH_ORDER, "total"):
+        measured, model = case["currents"][branch], case["model_current"][branch]
+        label = "Total" if branch == "total" else BRANCH_LABELS[branch]
+        rows.append([label, fmt(measured * 1e9, 4), fmt(model * 1e9, 4), fmt(measured / model)])
     return rows
 
 
@@ -569,8 +708,7 @@ def findings(cases, limit):
             if 0.8 <= share <= 1.25:
                 text += (f" The {label} parts together put {fmt(rms(through))} uV on vref itself, {fmt(share, 2)} times what they "
                          f"give referred to the source, so their noise reaches the input through vref, which enters "
-                         f"Gm1's inverting input directly. The model's vref figure counts only the vref diode and "
-                         f"its feed.")
+                         f"Gm1's inverting input through the reference filter.")
             paragraphs.append(text)
             continue
         ratios = [math.sqrt(case["groups"][group]) / case["model"][group] for case in cases]
@@ -603,8 +741,8 @@ def write_report(path, cases, bench, limit):
     stop = sweep_stop(stage.BAND[0], stage.BAND[1], bench["points"])
     out = [f".. Generated by sizing/noise_check.py from ngspice .noise on the stage's schematic; do not edit, run {COMMAND}",
            "",
-           "Noise of the first stage against the sizing model",
-           "=================================================",
+           "Noise and supply current of the first stage against the sizing model",
+           "====================================================================",
            "",
            "This page compares the noise that ngspice finds on the stage's schematic with the sizing model's",
            "noise sum, source by source, at two points with the flat resistor that ngspice sees. You regenerate",
@@ -627,7 +765,8 @@ def write_report(path, cases, bench, limit):
            f"at each frequency, integrated from {stage.BAND[0]:g} to {stage.BAND[1]:g} Hz as power, and added into the group of its",
            "instance in the stage. A decade sweep stops at its last point below the stop frequency, so the",
            f"sweep runs one point past {stage.BAND[1]:g} Hz and the integral is cut at {stage.BAND[1]:g} Hz. Over the whole sweep the groups",
-           f"must add up to ngspice's inoise_total within {SUM_TOLERANCE * 100:g} %, or the check fails.",
+           f"must add up to ngspice's inoise_total within {SUM_TOLERANCE * 100:g} %, and their total must lie within "
+           f"{preamp.NOISE_AGREEMENT * 100:g} % of the model's, or the check fails.",
            "",
            ".. list-table::",
            "   :header-rows: 1",
@@ -661,6 +800,18 @@ def write_report(path, cases, bench, limit):
         out += table(["Instance", "Group", "Counted by the model", "Referred (uV)", "On vref (uV)", "Share of the power"],
                      contributor_rows(case))
 
+    out += ["Supply current by branch", "------------------------", "",
+            "The operating point of each run gives the drain current of every device whose source is ``vdd``,",
+            "summed by the branch of its instance as the Current table of \"Sizing of the first stage\" groups",
+            "them: Gm1 is its tail, the tail's diode and its pfet load, Gm2 and Gm3 are every device of theirs,",
+            "vref is its feed, which also carries the filter's replica, and the bias is every other device. The",
+            f"branches must add up to the supply's current within {CURRENT_TOLERANCE * 100:g} %, or the check fails.",
+            "The sizing column is the model's budget of each branch, and the ratio is the operating point's",
+            "figure over it.", ""]
+    for case in cases:
+        out += [f"At {case['name']}:", ""]
+        out += table(["Branch", "Operating point (nA)", "Sizing (nA)", "Ratio"], current_rows(case))
+
     out += ["What the differences show", "-------------------------", ""]
     for paragraph in findings(cases, limit):
         out += [paragraph, ""]
@@ -691,6 +842,7 @@ def main(arguments=None):
     bench = bench_circuit()
     names = [preamp.point_name({"point": point, "real": False}) for point in points]
     model = model_noise(SIZING_REPORT, names)
+    currents = model_current(SIZING_REPORT, names)
     print(f"noise check: model figures from the sizing report at {'; '.join(names)}", flush=True)
 
     # Copy the schematic once
@@ -707,15 +859,19 @@ def main(arguments=None):
         cases = list(pool.map(lambda point: run_point(point, bench, options.run, schematic), points))
     for case in cases:
         case["model"] = model[case["name"]]
+        case["model_current"] = currents[case["name"]]
         print(f"noise check: {case['name']}: the groups differ from ngspice's inoise_total of "
               f"{case['total'] * 1e6:.4g} uV by {(case['sum_ratio'] - 1) * 100:+.3f} %")
         print_case(case)
         if case["members"][OTHER]:
             print(f"noise check: in no group at {case['name']}: {', '.join(case['members'][OTHER])}")
 
-    # Write the report
+    # Write the report, then hold each total to the model's
     write_report(options.report, cases, bench, rows["noise"]["max"])
     print(f"noise check: wrote {os.path.relpath(options.report, ROOT)} in {time.monotonic() - started:.0f} s")
+    for case in cases:
+        print(f"noise check: {case['name']}: ngspice's total is {check_total(case):.3f} times the model's, "
+              f"within {preamp.NOISE_AGREEMENT * 100:g} %")
 
 
 if __name__ == "__main__":

@@ -71,7 +71,8 @@ def bench(sizes, netlists, process, temperature, supply, tail, level):
               f"vminus minus 0 {level}",
               f"itail vdd tail {tail}",
               # Side 1 is the inverting input: its drain reaches out through the pfet mirror.
-              f"xpair da db minus plus tail vdd {pair}",
+              # The pair's well sits on its tail, as in the stage.
+              f"xpair da db minus plus tail tail {pair}",
               f"xdiode_a da da 0 0 {nfet}",
               f"xcopy_a oa da 0 0 {nfet}",
               f"xdiode_b db db 0 0 {nfet}",

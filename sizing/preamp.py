@@ -55,12 +55,35 @@ GM2_LOAD = (2.0, 20.0)
 OUTPUT_PFET = (0.42, 16.0)
 OUTPUT_PFET_SERIES = 2
 TAIL_UNIT = (2.0, 20.0)
+# Each tail of Gm1, Gm2 and Gm3 takes this many units of its pfet diode, so
+# the diode's branch carries a fraction of the tail.
+TAIL_COPIES = 2
+# The CTAT generator is one unit carrying a quarter of the PTAT branch.
+CTAT_FRACTION = 0.25
+# Reference filter on Gm1's inverting input
+# The chain's units have their gate on vss and their well on vref, so each
+# conducts as a pfet at a source-gate voltage of vref and no body bias.
+FILTER_UNIT = (0.42, 16.0)
+FILTER_SERIES = 2
+FILTER_CAPACITOR_UNITS = 40
+FILTER_GATES = (0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55)
+FILTER_LEVEL = 0.6
+FILTER_DRAIN = 0.005
+BYPASS = (2.0, 1.0)
+# Cascodes of the sinks, gated one PTAT unit above a long diode, and of
+# Gm2's first chain, which would otherwise see vdd through the pfet diode
+CASCODE_UNIT = (0.42, 16.0)
+CASCODE_SERIES = 6
+GM2_CASCODE = (10.0, 1.0)
+# Each side of Gm2's and Gm3's pairs sits in its own well on its source, so
+# the source moves the channel exactly as the gate does.
+SOURCE_FACTOR = 1.0
 OPERATING_TEMPERATURES = (0, 27, 70)
 CURRENT_AGREEMENT = 0.1
 OPERATING_KEYS = ("operating_current_na", "residual_mv", "residual_sigma_mv")
 GM2_TAIL_TARGET = 3.5e-9
 GM3_TAIL_TARGET = 6e-9
-NOISE_BUDGET = {"gm1": 8e-6, "gm2": 1.5e-6, "gm3": 2.5e-6, "vref": 4e-6}
+NOISE_BUDGET = {"gm1": 6.5e-6, "gm2": 1.5e-6, "gm3": 2.5e-6, "vref": 1.5e-6, "bias": 1.5e-6, "filter": 1.5e-6}
 PLAN_CURRENT = {"bias": 40e-9, "vref": 10e-9, "gm1": 16e-9, "gm2": 8e-9, "gm3": 22e-9}
 LEAKAGE_RATIO = 10.0
 SHIFT_LIMIT = 3e-3
@@ -79,14 +102,17 @@ F_LP_SIGMA = 0.027
 SHIFT_SIGMAS = 3
 PTAT_UNITS = 18
 SUM_UNITS = 32
+SUM_UNIT = (2.0, 10.0)
+BIAS_PFET = (2.0, 20.0)
+CORE_PAIR = (10.0, 10.0)
+CORE_PAIR_UNITS = 2
 AMPLIFIER_SINK = 4
 CTAT_UNITS = range(1, 13)
 CTAT_COPIES = range(1, 5)
 SHARE_MAX = 0.95
-# The bias core's noise reaches vref through the summing diode, which the
-# noise model leaves out. A CTAT share of 0.64 put the reference at 58 nA,
-# and the core's share of the noise rose from 66 to 82 % in .noise, so the
-# share keeps the reference at or above the 114 nA of the first schematic.
+# The share keeps the reference at or above the 114 nA of the first
+# schematic. A share of 0.64 put it at 58 nA before the reference filter,
+# and lower shares have not been run on the filtered stage.
 REFERENCE_FLOOR = 110e-9
 SETTLE_MARGIN = 0.2
 HOLD_MARGIN = 2.0
@@ -95,11 +121,14 @@ VREF_ERROR = 1e-4
 HEADROOM_UT = 4.0
 GM_AGREEMENT = 0.05
 NOISE_AGREEMENT = 0.25
-# Gate area on vref besides Ct, in um2: its diode, its feed and the inverting inputs
-VREF_GATES = 400.0 + 400.0 + 200.0 + 200.0 + 100.0
+# Gate area on vref besides Ct, in um2: its diode, its feed and the inputs of Gm2 and Gm3
+VREF_GATES = 400.0 + 400.0 + 100.0 + 100.0
 SWITCH_LENGTHS = (4.0, 8.0, 16.0)
 CHAIN_SERIES = tuple(range(1, 9))
 MIRROR_SERIES = (4, 8, 16)
+# Gm1's first nfet chain drives the pfet diode, which hangs from vdd, so its
+# output resistance sets how much of the supply reaches out.
+GM1_NFET_SERIES = 16
 PAIR_UNITS = (2, 4, 6, 8)
 
 
@@ -163,22 +192,24 @@ def below(value, limit):
     return 1 - value / limit
 
 
-def ratio_of(current, unit):
+def ratio_of(current, unit, copies=1):
     """Round a branch current to whole sink units of the summing diode.
 
     The summing diode carries the reference over the PTAT diode's unit count,
-    so a tail of n sink units takes n / (PTAT_UNITS SUM_UNITS) of it.
+    so a tail of n sink units takes n / (PTAT_UNITS SUM_UNITS) of it. A tail
+    that takes copies units of its diode needs a whole number of sink units
+    for each copy.
     """
     denominator = PTAT_UNITS * SUM_UNITS
-    fraction = Fraction(round(current / unit * denominator), denominator)
+    fraction = Fraction(copies * round(current / unit * denominator / copies), denominator)
     if fraction <= 0:
         raise SizingError(f"branch current {current:.3g} A rounds to no sink unit")
     return fraction
 
 
-def sink_units(fraction):
-    """Give the sink's unit count of a tail ratio."""
-    return int(fraction * PTAT_UNITS * SUM_UNITS)
+def sink_units(fraction, copies=1):
+    """Give the sink's unit count of a tail ratio, for a tail that takes copies units of its diode."""
+    return int(fraction * PTAT_UNITS * SUM_UNITS / copies)
 
 
 def realizable_shares():
@@ -186,12 +217,12 @@ def realizable_shares():
 
     The summing branch takes one unit of the PTAT diode and some units of the
     CTAT diode, so the CTAT gain is copies times PTAT_UNITS over the CTAT
-    diode's units.
+    diode's units, times the CTAT branch's fraction of the PTAT branch.
     """
     shares = {}
     for units in CTAT_UNITS:
         for copies in CTAT_COPIES:
-            gain = copies * PTAT_UNITS / units
+            gain = copies * PTAT_UNITS * CTAT_FRACTION / units
             share = gain / (1 + gain)
             if share <= SHARE_MAX:
                 shares.setdefault(round(share, 6), (copies, units))
@@ -226,45 +257,6 @@ def read_operating(path, points):
     return figures
 
 
-SOURCE_CURRENTS = (0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9, 20e-9)
-SOURCE_LEVELS = {"gate": 0.4, "drain": 0.3, "supply": 1.5}
-
-
-def source_deck(process):
-    """Write the deck that reads a degenerated pair side's gm and gmbs over current and temperature."""
-    width, length = DIVIDER_PAIR
-    lines = [spice.header(process, 27, gmin="1e-15"),
-             f"vsupply supply 0 {SOURCE_LEVELS['supply']}", f"vgate gate 0 {SOURCE_LEVELS['gate']}",
-             f"vdrain drain 0 {SOURCE_LEVELS['drain']}", f"isource supply source {SOURCE_CURRENTS[0]}",
-             f"xside drain gate source supply sky130_fd_pr__pfet_01v8 w={width} l={length}", ".control"]
-    for temperature in (0, 27, 70):
-        lines.append(f"option temp={temperature}")
-        for current in SOURCE_CURRENTS:
-            lines += [f"alter isource dc = {current}", "op",
-                      "let ratio = 1 + @m.xside.msky130_fd_pr__pfet_01v8[gmbs]/@m.xside.msky130_fd_pr__pfet_01v8[gm]",
-                      f"echo SOURCE {temperature} {current} $&ratio"]
-    return "\n".join(lines + [".endc", ".end", ""])
-
-
-def source_factors(processes=spice.PROCESSES):
-    """Give (gm + gmbs) / gm of a Gm2 or Gm3 pair side at each process, temperature and current.
-
-    The degeneration string sees the source move with the body held at vdd,
-    so its linearization uses this factor, not the slope factor of the
-    gm/ID curve, which the kit's pfet makes about 2 in weak inversion.
-    """
-    factors = {}
-    for process in processes:
-        rows = spice.values(spice.run(source_deck(process)), "SOURCE")
-        if len(rows) != 3 * len(SOURCE_CURRENTS):
-            raise SizingError(f"the source-factor deck at {process} printed {len(rows)} of {3 * len(SOURCE_CURRENTS)} lines")
-        for temperature, current, ratio in rows:
-            if not 1 <= ratio < 3:
-                raise SizingError(f"source factor {ratio:.3g} at {process}, {temperature:g} C, {current:.3g} A is not plausible")
-            factors.setdefault((process, int(temperature)), []).append((math.log(current), ratio))
-    return factors
-
-
 class Context:
     """Tables, fits and rules that every step reads."""
 
@@ -283,12 +275,8 @@ class Context:
         self.factors = read_annotation(annotation, self.points) if annotation else None
         self.schematic = read_operating(annotation, self.points) if annotation else None
         self.mismatch = offset.coefficients()
-        self.source = source_factors()
-
-    def source_factor(self, process, temperature, current):
-        """Interpolate the pair side's (gm + gmbs) / gm in log current."""
-        points = self.source[(process, temperature)]
-        return float(np.interp(math.log(current), [point[0] for point in points], [point[1] for point in points]))
+        self.pnp = bias.pnp_card()
+        self.filter = filter_units()
 
     def factor(self, point, name):
         """Give the schematic's factor on a Gm at a point, 1 when not annotated."""
@@ -369,14 +357,17 @@ def evaluate(context, design, point, real=False, with_noise=True):
     for name, tail in (("gm2", tail2), ("gm3", tail3)):
         part = design[name]
         m = degeneration(pfet, DIVIDER_PAIR, tail, part["resistor"] * resistor,
-                         context.source_factor(process, temperature, tail))
+                         SOURCE_FACTOR)
         values[name + "_model"] = pfet.gm(*DIVIDER_PAIR, tail) / (m * part["division"])
         values[name] = values[name + "_model"] * context.factor(point, name)
         values[name + "_m"] = m
         values[name + "_output"] = tail / part["division"]
     cin = design["gm1"]["input_capacitance"]
     values.update(cs=SENSOR, c2=design["c2"]["units"] * design["mim_unit"] * capacitor,
-                  ct=SENSOR + design["c1"]["units"] * design["mim_unit"] * capacitor + cin)
+                  ct=SENSOR + design["c1"]["units"] * design["mim_unit"] * capacitor + cin,
+                  filter_g=filter_conductance(context.filter, process, temperature,
+                                              nfet.gate_voltage(*VREF_DEVICE, reference)),
+                  filter_c=FILTER_CAPACITOR_UNITS * design["mim_unit"] * capacitor)
     figures = stage.band_figures(values)
 
     # Noise sources as input-referred densities
@@ -403,18 +394,30 @@ def evaluate(context, design, point, real=False, with_noise=True):
             return branch / transconductance ** 2 + pair + string
         return density
 
+    # Take vref's diode, its feed and its sink, each at the reference current
     gm_reference = nfet.gm(*VREF_DEVICE, reference)
     gm_feed = pfet.gm(*VREF_DEVICE, reference)
+    sink_shape = (SUM_UNIT[0] * sink_units(design["vref"]["ratio"]), SUM_UNIT[1])
+    gm_sink = nfet.gm(*sink_shape, reference)
 
     def vref_noise(frequency):
         diode = nfet.gate_noise(*VREF_DEVICE, reference, frequency)
         feed = pfet.gate_noise(*VREF_DEVICE, reference, frequency)
-        return diode + 2 * (gm_feed / gm_reference) ** 2 * feed
+        sink = nfet.gate_noise(*sink_shape, reference, frequency)
+        return diode + 2 * (gm_feed / gm_reference) ** 2 * feed + (gm_sink / gm_reference) ** 2 * sink
+
+    thermal = 4 * devices.BOLTZMANN * (temperature + 273.15)
+
+    def filter_noise(frequency):
+        admittance = values["filter_g"] ** 2 + (2 * math.pi * np.asarray(frequency) * values["filter_c"]) ** 2
+        return thermal * values["filter_g"] / admittance
 
     noise = None
     if with_noise:
+        bias_noise = core_density(context, design, point, currents, reference / gm_reference)
         noise = stage.noise_sum(values, {"gm1": gm1_noise, "gm2": divider_noise("gm2", tail2),
-                                         "gm3": divider_noise("gm3", tail3), "vref": vref_noise})
+                                         "gm3": divider_noise("gm3", tail3), "vref": vref_noise,
+                                         "bias": bias_noise, "filter": filter_noise})
 
     branches = supply_branches(design, currents)
     # Leave the tails room to stay saturated under the pairs, with the inputs at vref
@@ -425,7 +428,60 @@ def evaluate(context, design, point, real=False, with_noise=True):
     return {"headroom": headroom, "headroom_needed": HEADROOM_UT * pfet.ut,"point": point, "real": real, "values": values, "figures": figures, "noise": noise,
             "branches": branches, "vref": vref, "unit": unit, "currents": currents, "gm1_noise": gm1_noise,
             "reference": reference, "tails": {"gm1": tail1, "gm2": tail2, "gm3": tail3},
-            "vref_capacitance": values["ct"] + VREF_GATES * pfet.oxide_capacitance * 1e-12}
+            "vref_capacitance": values["ct"] + values["filter_c"] + VREF_GATES * pfet.oxide_capacitance * 1e-12}
+
+
+def core_density(context, design, point, currents, slope_voltage):
+    """Give the bias core's noise on vref as a function of frequency, in V2/Hz.
+
+    vref moves by its diode's n UT times the relative noise of the summing
+    current, which the sinks copy. That current is one PTAT unit and the
+    CTAT copies. The PTAT current is dVBE over its string, so it carries the
+    emitter noise of both sides of the pnp array and the input noise of its
+    amplifier over dVBE. The CTAT current is VBE of the single emitter over
+    its string, with its amplifier's noise, over VBE. The loops hold their
+    own branches, so the noise of the core's pfets and of the CTAT source
+    reaches the copies through the shared gates, and the copies and the
+    summing diode add their own. The single emitter is common to both parts.
+    """
+    process, level, temperature = point["process"], point["level"], point["temp"]
+    pfet = context.device("pfet", process, temperature)
+    nfet = context.device("nfet", process, temperature)
+    ptat, ctat = currents["ptat"], currents["ctat"]
+    copies, units = design["ctat_copies"], design["ctat_units"]
+    ptat_unit = ptat / PTAT_UNITS
+    ctat_copy = copies * ctat / units
+    summing = ptat_unit + ctat_copy
+    single = context.passives.vbe(process, level, temperature, 1, ptat)
+    delta = single - context.passives.vbe(process, level, temperature, 8, ptat)
+    amplifier_tail = AMPLIFIER_SINK * summing / SUM_UNITS
+    pair_shape = (CORE_PAIR[0] * CORE_PAIR_UNITS, CORE_PAIR[1])
+    gm_pair = nfet.gm(*pair_shape, amplifier_tail / 2)
+    gm_load = pfet.gm(*BIAS_PFET, amplifier_tail / 2)
+
+    def relative(device, shape, current, frequency):
+        """Give a device's gate noise as relative noise of its current."""
+        gm = device.gm(*shape, current)
+        return (gm / current) ** 2 * device.gate_noise(*shape, current, frequency)
+
+    def density(frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        first = bias.emitter_noise(context.pnp, ptat, temperature, frequency)
+        eighth = bias.emitter_noise(context.pnp, ptat / 8, temperature, frequency) / 8
+        amplifier = 2 * (pfet.gate_noise(*BIAS_PFET, amplifier_tail / 2, frequency) * (gm_load / gm_pair) ** 2
+                         + nfet.gate_noise(*pair_shape, amplifier_tail / 2, frequency))
+        ptat_share, ctat_share = ptat_unit / summing, ctat_copy / summing
+        common = (ptat_share / delta + ctat_share / single) ** 2 * first
+        separate = ptat_share ** 2 * (eighth + amplifier) / delta ** 2 + ctat_share ** 2 * amplifier / single ** 2
+        core_shape = (BIAS_PFET[0] * PTAT_UNITS, BIAS_PFET[1])
+        ctat_shape = (BIAS_PFET[0] * units, BIAS_PFET[1])
+        mirrors = (ptat_share ** 2 * (2 * relative(pfet, core_shape, ptat, frequency)
+                                      + relative(pfet, BIAS_PFET, ptat_unit, frequency))
+                   + ctat_share ** 2 * (relative(pfet, ctat_shape, ctat, frequency)
+                                        + relative(pfet, (BIAS_PFET[0] * copies, BIAS_PFET[1]), ctat_copy, frequency)))
+        diode = relative(nfet, (SUM_UNIT[0] * SUM_UNITS, SUM_UNIT[1]), summing, frequency)
+        return slope_voltage ** 2 * (common + separate + mirrors + diode)
+    return density
 
 
 def supply_branches(design, currents):
@@ -433,19 +489,66 @@ def supply_branches(design, currents):
 
     Each tail and the vref feed has its own pfet diode on a sink of the
     summing diode, which carries the reference over the PTAT diode's units.
+    A tail takes TAIL_COPIES units of its diode, so the diode's branch
+    carries that fraction of it. The cascode bias takes one PTAT unit.
     """
     unit = currents["unit"]
     tails = {name: unit * float(design[name]["ratio"]) for name in ("gm1", "gm2", "gm3")}
+    diode = 1 / TAIL_COPIES
     branches = {
         "bias": (2 * currents["ptat"] + currents["ctat"] + unit / PTAT_UNITS * (1 + 2 * AMPLIFIER_SINK / SUM_UNITS)
-                 + design["bias_startup"]),
+                 + currents["ptat"] / PTAT_UNITS + design["bias_startup"]),
         "vref": 2 * unit * float(design["vref"]["ratio"]),
-        "gm1": 3 * tails["gm1"],
-        "gm2": 3 * tails["gm2"] + 2 * (tails["gm2"] / design["gm2"]["division"]),
-        "gm3": 3 * tails["gm3"] + 2 * (tails["gm3"] / design["gm3"]["division"]),
+        "gm1": (diode + 2) * tails["gm1"],
+        "gm2": (diode + 2) * tails["gm2"] + 2 * (tails["gm2"] / design["gm2"]["division"]),
+        "gm3": (diode + 2) * tails["gm3"] + 2 * (tails["gm3"] / design["gm3"]["division"]),
     }
     branches["total"] = sum(branches.values())
     return branches
+
+
+def filter_deck(process):
+    """Write the deck that reads one filter unit's channel conductance near zero drain voltage.
+
+    The source and the well sit at the same level on separate sources, so
+    the current read at the source is the channel's alone.
+    """
+    width, length = FILTER_UNIT
+    lines = [spice.header(process, 27, gmin="1e-18"),
+             f"vsource source 0 {FILTER_LEVEL}", f"vwell well 0 {FILTER_LEVEL}",
+             f"vdrain drain 0 {FILTER_LEVEL - FILTER_DRAIN}", f"vgate gate 0 {FILTER_LEVEL}",
+             f"xunit drain gate source well sky130_fd_pr__pfet_01v8 w={width} l={length}", ".control"]
+    for temperature in OPERATING_TEMPERATURES:
+        lines.append(f"option temp={temperature}")
+        for gate in FILTER_GATES:
+            lines += [f"alter vgate dc = {FILTER_LEVEL - gate}", "op",
+                      f"let conductance = -i(vsource)/{FILTER_DRAIN}",
+                      f"echo FILTER {temperature} {gate} $&conductance"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def filter_units(processes=spice.PROCESSES):
+    """Give one filter unit's conductance against its source-gate voltage at each process and temperature."""
+    table = {}
+    for process in processes:
+        rows = spice.values(spice.run(filter_deck(process)), "FILTER")
+        if len(rows) != len(OPERATING_TEMPERATURES) * len(FILTER_GATES):
+            raise SizingError(f"the filter deck at {process} printed {len(rows)} of "
+                              f"{len(OPERATING_TEMPERATURES) * len(FILTER_GATES)} lines")
+        for temperature, gate, conductance in rows:
+            if not 0 < conductance < 1e-6:
+                raise SizingError(f"filter unit conductance {conductance:.3g} S at {process}, {temperature:g} C, "
+                                  f"{gate:g} V is not plausible")
+            table.setdefault((process, int(temperature)), []).append((gate, math.log(conductance)))
+    return table
+
+
+def filter_conductance(table, process, temperature, vref):
+    """Give the filter chain's conductance at a point, its units in series at a source-gate voltage of vref."""
+    points = sorted(table[(process, temperature)])
+    if not points[0][0] <= vref <= points[-1][0]:
+        raise SizingError(f"vref of {vref:.3f} V lies outside the filter's probes of {points[0][0]:g} to {points[-1][0]:g} V")
+    return math.exp(float(np.interp(vref, [point[0] for point in points], [point[1] for point in points]))) / FILTER_SERIES
 
 
 def gm3_operating(context, design, result):
@@ -456,7 +559,7 @@ def gm3_operating(context, design, result):
     tail = result["tails"]["gm3"]
     resistor = design["gm3"]["resistor"] * context.passives.resistor_factor(point["process"], point["level"], point["temp"], result["real"])
     return {"tail": tail, "gm_pair": pfet.gm(*DIVIDER_PAIR, tail), "resistor": resistor,
-            "source": context.source_factor(point["process"], point["temp"], tail),
+            "source": SOURCE_FACTOR,
             "tail_gm_over_id": pfet.gm(*TAIL_UNIT, tail) / tail,
             "nfet_slope_voltage": nfet.slope * nfet.ut, "pfet_slope_voltage": pfet.slope * pfet.ut}
 
@@ -514,7 +617,7 @@ def mismatch_check(context, design, results):
         resistor = gm2["resistor"] * context.passives.resistor_factor(point["process"], point["level"], point["temp"], result["real"])
         pair = math.sqrt(2) * offset.threshold_sigma(constants["pfet"], "pfet", *DIVIDER_PAIR_UNIT, DIVIDER_PAIR_UNITS)
         own = math.hypot(pair, error * offset.input_voltage(tail, gm_pair, resistor,
-                                                            context.source_factor(point["process"], point["temp"], tail)))
+                                                            SOURCE_FACTOR))
         nominal = nominal_residual(context, point)
         spread = math.hypot(residual, own)
         reach = abs(nominal) + SHIFT_SIGMAS * spread
@@ -696,7 +799,7 @@ def gm3_candidates(context, gm3_target):
             tail = optimize.brentq(lambda current: pfet.gm(*DIVIDER_PAIR, current) / (m * division) - gm3_target,
                                    1e-10, 1e-7, xtol=1e-15)
             gm_pair = pfet.gm(*DIVIDER_PAIR, tail)
-            resistor = 2 * (m - 1) / (context.source_factor("tt", 27, tail) * gm_pair) if m > 1 else 0.0
+            resistor = 2 * (m - 1) / (SOURCE_FACTOR * gm_pair) if m > 1 else 0.0
             part = {"series": series, "parallel": parallel, "division": division, "m": m, "tail": tail,
                     "resistor": resistor, "switch_length": length, "hold_length": length, "fast_ratio": ratio,
                     "diode_unit": GM3_DIODE_UNIT, "chain_unit": DIVIDER_UNIT,
@@ -753,9 +856,9 @@ def size(context):
             cin = pfet.oxide_capacitance * area * 1e-12 * (pfet.slope - 1) / pfet.slope
         for series in MIRROR_SERIES:
             part = {"units": units1, "tail": tail1, "target": gm1, "input_capacitance": cin,
-                    "nfet_series": series, "pfet_series": series}
+                    "nfet_series": max(series, GM1_NFET_SERIES), "pfet_series": series}
             trial_noise = band_noise(gm1_density(pfet, nfet, part, tail1))
-            gate_area = 2 * area + 6 * series * MIRROR_UNIT[0] * MIRROR_UNIT[1]
+            gate_area = 2 * area + (4 * part["nfet_series"] + 2 * series) * MIRROR_UNIT[0] * MIRROR_UNIT[1]
             if trial_noise <= 0.75 * NOISE_BUDGET["gm1"] and (chosen is None or gate_area < chosen[2]):
                 chosen = (part, ct, gate_area)
             noise = min(noise, trial_noise)
@@ -779,7 +882,7 @@ def size(context):
     parallel2 = max(1, round(division2 / series2))
     division2 = parallel2 * series2
     tail2 = optimize.brentq(lambda current: pfet.gm(*DIVIDER_PAIR, current) / (m2 * division2) - gm2, 1e-10, 1e-7, xtol=1e-15)
-    resistor2 = 2 * (m2 - 1) / (context.source_factor("tt", 27, tail2) * pfet.gm(*DIVIDER_PAIR, tail2))
+    resistor2 = 2 * (m2 - 1) / (SOURCE_FACTOR * pfet.gm(*DIVIDER_PAIR, tail2))
     design["gm2"] = {"series": series2, "parallel": parallel2, "division": division2, "m": m2, "tail": tail2,
                      "resistor": resistor2, "target": gm2, "diode_unit": GM2_UNIT, "chain_unit": GM2_UNIT,
                      "load_unit": GM2_LOAD, "load_series": 1}
@@ -807,9 +910,9 @@ def finish(context, design, share, part):
 def centred(context, design, share, reference):
     """Round the tail ratios against a reference current and centre both corner frequencies."""
     trial = dict(design)
-    trial["gm1"] = dict(design["gm1"], ratio=ratio_of(design["gm1"]["tail"], reference))
-    trial["gm2"] = dict(design["gm2"], ratio=ratio_of(design["gm2"]["tail"], reference))
-    trial["gm3"] = dict(design["gm3"], ratio=ratio_of(design["gm3"]["tail"], reference))
+    trial["gm1"] = dict(design["gm1"], ratio=ratio_of(design["gm1"]["tail"], reference, TAIL_COPIES))
+    trial["gm2"] = dict(design["gm2"], ratio=ratio_of(design["gm2"]["tail"], reference, TAIL_COPIES))
+    trial["gm3"] = dict(design["gm3"], ratio=ratio_of(design["gm3"]["tail"], reference, TAIL_COPIES))
     trial["vref"] = dict(design["vref"], ratio=ratio_of(design["vref"]["current"], reference))
 
     # Centre the gain by the PTAT string, f_lp by Gm2's degeneration string and f_hp by Gm3's
@@ -823,7 +926,7 @@ def centred(context, design, share, reference):
     targets = design["targets"]
     ptat = PTAT_BRANCH
     for _ in range(4):
-        trial["bias"] = bias.Bias(context.passives, ptat, share)
+        trial["bias"] = bias.Bias(context.passives, ptat, share, CTAT_FRACTION)
         results = [evaluate(context, trial, point, real, with_noise=False)
                    for point in context.points for real in (False, True)]
         gains = [10 ** (result["figures"]["gain_db"] / 20) for result in results]
@@ -832,7 +935,7 @@ def centred(context, design, share, reference):
         ptat *= targets["gain"] / math.sqrt(min(gains) * max(gains))
         restring(context, trial, "gm2", math.sqrt(min(lows) * max(lows)) / targets["f_lp"], "f_lp")
         restring(context, trial, "gm3", math.sqrt(min(highs) * max(highs)) / targets["f_hp"], "f_hp")
-    trial["bias"] = bias.Bias(context.passives, ptat, share)
+    trial["bias"] = bias.Bias(context.passives, ptat, share, CTAT_FRACTION)
     results = [evaluate(context, trial, point, real, with_noise=False)
                for point in context.points for real in (False, True)]
     return trial, results
@@ -843,7 +946,7 @@ def restring(context, trial, name, scale, figure):
     pfet = context.device("pfet", "tt", 27)
     part = trial[name]
     tail = trial["bias"].unit_nominal * float(part["ratio"])
-    source = context.source_factor("tt", 27, tail)
+    source = SOURCE_FACTOR
     m = degeneration(pfet, DIVIDER_PAIR, tail, part["resistor"], source) * scale
     if m < 1:
         raise SizingError(f"{name.capitalize()} would need a linearization factor below 1 to centre {figure}")
@@ -996,7 +1099,7 @@ def write_params(path, trial, count, operating=None):
         ("gm1_pair_units", gm1["units"]), ("gm1_pair_w", PAIR_UNIT[0]), ("gm1_pair_l", PAIR_UNIT[1]),
         ("gm1_mirror_w", MIRROR_UNIT[0]), ("gm1_mirror_l", MIRROR_UNIT[1]),
         ("gm1_nfet_series", gm1["nfet_series"]), ("gm1_pfet_series", gm1["pfet_series"]),
-        ("gm1_sink", sink_units(gm1["ratio"])),
+        ("gm1_sink", sink_units(gm1["ratio"], TAIL_COPIES)),
     ]
     for name, part in (("gm2", gm2), ("gm3", gm3)):
         entries += [
@@ -1008,13 +1111,18 @@ def write_params(path, trial, count, operating=None):
             (f"{name}_load_w", part["load_unit"][0]), (f"{name}_load_l", part["load_unit"][1]),
             (f"{name}_load_series", part["load_series"]),
             (f"{name}_degeneration_ohm", round(part["resistor"])),
-            (f"{name}_sink", sink_units(part["ratio"])),
+            (f"{name}_sink", sink_units(part["ratio"], TAIL_COPIES)),
         ]
     entries += [
+        ("gm2_cascode_w", GM2_CASCODE[0]), ("gm2_cascode_l", GM2_CASCODE[1]),
+        ("tail_copies", TAIL_COPIES),
         ("gm3_fast_ratio", gm3["fast_ratio"]),
         ("switch_w", leakage.SWITCH_WIDTH), ("fast_switch_l", gm3["switch_length"]), ("hold_switch_l", gm3["hold_length"]),
         ("vref_w", VREF_DEVICE[0]), ("vref_l", VREF_DEVICE[1]),
         ("vref_sink", sink_units(trial["vref"]["ratio"])),
+        ("filter_w", FILTER_UNIT[0]), ("filter_l", FILTER_UNIT[1]), ("filter_series", FILTER_SERIES),
+        ("filter_units", FILTER_CAPACITOR_UNITS), ("bypass_w", BYPASS[0]), ("bypass_l", BYPASS[1]),
+        ("cascode_w", CASCODE_UNIT[0]), ("cascode_l", CASCODE_UNIT[1]), ("cascode_series", CASCODE_SERIES),
         ("ptat_branch_a", fmt(trial["bias"].ptat, 4)),
         ("ptat_resistor_ohm", round(trial["bias"].ptat_resistor)),
         ("ctat_resistor_ohm", round(trial["bias"].ctat_resistor)),
@@ -1028,7 +1136,7 @@ def write_params(path, trial, count, operating=None):
         entries += operating_entries(operating)
     lines = ["# Generated by sizing/preamp.py from the kit's models and the locked limits; do not edit, run make sizing",
              "# The summing diode takes one unit of the PTAT diode and ctat_copies units of the CTAT diode;",
-             "# each tail's sink is a count of the summing diode's units.",
+             "# each tail's sink is a count of the summing diode's units, and each tail takes tail_copies units of its diode.",
              "namespace eval preamp {",
              "    variable params [dict create \\"]
     width = max(len(name) for name, _ in entries)
@@ -1159,7 +1267,15 @@ def write_report(path, context, trial, results, check, count, comparison, operat
            f"The bias sums one unit of the {PTAT_UNITS}-unit PTAT diode and whole units of the CTAT diode into an nfet",
            f"diode of {SUM_UNITS} units, and each tail and the vref feed is a count of those units that feeds its own",
            "pfet diode, so every ratio of the bias is a whole count. Two amplifiers hold the PTAT and the CTAT",
-           "string's tops at the single emitter, with their tails on the summing diode.",
+           "string's tops at the single emitter, with their tails on the summing diode. Each sink has a cascode",
+           "whose gate sits one PTAT unit up a long nfet diode, so its drain does not follow vdd.",
+           "",
+           "Gm1's inverting input takes vref through a filter: a chain of pfet units onto a MIM capacitor,",
+           "with its pole far below the band, so the noise of the bias core and of vref's own devices does not",
+           "reach the input. The chain's gates sit on vss, so each unit conducts in weak inversion at a",
+           "source-gate voltage of vref, and its conductance comes from a run of one unit at each process and",
+           "temperature. A low-threshold pfet shorts the chain while hold is high. The filter's devices, Gm1's",
+           "pair and each side of Gm2's and Gm3's pairs sit in wells on their own sources.",
            "",
            "Design values",
            "-------------",
@@ -1175,9 +1291,9 @@ def write_report(path, context, trial, results, check, count, comparison, operat
          f"{fmt((C1_MAX - trial['c1']['units'] * trial['mim_unit']) * 1e12, 2)} pF"],
         ["Midband gain", f"{fmt(nominal['figures']['gain_db'], 4)} dB at tt, 27 C", "A Cs / Ct with A = Gm1 / Gm2",
          f"{fmt(min(gain_all) - rows['gain']['min'], 3)} dB above the floor, {fmt(rows['gain']['max'] - max(gain_all), 3)} dB below the ceiling"],
-        ["Gm1", f"{fmt(values['gm1'] * 1e9)} nS, {gm1['units']} units of W {PAIR_UNIT[0]:g} L {PAIR_UNIT[1]:g} um a side, tail of {sink_units(gm1['ratio'])} summing units",
+        ["Gm1", f"{fmt(values['gm1'] * 1e9)} nS, {gm1['units']} units of W {PAIR_UNIT[0]:g} L {PAIR_UNIT[1]:g} um a side, a diode of {sink_units(gm1['ratio'], TAIL_COPIES)} summing units under a tail of {TAIL_COPIES} diode units",
          "gain, with the pair sized by equations (3) and (4)", f"Gm1 noise {fmt(source_worst['gm1'] * 1e6)} uV against {fmt(NOISE_BUDGET['gm1'] * 1e6)} uV"],
-        ["Gm1 mirrors", f"nfet and pfet chains of {gm1['nfet_series']} units of W {MIRROR_UNIT[0]:g} L {MIRROR_UNIT[1]:g} um", "equation (4), with beta the gm of each mirror over the pair's", "in the Gm1 noise"],
+        ["Gm1 mirrors", f"nfet chains of {gm1['nfet_series']} and pfet chains of {gm1['pfet_series']} units of W {MIRROR_UNIT[0]:g} L {MIRROR_UNIT[1]:g} um", "equation (4), with beta the gm of each mirror over the pair's; the nfet chains' output resistance for supply rejection", "in the Gm1 noise"],
         ["Gm2", f"{fmt(values['gm2'] * 1e9)} nS, N2 = {fmt(gm2['division'])} ({gm2['parallel']} by {gm2['series']} of W {gm2['chain_unit'][0]:g} L {gm2['chain_unit'][1]:g} um), m = {fmt(gm2['m'])}, R = {fmt(gm2['resistor'] / 1e6)} MOhm",
          f"equation (1), Gm = gm / (m N2); m holds Gm within {fmt(GM2_DROP * 100)} % over {fmt(GM2_REACH * 1e3)} mV of input",
          f"Gm2 noise {fmt(source_worst['gm2'] * 1e6)} uV against {fmt(NOISE_BUDGET['gm2'] * 1e6)} uV; output current {fmt(worst_gm2['ratio'])} times its leakage sum"],
@@ -1191,10 +1307,14 @@ def write_report(path, context, trial, results, check, count, comparison, operat
          f"{fmt((F_LP_SIGMA - worst_flp['f_lp_sigma']) * 100, 2)} % under {fmt(F_LP_SIGMA * 100, 2)} %"],
         ["vref", f"nfet diode W {VREF_DEVICE[0]:g} L {VREF_DEVICE[1]:g} um fed by a pfet of the same size, {fmt(nominal['reference'] * 1e9)} nA, {fmt(nominal['vref'])} V",
          "gate area for in-band noise", f"vref noise {fmt(source_worst['vref'] * 1e6)} uV against {fmt(NOISE_BUDGET['vref'] * 1e6)} uV"],
+        ["Reference filter", f"{FILTER_SERIES} series units of W {FILTER_UNIT[0]:g} L {FILTER_UNIT[1]:g} um, gates on vss, "
+         f"{fmt(nominal['values']['filter_g'] * 1e12)} pS onto {FILTER_CAPACITOR_UNITS} units, {fmt(nominal['values']['filter_c'] * 1e12)} pF, "
+         f"pole {fmt(nominal['values']['filter_g'] / (2 * math.pi * nominal['values']['filter_c']) * 1e3)} mHz at tt, 27 C",
+         "the bias core's noise on vref against the chain's own noise", f"filter noise {fmt(source_worst['filter'] * 1e6)} uV against {fmt(NOISE_BUDGET['filter'] * 1e6)} uV"],
         ["Tail headroom", f"{fmt(min(result['headroom'] for result in results) * 1e3)} mV at the tightest point",
          "vdd - vref - VSG of the pairs", f"{fmt(min(result['headroom'] - result['headroom_needed'] for result in results) * 1e3)} mV above 4 kT/q"],
         ["PTAT bias", f"{fmt(trial['bias'].ptat * 1e9)} nA a branch, string {fmt(trial['bias'].ptat_resistor / 1e6)} MOhm", "I = dVBE / R from the 1:8 pnp array", f"{fmt((trial['bias'].ptat / PTAT_BRANCH - 1) * 100, 2)} % above {fmt(PTAT_BRANCH * 1e9)} nA"],
-        ["CTAT share", f"{fmt(trial['ctat_share'] * 100)} % of the reference, string {fmt(trial['bias'].ctat_resistor / 1e6)} MOhm", f"the least window margin with the flat resistor, the reference at {fmt(REFERENCE_FLOOR * 1e9)} nA or more", "the least f_lp and f_hp margin, below"],
+        ["CTAT share", f"{fmt(trial['ctat_share'] * 100)} % of the reference, string {fmt(trial['bias'].ctat_resistor / 1e6)} MOhm, the branch at {fmt(CTAT_FRACTION * 100)} % of the PTAT branch", f"the least window margin with the flat resistor, the reference at {fmt(REFERENCE_FLOOR * 1e9)} nA or more", "the least f_lp and f_hp margin, below"],
         ["Counter", f"{count['count']} cycles, of which {count['hold_cycles']} hold", "vref settling, then the fast-mode error", f"ends at {fmt(count['end_ms'], 4)} ms, {fmt(below(count['end_ms'], rows['settle_time']['max']) * 100, 2)} % below {rows['settle_time']['max']} ms"],
     ]
     for name in stage.SOURCES:
@@ -1257,13 +1377,18 @@ def write_report(path, context, trial, results, check, count, comparison, operat
 
     out += ["Noise", "-----", "",
             "Each source is integrated from 0.5 to 7 Hz as power and referred to the sensor source through the",
-            "stage's transfer function.", ""]
+            "stage's transfer function. vref counts its diode, its feed and its sink, and bias counts the bias",
+            "core behind them: the emitter noise of both sides of the pnp array and the amplifiers' input noise",
+            "over dVBE and VBE, and the core's pfets, their copies and the summing diode as relative noise of the",
+            "summing current. Both reach Gm2 and Gm3 directly and Gm1 through the reference filter. Filter is the",
+            "chain's thermal noise on its capacitor.", ""]
     noise_rows = []
     for result in results:
         noise = result["noise"]
         noise_rows.append([point_name(result)] + [fmt(noise[name] * 1e6) for name in stage.SOURCES] +
                           [fmt(noise["total"] * 1e6), f"{fmt(below(noise['total'] * 1e6, rows['noise']['max']) * 100, 3)} %"])
-    out += table(["Point", "Gm1 (uV)", "Gm2 (uV)", "Gm3 (uV)", "vref (uV)", "Total (uV)", "Below the row"], noise_rows)
+    out += table(["Point", "Gm1 (uV)", "Gm2 (uV)", "Gm3 (uV)", "vref (uV)", "Bias (uV)", "Filter (uV)", "Total (uV)",
+                  "Below the row"], noise_rows)
 
     out += ["Current", "-------", "",
             "Every branch is a mirrored current, so the model's supply current does not change with vdd. The",
@@ -1282,9 +1407,10 @@ def write_report(path, context, trial, results, check, count, comparison, operat
     out += table(["Point", "Bias (nA)", "vref (nA)", "Gm1 (nA)", "Gm2 (nA)", "Gm3 (nA)", "Total (nA)", "Below the row"], budget_rows)
     ratio = values["gm1"] / (nominal["tails"]["gm1"] / 2)
     out += ["The last row is the plan's budget. The bias takes more because the CTAT generator carries",
-            "the PTAT branch current beside the two core branches, and the summing diode and the tails of the",
-            "core's two amplifiers add their own branches.",
-            "Each tail and the vref feed take twice their current, through their own pfet diode. Gm1 takes more because the kit's pfet gives the",
+            f"{fmt(CTAT_FRACTION * 100)} % of the PTAT branch current beside the two core branches, and the summing diode, the cascode",
+            "bias and the tails of the core's two amplifiers add their own branches.",
+            f"Each tail takes {TAIL_COPIES} units of its own pfet diode, so its diode's branch carries 1/{TAIL_COPIES} of it, and the vref",
+            "feed takes twice its current. Gm1 takes more because the kit's pfet gives the",
             f"pair a gm/ID of {fmt(ratio)} /V at its current, where the plan's 4 nA a device for 110 nS assumed 27.5 /V.", ""]
     out += [f"The largest supply current of any point is {fmt(idd_worst['branches']['total'] * 1e9)} nA, "
             f"at {idd_worst['point']['corner']}, {idd_worst['point']['temp']} C, "
@@ -1358,8 +1484,10 @@ def write_report(path, context, trial, results, check, count, comparison, operat
                                     *(fmt(context.factors[key][name], 4) for name in ("gm1", "gm2", "gm3"))])
         out += table(["Point", "Gm1 factor", "Gm2 factor", "Gm3 factor"], annotation_rows)
     out += ["The crossing runs, the choice of bias and the noise on the schematic follow. Each is written",
-            "by its own command, named in its section.", "",
-            ".. include:: crossings.rst", "", ".. include:: noise.rst", ""]
+            "by its own command, named in its section. The margins of the binding rows before and after the",
+            "reference filter, the cascodes and the current cuts close the page, with the attempts on the",
+            "stretch rows.", "",
+            ".. include:: crossings.rst", "", ".. include:: noise.rst", "", ".. include:: margins.rst", ""]
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as channel:
         channel.write("\n".join(out))

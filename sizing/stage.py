@@ -6,7 +6,7 @@ import numpy as np
 from scipy import optimize
 
 BAND = (0.5, 7.0)
-SOURCES = ("gm1", "gm2", "gm3", "vref")
+SOURCES = ("gm1", "gm2", "gm3", "vref", "bias", "filter")
 
 
 class StageError(ValueError):
@@ -17,20 +17,27 @@ def responses(frequency, values):
     """Solve the two nodes of the stage for each source at the given frequencies.
 
     Node in: s Ct v_in = s Cs vs + Gm3 (vref + v3 - out).
-    Node out: s C2 out = Gm1 (v_in + v1 - vref) + Gm2 (vref + v2 - out).
-    Each noise source is an input-referred voltage of its transconductor,
-    and vref is the reference node's own noise.
+    Node out: s C2 out = Gm1 (v_in + v1 - vref_f) + Gm2 (vref + v2 - out).
+    Each noise source is an input-referred voltage of its transconductor.
+    vref and bias are noise on the reference node itself, from its own
+    devices and from the bias core behind them. Gm1's inverting input takes
+    vref_f = H vref + filter, where H = g / (g + s Cf) is the reference
+    filter of conductance filter_g onto filter_c, and filter is the chain's
+    own noise on vref_f. Without filter_c in the values, H is 1.
     """
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     gm1, gm2, gm3 = values["gm1"], values["gm2"], values["gm3"]
     ct, cs, c2 = values["ct"], values["cs"], values["c2"]
     determinant = s * ct * (s * c2 + gm2) + gm3 * gm1
+    filtered = values["filter_g"] / (values["filter_g"] + s * values["filter_c"]) if "filter_c" in values else 1.0
     right = {
         "vs": (s * cs, 0.0),
         "gm1": (0.0, gm1),
         "gm2": (0.0, gm2),
         "gm3": (gm3, 0.0),
-        "vref": (gm3, gm2 - gm1),
+        "vref": (gm3, gm2 - gm1 * filtered),
+        "bias": (gm3, gm2 - gm1 * filtered),
+        "filter": (0.0, -gm1),
     }
     # Solve for out by Cramer's rule on [[s Ct, Gm3], [-Gm1, s C2 + Gm2]].
     return {name: (s * ct * second + gm1 * first) / determinant for name, (first, second) in right.items()}

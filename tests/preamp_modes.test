@@ -173,7 +173,7 @@ harness::case modes_dc_without_supplies_refused {
 # Give a transient log that ends at a time, with out off its final value in mV
 proc transient_log {end_s out_mv} {
     set lines [list "out_final = 4.0e-01" "vref_final = 3.9e-01" "supply_final = -1.23e-07" \
-        "in_start = 1.0e-08" "vref_hold = 3.90001e-01" [format "out_end = %.9e" [expr {0.4 + 1e-3 * $out_mv}]] \
+        "in_start = 1.0e-08" "vref_hold = 3.90001e-01" "filtered_hold = 3.90002e-01" [format "out_end = %.9e" [expr {0.4 + 1e-3 * $out_mv}]] \
         "supply_end = -1.23e-07" [format "end_s = %.9e" $end_s]]
     return [dict create output [join $lines \n] status 0 stopped 0 seconds 1 message ""]
 }
@@ -239,6 +239,10 @@ harness::case modes_transient_each_limit {
         "vref at +0.101 mV" {vref_hold 0.390101} 0
         "vref at -0.099 mV" {vref_hold 0.389901} 1
         "vref at -0.101 mV" {vref_hold 0.389899} 0
+        "vref_f at +0.099 mV" {filtered_hold 0.390099} 1
+        "vref_f at +0.101 mV" {filtered_hold 0.390101} 0
+        "vref_f at -0.099 mV" {filtered_hold 0.389901} 1
+        "vref_f at -0.101 mV" {filtered_hold 0.389899} 0
         "in at +9.9 mV" {in_start 0.0099} 1
         "in at +10.1 mV" {in_start 0.0101} 0
         "in at -10.1 mV" {in_start -0.0101} 0
@@ -259,6 +263,7 @@ harness::case modes_transient_garbled_log_failed {
         "garbled vref_hold" [transient_with {vref_hold 3.9e-01x}] \
         "vref_hold nan" [transient_with {vref_hold nan}] \
         "missing out_end" [transient_with {} out_end] \
+        "missing filtered_hold" [transient_with {} filtered_hold] \
         "missing supply_final" [transient_with {} supply_final]] {
         set judged [modes::judge_run $log -10 10]
         puts "  $what: [dict get $judged reason]"

@@ -100,17 +100,19 @@ def deck():
 test.case("annotate_deck", deck)
 
 
-# List the shares that whole diode copies reach, with 90 % as one unit of a two-unit diode
+# List the shares that whole diode copies reach
+# The CTAT branch carries a quarter of the PTAT branch, so 90 % takes two
+# copies of a one-unit diode: 2 x 18 x 0.25 / 1 = 9, and 9 / 10 = 90 %.
 def shares():
     listed = preamp.realizable_shares()
     found = dict(listed)
-    equal("shape of 90 %", found[0.9], (1, 2))
+    equal("shape of 90 %", found[0.9], (2, 1))
     if [share for share, _ in listed] != sorted(share for share, _ in listed):
         raise AssertionError("the shares are not in order")
     if max(share for share, _ in listed) > preamp.SHARE_MAX:
         raise AssertionError("a share lies above the ceiling")
     for share, (copies, units) in listed:
-        gain = copies * preamp.PTAT_UNITS / units
+        gain = copies * preamp.PTAT_UNITS * preamp.CTAT_FRACTION / units
         near(f"share of {copies} copies of {units} units", share, gain / (1 + gain), 1e-5)
 
 
@@ -143,21 +145,5 @@ def degeneration_by_hand():
 
 test.case("degeneration_by_hand", degeneration_by_hand)
 
-
-# Read the pair side's source factor from ngspice near the gmbs/gm of a long pfet
-def source_factor():
-    for process in ("tt", "ss", "ff"):
-        for temperature in (0, 27, 70):
-            factor = context.source_factor(process, temperature, 3e-9)
-            if not 1.1 < factor < 1.4:
-                raise AssertionError(f"source factor {factor:.3f} at {process}, {temperature} C")
-    low = context.source_factor("tt", 27, 1e-9)
-    high = context.source_factor("tt", 27, 10e-9)
-    print(f"  tt, 27 C: {low:.4f} at 1 nA, {high:.4f} at 10 nA")
-    if not low < high:
-        raise AssertionError("the factor does not rise with current as the body effect grows")
-
-
-test.case("source_factor_read", source_factor)
 
 sys.exit(test.finish())

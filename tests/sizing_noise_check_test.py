@@ -47,7 +47,9 @@ def grouping():
         "xgm3_fast_b": "gm3", "xgm3_lower_a": "gm3",
         "xvref_diode": "vref", "xvref_feed": "vref", "xvref_sink": "vref",
         "xpnp": "bias", "xptat_string": "bias", "xsum_ctat": "bias", "xstart_pull": "bias", "xinverter_n": "bias",
-        "xhold": "other", "xhold_twin": "other", "xcapacitors": "other", "xvref_filter": "other",
+        "xhold": "other", "xhold_twin": "other", "xcapacitors": "other", "xvref_filter": "filter",
+        "xvref_bypass": "filter", "xfilter_replica": "filter", "xcascode_diode": "bias", "xgm1_cascode": "bias",
+        "xgm2_cascode": "gm2", "xvref_cascode": "vref", "xhold_inverter_p": "bias",
     }
     for instance, group in expected.items():
         equal(instance, noise_check.group_of(instance), group)
@@ -136,6 +138,8 @@ def model_figures():
     figures = noise_check.model_noise(os.path.join(folder, "noise_sizing_report.rst"), ["tt, 27 C, 1.5 V, flat"])
     near("Gm1", figures["tt, 27 C, 1.5 V, flat"]["gm1"], 6.02e-6, 1e-12)
     near("vref", figures["tt, 27 C, 1.5 V, flat"]["vref"], 2.66e-6, 1e-12)
+    near("bias", figures["tt, 27 C, 1.5 V, flat"]["bias"], 0.21e-6, 1e-12)
+    near("filter", figures["tt, 27 C, 1.5 V, flat"]["filter"], 0.95e-6, 1e-12)
     near("total", figures["tt, 27 C, 1.5 V, flat"]["total"], 6.9e-6, 1e-12)
 
 
@@ -145,6 +149,25 @@ test.case("noise_check_model_figures", model_figures)
 test.case("noise_check_model_point_missing_refused", lambda: raises(
     lambda: noise_check.model_noise(os.path.join(folder, "noise_sizing_report.rst"), ["ff_ll, 70 C, 1.8 V, flat"]),
     noise_check.NoiseCheckError, "no row for ff_ll, 70 C, 1.8 V, flat"))
+
+
+# Hold the groups' total to the model's total
+# Groups of 9 and 16 in power give 5 against a model total of 4: a ratio of
+# 1.25 lies on the limit, and a total a little above or below passes or fails.
+def total_case(groups, model):
+    return {"name": "case", "groups": groups, "model": {"total": model}}
+
+
+test.case("noise_check_total_on_the_limit", lambda: near(
+    "ratio", noise_check.check_total(total_case({"gm1": 9.0, "gm2": 16.0}, 4.0)), 1.25, 1e-12))
+test.case("noise_check_total_just_inside_below", lambda: near(
+    "ratio", noise_check.check_total(total_case({"gm1": 9.0, "gm2": 16.0}, 5.0 / 0.76)), 0.76, 1e-12))
+test.case("noise_check_total_just_past_above_refused", lambda: raises(
+    lambda: noise_check.check_total(total_case({"gm1": 9.0, "gm2": 16.0}, 5.0 / 1.26)), noise_check.NoiseCheckError,
+    "1.260 times the model's"))
+test.case("noise_check_total_just_past_below_refused", lambda: raises(
+    lambda: noise_check.check_total(total_case({"gm1": 16.0, "gm2": 9.0}, 5.0 / 0.74)), noise_check.NoiseCheckError,
+    "0.740 times the model's"))
 
 
 # Swap the passive corner into the kit's process section

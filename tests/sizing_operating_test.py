@@ -64,18 +64,21 @@ def read_samples(path):
 
 # Sum the supply current of round bias currents by hand
 # With unit 100 nA, PTAT 20 nA, CTAT 40 nA and start-up 1 nA, the bias takes
-# 2 x 20 + 40 + 100 / 18 x (1 + 8 / 32) + 1 = 87.944 nA. vref takes 2 x 10,
-# Gm1 3 x 10, Gm2 3 x 2.5 + 2 x 2.5 / 26 = 7.6923 and Gm3 3 x 5 + 2 x 5 / 504
-# = 15.0198, which makes 160.657 nA.
+# 2 x 20 + 40 + 100 / 18 x (1 + 8 / 32) + 20 / 18 + 1 = 89.0556 nA, with one
+# PTAT unit for the cascode bias. vref takes 2 x 10. Each tail takes two
+# units of its diode, so Gm1 takes 2.5 x 10, Gm2 2.5 x 2.5 + 2 x 2.5 / 26 =
+# 6.4423 and Gm3 2.5 x 5 + 2 x 5 / 504 = 12.5198, which makes 153.0177 nA.
 def current_by_hand():
     design = {"gm1": {"ratio": Fraction(1, 10)}, "gm2": {"ratio": Fraction(1, 40), "division": 26},
               "gm3": {"ratio": Fraction(1, 20), "division": 504}, "vref": {"ratio": Fraction(1, 10)},
               "bias_startup": 1e-9}
     branches = preamp.supply_branches(design, {"unit": 100e-9, "ptat": 20e-9, "ctat": 40e-9})
     print(f"  total {branches['total'] * 1e9:.4f} nA")
-    near("bias", branches["bias"], 87.94444e-9, 1e-6)
-    near("Gm2", branches["gm2"], 7.692308e-9, 1e-6)
-    near("total", branches["total"], 160.6566e-9, 1e-6)
+    near("bias", branches["bias"], 89.05556e-9, 1e-6)
+    near("vref", branches["vref"], 20e-9, 1e-6)
+    near("Gm1", branches["gm1"], 25e-9, 1e-6)
+    near("Gm2", branches["gm2"], 6.442308e-9, 1e-6)
+    near("total", branches["total"], 153.0177e-9, 1e-6)
 
 
 test.case("operating_current_by_hand", current_by_hand)

@@ -718,10 +718,11 @@ proc modes::transient_deck {folder point step_mv offset_mv} {
         [format "tran 10u %.9g 0 %g" [dict get $time stop] $max_step] \
         [format "meas tran in_start find v(in) at=%.9g" $enable] \
         [format "meas tran vref_hold find v(xdut.vref) at=%.9g" $hold] \
+        [format "meas tran filtered_hold find v(xdut.vref_f) at=%.9g" $hold] \
         [format "meas tran out_end find v(out) at=%.9g" $end] \
         [format "meas tran supply_end find i(vdd) at=%.9g" $end] \
         "let end_s = time\[length(time) - 1\]" "print end_s" \
-        "wrdata [file join $folder waveforms.txt] v(en) v(in) v(xdut.vref) v(out)" "" \
+        "wrdata [file join $folder waveforms.txt] v(en) v(in) v(xdut.vref) v(xdut.vref_f) v(out)" "" \
         "* Read the final value with en high and hold and fast low" \
         "* The operating point takes ngspice's default reltol, because at ss_hh its" \
         "* source stepping fails at 1e-4 and the fallback lands on a false state." \
@@ -743,11 +744,11 @@ proc modes::judge_run {result settle_min settle_max} {
     variable vref_limit_mv
     variable supply_limit
     set time [timing]
-    set judged [dict create vref_mv "" out_mv "" passed 0 reason ""]
+    set judged [dict create vref_mv "" filtered_mv "" out_mv "" passed 0 reason ""]
     try {
         check_run $result
         set figures [read_figures [dict get $result output] \
-            {out_final vref_final supply_final in_start vref_hold out_end supply_end end_s}]
+            {out_final vref_final supply_final in_start vref_hold filtered_hold out_end supply_end end_s}]
         if {[dict get $figures end_s] < [dict get $time stop] * (1 - 1e-6)} {
             error [format "the run ended at %.4f s, before %.4f s" [dict get $figures end_s] [dict get $time stop]]
         }
@@ -759,12 +760,19 @@ proc modes::judge_run {result settle_min settle_max} {
         if {abs($start_mv) > $start_limit_mv} {
             error [format "in starts at %+.1f mV when en rises" $start_mv]
         }
+        # Hold vref_f to vref's final value, because the filter's own final
+        # value carries the drop of the solver's shunt conductances.
         set vref_mv [expr {1e3 * ([dict get $figures vref_hold] - [dict get $figures vref_final])}]
+        set filtered_mv [expr {1e3 * ([dict get $figures filtered_hold] - [dict get $figures vref_final])}]
         set out_mv [expr {1e3 * ([dict get $figures out_end] - [dict get $figures out_final])}]
         dict set judged vref_mv $vref_mv
+        dict set judged filtered_mv $filtered_mv
         dict set judged out_mv $out_mv
         if {abs($vref_mv) > $vref_limit_mv} {
             error [format "vref is %+.3f mV from its final value when hold falls" $vref_mv]
+        }
+        if {abs($filtered_mv) > $vref_limit_mv} {
+            error [format "vref_f is %+.3f mV from vref's final value when hold falls" $filtered_mv]
         }
         if {$out_mv < $settle_min || $out_mv > $settle_max} {
             error [format "out is %+.2f mV from its final value at the end of the count" $out_mv]
@@ -806,7 +814,8 @@ proc modes::transients {limits} {
         set verdict [judge_run $result [dict get $limits settle_min] [dict get $limits settle_max]]
         dict set judged $run [dict merge $entry $verdict [dict create seconds [dict get $result seconds]]]
         if {[dict get $verdict passed]} {
-            puts [format "pass %s: vref %+.3f mV, out %+.2f mV" $run [dict get $verdict vref_mv] [dict get $verdict out_mv]]
+            puts [format "pass %s: vref %+.3f mV, vref_f %+.3f mV, out %+.2f mV" $run [dict get $verdict vref_mv] \
+                [dict get $verdict filtered_mv] [dict get $verdict out_mv]]
         } else {
             puts "FAIL $run: [dict get $verdict reason]"
         }
@@ -1011,6 +1020,7 @@ proc modes::write_page {limits dc transient run} {
         "A run passes when all of the following hold." "" \
         "- ``in`` is within $start_limit_mv mV of 0 V when ``en`` rises." \
         "- ``vref`` is within [format %g $vref_limit_mv] mV of its final value when ``hold`` falls. The sizing code sizes the hold part of the count to this error." \
+        "- ``vref_f``, behind the reference filter, is within [format %g $vref_limit_mv] mV of the final value of ``vref`` when ``hold`` falls. Its own final value lies below that of ``vref`` by what the solver's shunt conductances draw through the filter." \
         "- ``out`` is within $settle mV of its final value at the end of the count, the settle row's limit." \
         [format "- The final operating point draws the supply current of the end of the count within %g %%." [expr {100 * $supply_limit}]] "" \
         "A run that ngspice does not finish, or that stops before the end of the count, fails. The" \
@@ -1030,7 +1040,8 @@ proc modes::write_page {limits dc transient run} {
             append step " with offset"
         }
         lappend rows [list [point_label [dict get $entry point]] \
-            $step [figure %+.3f [dict get $entry vref_mv]] [figure %+.2f [dict get $entry out_mv]] \
+            $step [figure %+.3f [dict get $entry vref_mv]] [figure %+.3f [dict get $entry filtered_mv]] \
+            [figure %+.2f [dict get $entry out_mv]] \
             [format %.0f [dict get $entry seconds]] [expr {[dict get $entry passed] ? "pass" : "fail"}]]
         if {![dict get $entry passed]} {
             lappend failures "- ``$name``: [dict get $entry reason]."
@@ -1039,7 +1050,7 @@ proc modes::write_page {limits dc transient run} {
             lappend errors [dict get $entry out_mv]
         }
     }
-    lappend lines {*}[table {Point Step {vref error (mV)} {out error (mV)} {ngspice (s)} Result} $rows]
+    lappend lines {*}[table {Point Step {vref error (mV)} {vref_f error (mV)} {out error (mV)} {ngspice (s)} Result} $rows]
     if {[llength $errors] > 0} {
         set errors [lsort -real $errors]
         lappend lines [format "Over the %d runs that give it, ``out`` ends the count %+.2f to %+.2f mV from its final value." \

@@ -103,6 +103,7 @@ place off_pgate {pgate en vdd vdd} $logic_pfet
 place off_cgate {cgate en vdd vdd} $logic_pfet
 place off_sum {sum en_b vss vss} $logic_nfet
 place off_start {start en_b vss vss} $logic_nfet
+place off_cascode {cascode en_b vss vss} $logic_nfet
 
 # Summing diode, one PTAT unit and the CTAT copies
 set bias_unit [cell array -device pfet_01v8 -parallel 1 -series 1 {*}$bias_pfet]
@@ -112,16 +113,27 @@ place sum_ptat {sum pgate vdd vdd} $bias_unit
 place sum_ctat {sum cgate vdd vdd} $ctat_copies
 place sum_diode {sum sum vss vss} $sum_diode
 
-# Sinks of the summing diode
+# Cascode bias
+# One PTAT unit into a long diode sets the cascode gates about 0.15 V above
+# sum, which keeps each sink saturated with its drain fixed as vdd moves.
+set cascode_diode [cell array -device nfet_01v8 -parallel 1 -series [param cascode_series] -w [param cascode_w] -l [param cascode_l]]
+place cascode_feed {cascode pgate vdd vdd} $bias_unit
+place cascode_diode {cascode cascode vss vss} $cascode_diode
+
+# Sinks of the summing diode and their cascodes
 foreach name {gm1 gm2 gm3 vref} {
     set sink [cell array -device nfet_01v8 -parallel [param ${name}_sink] -series 1 {*}$bias_nfet]
-    place ${name}_sink [list ${name}_bias sum vss vss] $sink
+    place ${name}_sink [list ${name}_foot sum vss vss] $sink
+    place ${name}_cascode [list ${name}_bias cascode ${name}_foot vss] $sink
 }
 
 # Tail of Gm1 from its own diode
+# Each tail takes several units of its diode, so the diode's branch costs
+# only a fraction of the tail's current.
 set tail_unit [cell array -device pfet_01v8 -parallel 1 -series 1 {*}$tail_pfet]
+set tail [cell array -device pfet_01v8 -parallel [param tail_copies] -series 1 {*}$tail_pfet]
 place gm1_tail_diode {gm1_bias gm1_bias vdd vdd} $tail_unit
-place gm1_tail {gm1_tail gm1_bias vdd vdd} $tail_unit
+place gm1_tail {gm1_tail gm1_bias vdd vdd} $tail
 
 # Reference voltage
 set vref_feed [cell mirror -device pfet_01v8 -input {2 1} -output {2 1} -w [expr {[param vref_w] / 2}] -l [param vref_l]]
@@ -129,13 +141,31 @@ set vref_diode [cell array -device nfet_01v8 -parallel 2 -series 1 -w [expr {[pa
 place vref_feed {vref_bias vref vdd vdd} $vref_feed
 place vref_diode {vref vref vss vss} $vref_diode
 
+# Reference filter
+# Gm1's inverting input takes vref through a long pfet chain onto a MIM
+# capacitor, which puts the pole far below the band. The chain's gate sits
+# on vss, so vref itself sets how far into weak inversion it runs, and a
+# hotter or faster corner, where vref falls, gains less conductance. The
+# chain and the bypass sit in a well tied to vref, so no junction on vref_f
+# is biased. The bypass is a low-threshold pfet because vref gives a
+# standard pfet too little gate drive; it shorts the chain while hold is
+# high, so that vref_f charges within the hold part of the count.
+set filter_chain [cell array -device pfet_01v8 -parallel 1 -series [param filter_series] -w [param filter_w] -l [param filter_l]]
+set bypass [cell array -device pfet_01v8_lvt -parallel 1 -series 1 -w [param bypass_w] -l [param bypass_l]]
+set filter_capacitor [cell capmim -counts [param filter_units] -w [param mim_unit_w] -l [param mim_unit_l]]
+place vref_filter {vref_f vss vref vref} $filter_chain
+place vref_bypass {vref_f hold_b vref vref} $bypass
+place vref_capacitor {vref_f vss} $filter_capacitor
+
 # Gm1, a symmetric OTA with in on the second side
+# The pair's well sits on its tail, because a well on vdd would couple the
+# supply into vref_f through the gates and move the source with the body.
 set gm1_pair [cell pair -device pfet_01v8 -units [param gm1_pair_units] -w [param gm1_pair_w] -l [param gm1_pair_l]]
 set gm1_nfet [cell mirror -device nfet_01v8 -input [list 1 [param gm1_nfet_series]] -output [list 1 [param gm1_nfet_series]] \
     -w [param gm1_mirror_w] -l [param gm1_mirror_l]]
 set gm1_pfet [cell mirror -device pfet_01v8 -input [list 1 [param gm1_pfet_series]] -output [list 1 [param gm1_pfet_series]] \
     -w [param gm1_mirror_w] -l [param gm1_mirror_l]]
-place gm1_pair {gm1_drain_a gm1_drain_b vref in gm1_tail vdd} $gm1_pair
+place gm1_pair {gm1_drain_a gm1_drain_b vref_f in gm1_tail gm1_tail} $gm1_pair
 place gm1_mirror_a {gm1_drain_a gm1_load vss vss} $gm1_nfet
 place gm1_mirror_b {gm1_drain_b out vss vss} $gm1_nfet
 place gm1_load {gm1_load out vdd vdd} $gm1_pfet
@@ -153,20 +183,26 @@ foreach {name target} {gm2 out gm3 in} {
 
     # Tails from their own diode
     place ${name}_tail_diode [list ${name}_bias ${name}_bias vdd vdd] $tail_unit
-    place ${name}_tail_a [list ${name}_source_a ${name}_bias vdd vdd] $tail_unit
-    place ${name}_tail_b [list ${name}_source_b ${name}_bias vdd vdd] $tail_unit
+    place ${name}_tail_a [list ${name}_source_a ${name}_bias vdd vdd] $tail
+    place ${name}_tail_b [list ${name}_source_b ${name}_bias vdd vdd] $tail
 
     # Pair and degeneration string
-    place ${name}_pair_a [list ${name}_drain_a out ${name}_source_a vdd] $pair
-    place ${name}_pair_b [list ${name}_drain_b vref ${name}_source_b vdd] $pair
+    # Each side has its own well on its source, so that neither vdd nor the
+    # body effect moves the pair's transconductance.
+    place ${name}_pair_a [list ${name}_drain_a out ${name}_source_a ${name}_source_a] $pair
+    place ${name}_pair_b [list ${name}_drain_b vref ${name}_source_b ${name}_source_b] $pair
     place ${name}_string [list ${name}_source_a ${name}_source_b vss] $string
     place ${name}_load [list ${name}_top_a $target vdd vdd] $load
 
     # Gm2's dividers, diode and chain of one unit
+    # A cascode holds the first chain's drain off the pfet diode, which
+    # hangs from vdd, so that the division and f_lp stay put as vdd moves.
     if {$name eq "gm2"} {
         set divider [cell mirror -device nfet_01v8 -input [list $parallel 1] -output [list 1 $series] \
             -w [param gm2_divider_w] -l [param gm2_divider_l]]
-        place gm2_divider_a {gm2_drain_a gm2_top_a vss vss} $divider
+        set cascode [cell array -device nfet_01v8 -parallel 1 -series 1 -w [param gm2_cascode_w] -l [param gm2_cascode_l]]
+        place gm2_divider_a {gm2_drain_a gm2_chain_a vss vss} $divider
+        place gm2_cascode_a {gm2_top_a cascode gm2_chain_a vss} $cascode
         place gm2_divider_b {gm2_drain_b out vss vss} $divider
         continue
     }
@@ -189,9 +225,11 @@ foreach {name target} {gm2 out gm3 in} {
     }
 }
 
-# Fast inverter
+# Fast and hold inverters
 place fast_inverter_p {fast_b fast vdd vdd} $logic_pfet
 place fast_inverter_n {fast_b fast vss vss} $logic_nfet
+place hold_inverter_p {hold_b hold vdd vdd} $logic_pfet
+place hold_inverter_n {hold_b hold vss vss} $logic_nfet
 
 # Hold switch and its twin on the other chain's top
 set hold [cell array -device nfet_01v8 -parallel 1 -series 1 -w [param switch_w] -l [param hold_switch_l]]

@@ -25,6 +25,9 @@ proc matchstack::array {args} {
 # Name a generated array cell
 proc matchstack::array_name {device parallel series width length {ringed 0}} {
     set kind [lindex [split $device _] 0]
+    if {[string match *_lvt $device]} {
+        append kind lvt
+    }
     set name "array_${kind}_${parallel}x${series}_w[length_tag $width]_l[length_tag $length]"
     return [expr {$ringed ? "${name}_ring" : $name}]
 }

@@ -81,6 +81,9 @@ proc matchstack::draw_strip {table plan width length} {
         foreach span $gates {
             lassign $span x0 x1
             rect poly $x0 -[rule poly_endcap] $x1 [expr {$width + [rule poly_endcap]}]
+            if {[dict exists $table gate]} {
+                rect [dict get $table gate] $x0 0 $x1 $width
+            }
         }
     }
     foreach span [dict get $plan columns] {

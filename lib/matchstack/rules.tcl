@@ -109,9 +109,11 @@ namespace eval matchstack {
     ]
 
     # Device table: kit name, diffusion, contact, tap, tap contact, well
+    # A device with a gate entry paints that type over each channel.
     set devices [dict create \
         nfet_01v8 {model sky130_fd_pr__nfet_01v8 diff ndiff contact ndc tap psd tap_contact psc well {}} \
         pfet_01v8 {model sky130_fd_pr__pfet_01v8 diff pdiff contact pdc tap nsd tap_contact nsc well nwell} \
+        pfet_01v8_lvt {model sky130_fd_pr__pfet_01v8_lvt diff pdiff contact pdc tap nsd tap_contact nsc well nwell gate pfetlvt} \
     ]
 
     # Bipolar table: kit name, emitter side and well side, in um
