@@ -44,8 +44,11 @@ DIVIDER_UNIT = (0.42, 10.0)
 GM3_DIODE_UNIT = (2.0, 20.0)
 GM3_DIODE_MAX = 96
 # K is at most f_lp / f_hp at the high-capacitance corner, about 13, where
-# the fast loop's crossover would reach the low-pass pole.
-FAST_RATIOS = (4, 5, 6)
+# the fast loop's crossover would reach the low-pass pole. K of 6 keeps a
+# sixth of each diode and widened the mode shift's sigma in make mc-corners
+# from 1.9 to 3.1 mV at K of 5 to 2.6 to 4.0 mV, more than the estimate
+# shows, so K stops at 5.
+FAST_RATIOS = (4, 5)
 GM2_UNIT = (2.0, 10.0)
 GM2_SERIES = 2
 GM2_LOAD = (2.0, 20.0)

@@ -28,17 +28,17 @@ xdut vdd vss in out en hold fast preamp
 * out alone still let mismatch samples at ss_hh and ff_ll settle on false
 * points, so every node of the stage starts at its solved value at tt, 27 C
 * and 1.5 V, with the nodes that hang from vdd written relative to it.
-.nodeset v(in)=0.394 v(out)=0.405 v(xdut.cascode)=0.537 v(xdut.cgate)={vdd-0.958}
+.nodeset v(in)=0.394 v(out)=0.407 v(xdut.cascode)=0.537 v(xdut.cgate)={vdd-0.958}
 + v(xdut.ctat_mirror)={vdd-0.808} v(xdut.ctat_tail)=0.259 v(xdut.ctat_top)=0.577
 + v(xdut.emitter1)=0.578 v(xdut.emitter8)=0.523 v(xdut.en_b)=0.000 v(xdut.fast_b)={vdd}
 + v(xdut.gm1_bias)={vdd-0.967} v(xdut.gm1_drain_a)=0.615 v(xdut.gm1_drain_b)=0.615
 + v(xdut.gm1_foot)=0.176 v(xdut.gm1_load)={vdd-1.098} v(xdut.gm1_tail)={vdd-0.305}
 + v(xdut.gm2_bias)={vdd-0.888} v(xdut.gm2_chain_a)=0.236 v(xdut.gm2_drain_a)=0.368
-+ v(xdut.gm2_drain_b)=0.370 v(xdut.gm2_foot)=0.176 v(xdut.gm2_source_a)={vdd-0.329}
-+ v(xdut.gm2_source_b)={vdd-0.338} v(xdut.gm2_top_a)={vdd-0.811} v(xdut.gm3_bias)={vdd-0.925}
-+ v(xdut.gm3_drain_a)=0.303 v(xdut.gm3_drain_b)=0.304 v(xdut.gm3_foot)=0.176
-+ v(xdut.gm3_part_a)=0.303 v(xdut.gm3_part_b)=0.304 v(xdut.gm3_source_a)={vdd-0.299}
-+ v(xdut.gm3_source_b)={vdd-0.308} v(xdut.gm3_top_a)={vdd-0.617} v(xdut.hold_b)={vdd}
++ v(xdut.gm2_drain_b)=0.370 v(xdut.gm2_foot)=0.176 v(xdut.gm2_source_a)={vdd-0.328}
++ v(xdut.gm2_source_b)={vdd-0.338} v(xdut.gm2_top_a)={vdd-0.811} v(xdut.gm3_bias)={vdd-0.921}
++ v(xdut.gm3_drain_a)=0.293 v(xdut.gm3_drain_b)=0.294 v(xdut.gm3_foot)=0.176
++ v(xdut.gm3_part_a)=0.293 v(xdut.gm3_part_b)=0.294 v(xdut.gm3_source_a)={vdd-0.301}
++ v(xdut.gm3_source_b)={vdd-0.311} v(xdut.gm3_top_a)={vdd-0.617} v(xdut.hold_b)={vdd}
 + v(xdut.pgate)={vdd-0.870} v(xdut.ptat_mirror)={vdd-0.808} v(xdut.ptat_tail)=0.260
 + v(xdut.start)=0.000 v(xdut.start_supply)={vdd} v(xdut.string_top)=0.578 v(xdut.sum)=0.316
 + v(xdut.vref)=0.394 v(xdut.vref_bias)={vdd-0.900} v(xdut.vref_f)=0.393 v(xdut.vref_foot)=0.176

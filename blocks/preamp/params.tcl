@@ -27,7 +27,7 @@ namespace eval preamp {
         gm2_load_w           2.0 \
         gm2_load_l           20.0 \
         gm2_load_series      1 \
-        gm2_degeneration_ohm 108139227 \
+        gm2_degeneration_ohm 108148592 \
         gm2_sink             8 \
         gm3_pair_units       2 \
         gm3_pair_w           10.0 \
@@ -36,17 +36,17 @@ namespace eval preamp {
         gm3_diode_l          20.0 \
         gm3_divider_w        0.42 \
         gm3_divider_l        10.0 \
-        gm3_parallel         78 \
-        gm3_series           4 \
+        gm3_parallel         95 \
+        gm3_series           3 \
         gm3_load_w           0.42 \
         gm3_load_l           16.0 \
         gm3_load_series      2 \
-        gm3_degeneration_ohm 96836251 \
-        gm3_sink             15 \
+        gm3_degeneration_ohm 105687562 \
+        gm3_sink             14 \
         gm2_cascode_w        10.0 \
         gm2_cascode_l        1.0 \
         tail_copies          2 \
-        gm3_fast_ratio       6 \
+        gm3_fast_ratio       5 \
         switch_w             0.42 \
         fast_switch_l        4.0 \
         hold_switch_l        4.0 \
@@ -63,8 +63,8 @@ namespace eval preamp {
         cascode_l            16.0 \
         cascode_series       6 \
         ptat_branch_a        2.088e-08 \
-        ptat_resistor_ohm    2630451 \
-        ctat_resistor_ohm    110747403 \
+        ptat_resistor_ohm    2630612 \
+        ctat_resistor_ohm    110753871 \
         ctat_share           0.818 \
         ptat_units           18 \
         ctat_units           1 \
@@ -73,9 +73,9 @@ namespace eval preamp {
         amplifier_sink       4 \
         reference_a          1.149e-07 \
         counter_hold_cycles  4096 \
-        counter_count_cycles 24576 \
-        operating_current_na {tt {0 132.7 27 130.5 70 126.9} ss_hh {0 115.7 27 113.8 70 110.6} ff_ll {0 155.6 27 153.2 70 148.9}} \
-        residual_mv          {tt {0 {1.5 10.01 1.8 17.25} 27 {1.5 10.78 1.8 17.05} 70 {1.5 11.27 1.8 16.38}} ss_hh {0 {1.5 12.23 1.8 21.04} 70 {1.5 13.35 1.8 19.59}} ff_ll {0 {1.5 8.13 1.8 14.07} 70 {1.5 9.427 1.8 13.6}}} \
-        residual_sigma_mv    {tt 25.53 ss_hh 25.51 ff_ll 25.53} \
+        counter_count_cycles 25600 \
+        operating_current_na {tt {0 131.6 27 129.5 70 126} ss_hh {0 114.7 27 112.9 70 109.9} ff_ll {0 154.4 27 152 70 147.9}} \
+        residual_mv          {tt {0 {1.5 11.31 1.8 19.51} 27 {1.5 12.19 1.8 19.3} 70 {1.5 12.74 1.8 18.52}} ss_hh {0 {1.5 13.71 1.8 23.61} 70 {1.5 14.96 1.8 21.97}} ff_ll {0 {1.5 9.282 1.8 16.07} 70 {1.5 10.76 1.8 15.53}}} \
+        residual_sigma_mv    {tt 28.09 ss_hh 28.06 ff_ll 28.1} \
     ]
 }
