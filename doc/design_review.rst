@@ -43,6 +43,15 @@ offset of the DC loop. The sizing estimates the mode shift, Gm2's reach and
 the spread of f_lp from the kit's matching constants, and ``make
 mc-corners`` holds every locked point to the yield target.
 
+This release brings the stage's noise, supply rejection and current
+toward the published preamplifier. Gm1's inverting input takes ``vref``
+through a filter with a bypass that ``hold`` closes, the sinks and Gm2's
+first chain are cascoded, the pairs sit in wells on their sources, and the
+tails and the CTAT generator draw less. The sizing model counts the bias
+core and the filter, and ``make noise-check`` gives each branch's supply
+current beside the model's. "Margins and stretch rows of the first stage"
+gives each binding row before and after.
+
 Runs in this release
 --------------------
 
@@ -120,7 +129,9 @@ Runs in this release
        sizing model.
    * - ``make noise-check``
      - The stage's ``.noise`` at tt, 27 C, 1.5 V and at ff_ll, 70 C, 1.8 V,
-       grouped by block and compared with the sizing model's noise sum.
+       grouped by block and compared with the sizing model's noise sum, whose
+       total must lie within 25 %, and the supply current of each branch
+       from the operating point against the sizing's budget.
    * - ``make crossings``
      - The crossing corners, the locked corners with the card's tc1 and tc2
        on stand-in strings, and the DC loop with no sensor, with the least
@@ -129,7 +140,8 @@ Runs in this release
      - The DC test of Gm3's two modes and three transient runs from ``en``
        through ``hold`` and ``fast`` at six points, tt at 27 C, ss_hh at 0 C
        and ff_ll at 70 C, each at 1.5 and 1.8 V, with the DC test also at
-       ss, 0 C and 1.5 V.
+       ss, 0 C and 1.5 V. Each transient holds ``vref`` and ``vref_f``
+       within 0.1 mV of ``vref``'s final value when ``hold`` falls.
    * - ``make mc-corners``
      - 40 fixed-seed mismatch samples of the bandpass bench through
        ``signoff sim`` at every locked corner, at 0 and 70 C and at 1.5 and
@@ -565,10 +577,15 @@ checks that were made on the second and third reviews follow the table.
      - The noise budget counts the bias core behind ``vref``, and ``vref``
        is fed or filtered so that its share falls near zero.
      - The noise row, the noise_low stretch row and ``make noise-check``.
-     - Not mended. The noise row holds on the schematic, 9.67 to 11.70 uV in
-       the signoff run, but the sizing model still leaves the bias core out
-       and the noise_low stretch row of 6 uV is missed. Open under
-       ``matchstack:study:noise``.
+     - Mended on the schematic. Gm1's inverting input takes ``vref``
+       through a filter whose pole lies at about 2 mHz, and the sizing
+       model counts the bias core and the filter. The signoff run at
+       68b0eee reads 4.34 to 4.60 uV, and ``make noise-check`` puts the
+       bias group at 0.098 and 0.102 uV at tt, 27 C and ff_ll, 70 C, with
+       ngspice's total at 0.840 and 0.828 times the model's. ``make
+       crossings`` reads at most 4.80 uV, at sf, 0 C, 1.8 V. BSIM4 gives the
+       filter's chain far less noise than 4kT g, which the model counts in
+       full. Open under ``matchstack:study:noise`` for that.
    * - DR24
      - moderate
      - The rule of 5 % picked the switched-capacitor bias, which an operating
@@ -603,8 +620,12 @@ checks that were made on the second and third reviews follow the table.
      - The bias branches and the output nodes are made insensitive to
        supply before layout.
      - The psrr stretch row and ``make crossings``.
-     - Not mended. The signoff run reads 43.98 dB at its worst point.
-       Open under ``matchstack:study:sizing``.
+     - Mended on the schematic but for one corner of f_lp. The signoff run
+       at 68b0eee reads 62.43 to 65.11 dB. The sinks and Gm2's first chain
+       are cascoded, and the pairs sit in wells on their sources. ``make
+       crossings`` moves f_lp by -0.24 to +0.57 % from 1.5 to 1.8 V, under
+       0.5 % at every corner but ff_hh, 70 C. Open under
+       ``matchstack:study:sizing`` for that corner.
    * - DR27
      - serious
      - Corner runs carry no mismatch, and a supply-flat bias still leaves at
@@ -613,8 +634,9 @@ checks that were made on the second and third reviews follow the table.
      - The rule is withdrawn and the margin judged as yield, at least 36 of
        40 samples inside the three windows at every locked point.
      - ``make mc-corners``.
-     - Met on the schematic. ``make mc-corners`` at 0e2d702 holds 40 of 40
-       samples inside the three windows at all 12 points, with none void.
+     - Met on the schematic. ``make mc-corners`` at 68b0eee holds 40 of 40
+       samples inside the three windows at all 12 points, with none void,
+       as it did at 0e2d702.
    * - DR28
      - serious
      - The count ends at the fast mode's balance point, and with mismatch
@@ -628,14 +650,15 @@ checks that were made on the second and third reviews follow the table.
        that the fast switch shorted. The fast switch now takes all but a
        K-th of the units out of each of Gm3's diodes, of W 2 L 20 um units,
        so the chains and the pfet mirror stay the same in both modes. The
-       sizing holds three sigma of the shift, 3.4 to 5.1 mV by its
+       sizing holds three sigma of the shift, 5.17 mV at most by its
        estimate, and the leakage shift within the settle row. ``make
-       mc-corners`` at 0e2d702 reads a sigma of 1.9 to 3.1 mV about a mean
-       of 1.6 to 2.8 mV, and 40 of 40 samples inside 10 mV at 11 points and
-       39 at ss_hh, 0 C and 1.8 V, where sample 36 reads 10.15 mV. The
-       estimate reads under the samples, 0.73 times their sigma at tt, 0 C
-       and 0.41 times at 70 C, which ``tests/sizing_mismatch_test.py`` lists
-       as a miss. Open under ``matchstack:study:sizing``.
+       mc-corners`` at 68b0eee reads a sigma of 2.0 to 3.2 mV about a mean
+       of -2.2 to -3.4 mV, and 40 of 40 samples inside 10 mV at 10 points
+       and 39 at ss_hh, 0 C at both supplies, where sample 37 reads -10.41
+       and -10.75 mV. At 0e2d702 it read 40 of 40 at 11 points, so the
+       point at ss_hh, 0 C, 1.5 V lost one sample. The estimate reads under
+       the samples, which ``tests/sizing_mismatch_test.py`` lists as a miss
+       at 70 C. Open under ``matchstack:study:sizing``.
    * - DR29
      - serious
      - A ``vref`` filter with its pole below 0.5 Hz needs about 2.6 s to
@@ -644,8 +667,11 @@ checks that were made on the second and third reviews follow the table.
      - The filter's series element is bypassed while ``hold`` is high, and
        its switch's leakage and charge enter the offset and settle budgets.
      - The noise row, ``make modes`` and the settle rows.
-     - Not built yet. The stage has no ``vref`` filter. Open under
-       ``matchstack:study:noise``.
+     - Built on the schematic. A low-threshold pfet on ``hold_b`` shorts
+       the filter's chain while ``hold`` is high, and the hold switch ties
+       ``in`` to the unfiltered ``vref``. The bypass sits in the chain's well
+       on ``vref``, so it leaks nothing when open, and the sizing adds the
+       filter's capacitor to the charge of the hold part.
    * - DR30
      - serious
      - A check on the loop residual alone voids true samples, which sit at

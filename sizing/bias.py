@@ -60,9 +60,7 @@ def pnp_card(card=BIPOLAR_CARD, name=BIPOLAR):
         raise BiasError(f"{card}: the bipolar card is missing")
     with open(card) as channel:
         text = channel.read()
-    start = text.find(f".subckt  {name} ")
-    if start < 0:
-        start = text.find(f".subckt {name} ")
+    start = spice.subcircuit_start(text, name)
     if start < 0:
         raise BiasError(f"{card}: no subcircuit {name}")
     end = text.find(".ends", start)

@@ -38,7 +38,7 @@ TIMEOUT = 900
 # the pair, its mirrors and its load alone.
 GROUPS = (
     ("vref", ("xvref_diode", "xvref_feed", "xvref_sink", "xvref_cascode")),
-    ("filter", ("xvref_filter", "xvref_bypass", "xvref_capacitor", "xfilter_*")),
+    ("filter", ("xvref_filter", "xvref_bypass", "xvref_capacitor")),
     ("bias", ("xcore_*", "xptat_*", "xpnp", "xctat_*", "xsum_*", "xgm1_tail", "xgm1_tail_*", "xgm1_sink",
               "xgm1_cascode", "xcascode_*", "xstart_*", "xoff_*", "xinverter_*", "xfast_inverter_*",
               "xhold_inverter_*")),
@@ -65,7 +65,7 @@ BRANCHES = (
     ("gm1", ("xgm1_tail_diode", "xgm1_tail", "xgm1_load")),
     ("gm2", ("xgm2_*",)),
     ("gm3", ("xgm3_*",)),
-    ("vref", ("xvref_*", "xfilter_*")),
+    ("vref", ("xvref_*",)),
     ("bias", ("*",)),
 )
 BRANCH_ORDER = ("bias", "vref", "gm1", "gm2", "gm3")
@@ -804,7 +804,7 @@ def write_report(path, cases, bench, limit):
             "The operating point of each run gives the drain current of every device whose source is ``vdd``,",
             "summed by the branch of its instance as the Current table of \"Sizing of the first stage\" groups",
             "them: Gm1 is its tail, the tail's diode and its pfet load, Gm2 and Gm3 are every device of theirs,",
-            "vref is its feed, which also carries the filter's replica, and the bias is every other device. The",
+            "vref is its feed, and the bias is every other device, its start-up branch among them. The",
             f"branches must add up to the supply's current within {CURRENT_TOLERANCE * 100:g} %, or the check fails.",
             "The sizing column is the model's budget of each branch, and the ratio is the operating point's",
             "figure over it.", ""]

@@ -86,3 +86,11 @@ def values(lines, tag):
             except ValueError:
                 raise SpiceError(f"unparsed line after tag {tag}: {line}")
     return rows
+
+
+def subcircuit_start(text, name):
+    """Give where the kit's text defines a subcircuit, with one or two spaces after .subckt, or -1."""
+    start = text.find(f".subckt  {name} ")
+    if start < 0:
+        start = text.find(f".subckt {name} ")
+    return start

@@ -59,9 +59,7 @@ def oxide_thickness(device):
     path = os.path.join(spice.PDK_ROOT, "sky130A", "libs.tech", "combined", "continuous", "models_fet.spice")
     with open(path) as channel:
         text = channel.read()
-    start = text.find(f".subckt  {MODEL[device]} ")
-    if start < 0:
-        start = text.find(f".subckt {MODEL[device]} ")
+    start = spice.subcircuit_start(text, MODEL[device])
     if start < 0:
         raise spice.SpiceError(f"no subcircuit {MODEL[device]} in {path}")
     match = re.search(r"toxe\s*=\s*([0-9.eE+-]+)", text[start:])

@@ -48,7 +48,7 @@ def grouping():
         "xvref_diode": "vref", "xvref_feed": "vref", "xvref_sink": "vref",
         "xpnp": "bias", "xptat_string": "bias", "xsum_ctat": "bias", "xstart_pull": "bias", "xinverter_n": "bias",
         "xhold": "other", "xhold_twin": "other", "xcapacitors": "other", "xvref_filter": "filter",
-        "xvref_bypass": "filter", "xfilter_replica": "filter", "xcascode_diode": "bias", "xgm1_cascode": "bias",
+        "xvref_bypass": "filter", "xvref_capacitor": "filter", "xcascode_diode": "bias", "xgm1_cascode": "bias",
         "xgm2_cascode": "gm2", "xvref_cascode": "vref", "xhold_inverter_p": "bias",
     }
     for instance, group in expected.items():
