@@ -671,7 +671,11 @@ checks that were made on the second and third reviews follow the table.
        the filter's chain while ``hold`` is high, and the hold switch ties
        ``in`` to the unfiltered ``vref``. The bypass sits in the chain's well
        on ``vref``, so it leaks nothing when open, and the sizing adds the
-       filter's capacitor to the charge of the hold part.
+       filter's capacitor to the charge of the hold part. ``make modes``
+       judges ``vref_f`` when ``hold`` falls, but on the filtered stage of
+       68b0eee its six transients at tt stopped at their limit of 1800 s,
+       so that figure is not measured yet. Open under
+       ``matchstack:study:noise`` and the settle rows.
    * - DR30
      - serious
      - A check on the loop residual alone voids true samples, which sit at

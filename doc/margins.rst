@@ -83,9 +83,19 @@ locked points of ``signoff run signoff/preamp.toml``.
      - 40 of 40
      - 10 %
 
-The figures before come from the signoff run recorded with commit 93acff5 and from ``make modes``
-on the schematic of 0e2d702. The figures after come from ``signoff run signoff/preamp.toml`` and
-``make modes`` on the schematic of 68b0eee.
+The figures before come from the signoff run recorded with commit 93acff5, and those after from
+``signoff run signoff/preamp.toml`` on the schematic of 68b0eee.
+
+The settle rows have no bench in signoff yet, and ``make modes`` stands in for them. On the
+schematic of 0e2d702 its transients ended the count with ``out`` 1.45 to 2.67 mV from its final
+value in about 400 s each. On the filtered stage of 68b0eee its DC checks of both modes pass at
+every point, but its six transients at tt stopped at their limit of 1800 s without reaching the end
+of the count, so the settle, settle_time and settle_offset figures, and ``vref_f`` when ``hold``
+falls, are not measured on it. Scratch runs of the first 4 ms of the tt deck, from ``en`` low and
+on a loaded machine, took 154 s on the schematic of 93acff5 and more than 543 s on the filtered
+stage, where they were stopped. With Gm1's pair's well back on ``vdd`` the run took 239 s, with the
+CTAT generator back at four units 378 s, and without the reference filter it was still running
+when stopped at 543 s. The sizing keeps the count at 25600 cycles, 781.25 ms, as before.
 
 Studies outside CI
 ------------------

@@ -56,7 +56,7 @@ namespace eval modes {
     variable supply_limit 0.01
 
     # Run control
-    variable parallel 6
+    variable parallel 2
     variable run_limit_s 1800
 }
 
