@@ -50,6 +50,38 @@ def filter_units():
 test.case("filter_units_from_ngspice", filter_units)
 
 
+# Refuse a filter deck's output that is short, garbled or out of the plausible band
+# The band is open at 1 uS, so 0.99 uS passes and 1 uS and a negative
+# conductance fail.
+def filter_output(conductance="1e-12", drop=0, extra=None):
+    lines = [f"FILTER {temperature} {gate} {conductance}" for temperature in preamp.OPERATING_TEMPERATURES
+             for gate in preamp.FILTER_GATES]
+    lines = lines[:len(lines) - drop]
+    if extra:
+        lines[0] = extra
+    return lambda deck: lines
+
+
+def filter_refusals():
+    real = preamp.spice.run
+    try:
+        for what, output, message in (
+                ("short", filter_output(drop=1), "printed 20 of 21 lines"),
+                ("at 1 uS", filter_output("1e-6"), "is not plausible"),
+                ("negative", filter_output("-1e-12"), "is not plausible"),
+                ("garbled", filter_output(extra="FILTER 0 0.25 1e-12x"), "unparsed line")):
+            preamp.spice.run = output
+            raises(lambda: preamp.filter_units(("tt",)), (preamp.SizingError, preamp.spice.SpiceError), message)
+            print(f"  {what} refused")
+        preamp.spice.run = filter_output("0.99e-6")
+        near("just inside the band", math.exp(preamp.filter_units(("tt",))[("tt", 27)][0][1]), 0.99e-6, 1e-9)
+    finally:
+        preamp.spice.run = real
+
+
+test.case("filter_units_refusals", filter_refusals)
+
+
 # Compare ngspice's channel noise of one filter unit with Nyquist's 4kT g
 # A unit at tt, 27 C with its gate 0.4 V below its source and well charges
 # 1 pF, so from 10 to 30 mHz the capacitor sees 4kT / g of it. BSIM4 gives
@@ -106,6 +138,8 @@ def pnp_card():
     near("bf", card["bf"], 16.603 * 1.1288, 1e-9)
     near("is", card["is"], 7.119e-18 * 1.0046, 1e-9)
     raises(lambda: bias.pnp_card(card=os.path.join(folder, "bipolar_card_no_kf.spice")), bias.BiasError, "has no kf")
+    raises(lambda: bias.pnp_card(card=os.path.join(folder, "bipolar_card_unset_scale.spice")), bias.BiasError,
+           "bf names dkbfpp5x, which it does not set")
     raises(lambda: bias.pnp_card(card=os.path.join(folder, "no_such_card.spice")), bias.BiasError, "missing")
     raises(lambda: bias.pnp_card(name="nokit_pnp"), bias.BiasError, "no subcircuit nokit_pnp")
 
@@ -200,8 +234,15 @@ def branch_sums():
            noise_check.NoiseCheckError, "unparsed line")
     raises(lambda: noise_check.branch_currents(LINES[:3] + ["BRANCH nan"], DEVICES, 100e-9),
            noise_check.NoiseCheckError, "reads")
+    raises(lambda: noise_check.branch_currents(LINES, DEVICES, 0.0), noise_check.NoiseCheckError,
+           "the supply current reads 0 A")
 
 
 test.case("noise_check_branch_sums", branch_sums)
+
+# Refuse a Current table without the branch columns, though its section is there
+test.case("noise_check_model_current_columns_refused", lambda: raises(
+    lambda: noise_check.model_current(os.path.join(folder, "noise_sizing_report.rst"), ["ff_ll, 70 C, 1.8 V, flat"]),
+    noise_check.NoiseCheckError, r"the Current table has no column Bias \(nA\)"))
 
 sys.exit(test.finish())
